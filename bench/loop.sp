@@ -1,0 +1,235 @@
+* Boaquell loop gain, broken at the buffer input and, for comparison, at FB
+.include ../design/boaquell.spice
+
+* Copy of the top broken at VB: the EA drives VB_EA, the buffers take VB_CORE.
+* Only the VB pins of xea and xcore differ from design/boaquell.spice.
+.subckt boaquell_break_vb VIN VSS VOUT VREF IBIAS EN RANGE VB_EA VB_CORE
+xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
+xea VIN VSS VREF_EA FB VB_EA VOUT INJ_L INJ_R PB NCAS ENI PARK2 boaquell_ea
+xcore VIN VSS VOUT VB_CORE VIN VREF_PSR INJ_L INJ_R PB ON1 ON2 boaquell_core
+xbleed VIN VSS VOUT boaquell_bleeder
+xdiv VOUT FB VSS boaquell_divider
+xcout VOUT VSS boaquell_outcap
+cw_vout VOUT VSS 200f
+cw_fb FB VSS 10f
+cw_vb VB_CORE VSS 20f
+cw_inj_l INJ_L VSS 10f
+cw_inj_r INJ_R VSS 10f
+
+* EA side loaded by a copy of the buffer input: four slices driving four pass slices
+* whose drains sit at the DC level of VOUT with no signal
+xload_buf1 VIN VSS VB_EA load_vg1 PB ON1 boaquell_buffer
+xload_buf2 VIN VSS VB_EA load_vg2 PB ON2 boaquell_buffer
+xload_buf3 VIN VSS VB_EA load_vg3 PB ON2 boaquell_buffer
+xload_buf4 VIN VSS VB_EA load_vg4 PB ON2 boaquell_buffer
+xload_pass1 VIN load_vg1 load_drain boaquell_pass
+xload_pass2 VIN load_vg2 load_drain boaquell_pass
+xload_pass3 VIN load_vg3 load_drain boaquell_pass
+xload_pass4 VIN load_vg4 load_drain boaquell_pass
+cw_load_vb VB_EA VSS 20f
+rload_sense VOUT load_level 1g
+cload_sense load_level VSS 1
+eload_drain load_drain VSS load_level VSS 1
+.ends boaquell_break_vb
+
+* Copy of the top broken at FB: the EA takes FB_EA, the divider drives FB.
+* Only the FB pin of xea differs from design/boaquell.spice.
+.subckt boaquell_break_fb VIN VSS VOUT VREF IBIAS EN RANGE FB FB_EA
+xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
+xea VIN VSS VREF_EA FB_EA VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 boaquell_ea
+xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L INJ_R PB ON1 ON2 boaquell_core
+xbleed VIN VSS VOUT boaquell_bleeder
+xdiv VOUT FB VSS boaquell_divider
+xcout VOUT VSS boaquell_outcap
+cw_vout VOUT VSS 200f
+cw_fb FB VSS 10f
+cw_vb VB VSS 20f
+cw_inj_l INJ_L VSS 10f
+cw_inj_r INJ_R VSS 10f
+
+* divider side loaded by a copy of the EA input device
+xload_in load_in_d FB load_in_s load_in_s sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+vload_in_s load_in_s VSS 1.25
+vload_in_d load_in_d VSS 0.62
+.ends boaquell_break_fb
+
+* supply and inputs
+vin vin 0 {vdd}
+vref_src vref_s 0 0.6
+rref vref_s vref 10k
+ven en_s 0 {vdd}
+ren en_s en 1k
+vrange range_s 0 {vdd}
+rrange range_s range 1k
+iibias_vb vin ibias_vb 1u
+ribias_vb vin ibias_vb 10meg
+cibias_vb vin ibias_vb 0.5p
+iibias_fb vin ibias_fb 1u
+ribias_fb vin ibias_fb 10meg
+cibias_fb vin ibias_fb 0.5p
+
+* loads: a conductance in siemens, a current sink (NMOS mirror of 1 to 100) and an external capacitor
+vgload gload 0 83.33u
+bload_vb vout_vb 0 i = v(vout_vb) * v(gload)
+bload_fb vout_fb 0 i = v(vout_fb) * v(gload)
+isink_ref 0 sink_gate 0
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_vb vout_vb sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+xsink_fb vout_fb sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+cext_vb vout_vb 0 1e-18
+cext_fb vout_fb 0 1e-18
+
+xvb vin 0 vout_vb vref ibias_vb en range vb_ea vb_core boaquell_break_vb
+lbreak_vb vb_ea vb_core 1meg
+cinject_vb vb_core vtest 1
+xfb vin 0 vout_fb vref ibias_fb en range fb_div fb_ea boaquell_break_fb
+lbreak_fb fb_div fb_ea 1meg
+cinject_fb fb_ea vtest 1
+vtest vtest 0 dc 0 ac 1
+
+.control
+set filetype=binary
+* one AC run for each case: range, load kind, load current, external capacitor
+* loop_fast_res_0p1ma_0pf
+alter vgload dc=8.33333e-05
+alter isink_ref dc=0
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_res_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_res_0p1ma_100pf
+alter vgload dc=8.33333e-05
+alter isink_ref dc=0
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_res_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_res_2ma_0pf
+alter vgload dc=0.00166667
+alter isink_ref dc=0
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_res_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_res_2ma_100pf
+alter vgload dc=0.00166667
+alter isink_ref dc=0
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_res_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_res_20ma_0pf
+alter vgload dc=0.0166667
+alter isink_ref dc=0
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_res_20ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_res_20ma_100pf
+alter vgload dc=0.0166667
+alter isink_ref dc=0
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_res_20ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_0p1ma_0pf
+alter vgload dc=0
+alter isink_ref dc=1e-06
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_sink_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_0p1ma_100pf
+alter vgload dc=0
+alter isink_ref dc=1e-06
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_sink_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_2ma_0pf
+alter vgload dc=0
+alter isink_ref dc=2e-05
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_sink_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_2ma_100pf
+alter vgload dc=0
+alter isink_ref dc=2e-05
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_sink_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_20ma_0pf
+alter vgload dc=0
+alter isink_ref dc=0.0002
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_fast_sink_20ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_fast_sink_20ma_100pf
+alter vgload dc=0
+alter isink_ref dc=0.0002
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_fast_sink_20ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_res_0p1ma_0pf
+alter vrange dc=0
+alter vgload dc=8.33333e-05
+alter isink_ref dc=0
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_lp_res_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_res_0p1ma_100pf
+alter vgload dc=8.33333e-05
+alter isink_ref dc=0
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_lp_res_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_res_2ma_0pf
+alter vgload dc=0.00166667
+alter isink_ref dc=0
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_lp_res_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_res_2ma_100pf
+alter vgload dc=0.00166667
+alter isink_ref dc=0
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_lp_res_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_sink_0p1ma_0pf
+alter vgload dc=0
+alter isink_ref dc=1e-06
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_lp_sink_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_sink_0p1ma_100pf
+alter vgload dc=0
+alter isink_ref dc=1e-06
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_lp_sink_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_sink_2ma_0pf
+alter vgload dc=0
+alter isink_ref dc=2e-05
+alter cext_vb c=1e-18
+alter cext_fb c=1e-18
+ac dec 20 10 1g
+write loop_lp_sink_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+* loop_lp_sink_2ma_100pf
+alter vgload dc=0
+alter isink_ref dc=2e-05
+alter cext_vb c=100p
+alter cext_fb c=100p
+ac dec 20 10 1g
+write loop_lp_sink_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+.endc
+.end

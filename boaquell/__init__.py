@@ -1,0 +1,1 @@
+"""Measurements on ngspice raw files for the Boaquell testbenches."""

@@ -1,0 +1,208 @@
+"""Post scripts of the Boaquell testbenches: read a run's raw files and print 'name = number'."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ac, raw, tran
+
+NOMINAL = 1.2
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def _print(name, value):
+    if not np.isfinite(value):
+        raise SystemExit(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+def _transient(name):
+    plot = raw.plot(_folder() / name, "transient")
+    return plot.get("time"), plot
+
+
+# function
+
+# Windows in which VOUT must have settled: each ends where the next change begins.
+FUNCTION_SETTLED = [
+    (110e-6, 120e-6),  # fast, 1 mA
+    (190e-6, 200e-6),  # fast, 20 mA
+    (250e-6, 260e-6),  # fast, 2 mA
+    (330e-6, 340e-6),  # low power, 2 mA
+    (430e-6, 440e-6),  # fast, 20 mA after the wait
+    (470e-6, 480e-6),  # fast, 2 mA
+    (550e-6, 560e-6),  # low power, 2 mA
+]
+
+
+def function():
+    time, plot = _transient("function.raw")
+    vout = plot.get("v(vout)")
+
+    errors = []
+    for start, stop in FUNCTION_SETTLED:
+        high, _ = tran.extreme(time, vout, start, stop, "max")
+        low, _ = tran.extreme(time, vout, start, stop, "min")
+        errors.append(max(abs(high - NOMINAL), abs(low - NOMINAL)))
+    _print("vout_err_pct", 100 * max(errors) / NOMINAL)
+
+    # range changes at 2 mA
+    for name, edge, stop in (("range_fall_peak_mv", 260e-6, 330e-6), ("range_rise_peak_mv", 340e-6, 380e-6),
+                             ("range_fall_again_peak_mv", 480e-6, 550e-6)):
+        before = tran.average(time, vout, edge - 5e-6, edge)
+        high, _ = tran.extreme(time, vout, edge, stop, "max")
+        low, _ = tran.extreme(time, vout, edge, stop, "min")
+        _print(name, 1e3 * max(high - before, before - low))
+
+    # 20 mA applied 40 us after RANGE rises
+    low, _ = tran.extreme(time, vout, 380e-6, 430e-6, "min")
+    _print("load_after_wait_drop_mv", 1e3 * (NOMINAL - low))
+
+
+# accuracy
+
+def _dc(name):
+    plot = raw.plot(_folder() / name, "dc transfer")
+    return plot
+
+
+def accuracy():
+    deviations, gate_full_load = [], None
+    for name, full_load in (("accuracy_fast.raw", 20e-3), ("accuracy_lp.raw", 2e-3)):
+        plot = _dc(name)
+        vout, conductance = plot.get("v(vout)"), plot.get("v(gload)")
+        # The load is a conductance sized for its current at 1.2 V.
+        reach = NOMINAL * conductance
+        if reach.min() > 1.0001 * 0.1e-3 or reach.max() < 0.9999 * full_load:
+            raise SystemExit(f"{name}: the sweep covers {1e3 * reach.min():.3g} to {1e3 * reach.max():.3g} mA at 1.2 V, not 0.1 mA to full load")
+        deviations.append(100 * (vout / NOMINAL - 1))
+        if name == "accuracy_fast.raw":
+            gate_full_load = plot.get("v(xdut.xcore.vg1)")[np.argmax(conductance)]
+    deviations = np.concatenate(deviations)
+    _print("vout_dev_max_pct", deviations.max())
+    _print("vout_dev_min_pct", deviations.min())
+    _print("vgate_full_load_v", gate_full_load)
+
+
+# psr
+
+def _ac(name):
+    plot = raw.plot(_folder() / name, "ac analysis")
+    return plot.get("frequency"), plot
+
+
+def psr():
+    for mode in ("fast", "lp"):
+        worst = {}
+        for load in ("res", "sink"):
+            freq, plot = _ac(f"psr_{mode}_{load}.raw")
+            for enhancer, vector in (("on", "v(vout_on)"), ("off", "v(vout_off)")):
+                value = ac.at_frequency(freq, ac.db(plot.get(vector)), 1e6)
+                suffix = "" if enhancer == "on" else "_off"
+                _print(f"psr_{mode}_{load}{suffix}_db", value)
+                worst[enhancer] = max(worst.get(enhancer, -np.inf), value)
+        _print(f"psr_{mode}_db", worst["on"])
+        _print(f"psr_{mode}_off_db", worst["off"])
+
+
+# loop
+
+LOOP_CASES = [f"{mode}_{load}_{current}ma_{capacitor}pf"
+              for mode, currents in (("fast", ("0p1", "2", "20")), ("lp", ("0p1", "2")))
+              for load in ("res", "sink") for current in currents for capacitor in (0, 100)]
+
+
+def loop():
+    found = sorted(path.stem[len("loop_"):] for path in _folder().glob("loop_*.raw"))
+    if found != sorted(LOOP_CASES):
+        missing, extra = sorted(set(LOOP_CASES) - set(found)), sorted(set(found) - set(LOOP_CASES))
+        raise SystemExit(f"loop: the run folder does not hold the 20 cases (missing {missing}, unexpected {extra})")
+    sweeps = {"vb": {"fast": [], "lp": []}, "fb": {"fast": [], "lp": []}}
+    for case in LOOP_CASES:
+        mode = case.split("_")[0]
+        plot = raw.plot(_folder() / f"loop_{case}.raw", "ac analysis")
+        freq = plot.get("frequency")
+
+        # return ratios, signed so that both are positive at low frequency
+        sweeps["vb"][mode].append((case, freq, -plot.get("v(vb_ea)") / plot.get("v(vb_core)")))
+        sweeps["fb"][mode].append((case, freq, -plot.get("v(fb_div)") / plot.get("v(fb_ea)")))
+
+    for case, freq, gain in sweeps["vb"]["fast"] + sweeps["vb"]["lp"]:
+        _print(f"pm_{case}_deg", ac.phase_margin(freq, gain).margin_deg)
+    for mode in ("fast", "lp"):
+        _, margin = ac.worst_margin(sweeps["vb"][mode])
+        _print(f"pm_{mode}_deg", margin.margin_deg)
+        _, margin = ac.worst_margin(sweeps["fb"][mode])
+        _print(f"pm_fb_{mode}_deg", margin.margin_deg)
+
+
+# load_step
+
+def load_step():
+    time, plot = _transient("load_step.raw")
+    worst = {}
+    for load in ("res", "sink"):
+        vout = plot.get(f"v(vout_{load})")
+        before = tran.average(time, vout, 140e-6, 150e-6)
+        low, _ = tran.extreme(time, vout, 150e-6, 200e-6, "min")
+        settled = tran.average(time, vout, 190e-6, 200e-6)
+        high, _ = tran.extreme(time, vout, 200e-6, 250e-6, "max")
+        worst.setdefault("undershoot", []).append(1e3 * (before - low))
+        worst.setdefault("overshoot", []).append(1e3 * (high - settled))
+        _print(f"undershoot_{load}_mv", 1e3 * (before - low))
+        _print(f"overshoot_{load}_mv", 1e3 * (high - settled))
+    _print("undershoot_mv", max(worst["undershoot"]))
+    _print("overshoot_mv", max(worst["overshoot"]))
+
+
+# startup
+
+EN_RISE = 20e-6
+
+
+def startup():
+    time, plot = _transient("startup.raw")
+    vout = plot.get("v(vout)")
+    _print("vout_disabled_v", tran.average(time, vout, EN_RISE - 5e-6, EN_RISE))
+    settled = tran.settle_time(time, vout, NOMINAL, 0.03 * NOMINAL, EN_RISE)
+    _print("t_settle_us", 1e6 * (settled - EN_RISE))
+    peak, _ = tran.extreme(time, vout, EN_RISE, time[-1], "max")
+    _print("vout_peak_v", peak)
+
+
+# iq
+
+def iq():
+    time, plot = _transient("iq.raw")
+    for mode in ("fast", "lp"):
+        # ngspice counts a source's current into its positive node
+        current = -plot.get(f"i(vin_{mode})")
+        early = tran.average(time, current, 300e-6, 350e-6)
+        late = tran.average(time, current, 350e-6, 400e-6)
+        if abs(late - early) > 0.02 * abs(late):
+            raise SystemExit(f"iq: the {mode} range has not settled ({1e6 * early:.3g} uA, then {1e6 * late:.3g} uA)")
+        _print(f"iq_{mode}_ua", 1e6 * late)
+        _print(f"vout_{mode}_no_load_v", tran.average(time, plot.get(f"v(vout_{mode})"), 350e-6, 400e-6))
+
+
+def main(argv):
+    benches = {"function": function, "accuracy": accuracy, "psr": psr, "loop": loop,
+               "load_step": load_step, "startup": startup, "iq": iq}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise SystemExit(f"usage: python3 -m boaquell.post {{{','.join(benches)}}}")
+    try:
+        benches[argv[0]]()
+    except (raw.RawError, ValueError) as error:
+        raise SystemExit(f"{argv[0]}: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,70 @@
+* Boaquell bias and control
+
+.subckt boaquell_bias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2
+
+* enable and range decode, VIN-referred inverters
+xinv_en_p  ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_en_n  ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbuf_en_p  ENI ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_en_n  ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* FASTB = not (EN and RANGE)
+xnand_pa FASTB RANGE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_pb FASTB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_na FASTB RANGE nand_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_nb nand_mid ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow slice controls
+* A 1 Mohm and 3 pF low-pass delays slice 1 and the EA tail units by a few microseconds.
+xr_on1 ENI ON1 VSS sky130_fd_pr__res_high_po w=0.35 l=1080
+xc_on1 ON1 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xr_park2 FASTB PARK2 VSS sky130_fd_pr__res_high_po w=0.35 l=1080
+xc_park2 PARK2 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* slices 2 to 4 ramp
+* A switch changes over about 100 mV of its gate, so an RC edge releases three pass slices
+* within a fraction of a microsecond. ON2 is instead charged by about 0.1 uA into 6 pF, which
+* stretches each park and release over several microseconds, and it is reset while EN is low.
+xramp_p ON2 FASTB ramp_p VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_ps ramp_p PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_n ON2 FASTB ramp_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_ns ramp_n NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc_on2 ON2 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xreset_on2 ON2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IBIAS diode, held off while EN is low
+xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_ibias IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS line filter
+* The bench's IBIAS source couples VIN ripple into the diode, so the mirrored line is
+* low-passed to VSS at about 30 kHz before any mirror sees it.
+xc_ibias IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr_nb IBIAS NB VSS sky130_fd_pr__res_high_po w=0.35 l=180
+xc_nb NB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* PMOS line, referred and filtered to VIN
+xref_n pb_raw NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_p pb_raw pb_raw VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_pb pb_raw PB VSS sky130_fd_pr__res_high_po w=0.35 l=180
+xc_pb PB VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xoff_pb PB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode gate, one std-VT diode above the lvt cascode leaves about 0.15 V on node X
+xcas_p NCAS PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcas_n NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_ncas NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* soft start on VREF, reset while EN is low
+xr_ss VREF VREF_EA VSS sky130_fd_pr__res_high_po w=0.35 l=2150
+xc_ss VREF_EA VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xreset_ss VREF_EA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* enhancer reference copy, decoupled on its own
+xr_psr VREF VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xc_psr VREF_PSR VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* wire loads (estimates)
+cw_nb NB VSS 5f
+cw_pb PB VSS 5f
+.ends boaquell_bias

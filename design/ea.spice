@@ -1,0 +1,49 @@
+* Boaquell error amplifier, symmetrical OTA with cascoded pull-down
+
+.subckt boaquell_ea VIN VSS INP INN VB VOUT INJ_L INJ_R PB NCAS ENI PARK2
+
+* tail, 4 x 1 uA, three units parked in the low-power range
+xtail1 TAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 TAIL PB tail_s2 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 TAIL PB tail_s3 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 TAIL PB tail_s4 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw2 tail_s2 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw3 tail_s3 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw4 tail_s4 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, own well on TAIL, 100 um2 each for about 1.1 mV of sigma
+xin_p INJ_L INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xin_n INJ_R INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* diode loads, shared with the enhancer pair
+xload_l INJ_L INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_r INJ_R INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* left side to the PMOS pull-up, ratio 1.5
+* The left leg is cascoded like the right one, so both NMOS mirrors see the same VDS
+* and the systematic offset between the ranges stays near 0.4 %.
+xcasc_l PD NCAS XL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir_l XL INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpd PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpu VB PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* right side to the cascoded pull-down, ratio 1.5
+xmir_r X INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* compensation
+* Cc into the cascode source closes a fast local loop through the buffer, and R1-C1 to
+* VIN holds VB still against the supply while setting most of its capacitance.
+* Larger Cc or smaller C1 lifts the loop gain at 1 MHz but costs margin in the fast range.
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=10
+xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* VB to VIN while disabled
+xoff_vb VB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads (estimates)
+cw_x X VSS 5f
+cw_inj_l INJ_L VSS 5f
+cw_inj_r INJ_R VSS 5f
+.ends boaquell_ea

@@ -1,0 +1,22 @@
+* Boaquell PSR enhancer, feed-forward supply cancellation
+
+.subckt boaquell_enhancer VIN VSS VFF VREF_PSR INJ_L INJ_R PB
+
+* high-pass
+* Cin is five times the pair's gate load, so that load does not pull the corner below 2 MHz.
+xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=14
+
+* tail 3 uA
+xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* degenerated pair, own well on the tail
+* The source resistors make gm near 1/Rs, so the injected current follows a resistor ratio.
+xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=5
+xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=5
+xhp INJ_R VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* wire loads (estimates)
+cw_vhp VHP VSS 5f
+.ends boaquell_enhancer

@@ -1,0 +1,468 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from boaquell import post, raw
+
+CASES = Path(__file__).parent / "cases"
+NOMINAL = 1.2
+
+
+# Raw file writer
+
+def variable_type(name):
+    if name == "time":
+        return "time"
+    if name == "frequency":
+        return "frequency grid=3"
+    if name.startswith("i("):
+        return "current"
+    return "voltage"
+
+
+def write_raw(path, plotname, columns, title="synthetic run"):
+    names = list(columns)
+    arrays = [np.asarray(columns[name]) for name in names]
+    points = len(arrays[0])
+    assert all(array.shape == (points,) for array in arrays)
+    complex_data = any(np.iscomplexobj(array) for array in arrays)
+
+    header = [
+        f"Title: {title}",
+        "Date: Thu Jan  1 00:00:00  1970",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if complex_data else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+        *(f"\t{index}\t{name}\t{variable_type(name)}" for index, name in enumerate(names)),
+        "Binary:",
+    ]
+
+    # Point-major, and a complex plot stores every value as a pair, the scale included
+    if complex_data:
+        values = np.stack([array.astype(complex) for array in arrays], axis=1)
+        data = np.stack([values.real, values.imag], axis=2)
+    else:
+        data = np.stack(arrays, axis=1)
+    path.write_bytes(("\n".join(header) + "\n").encode("latin-1") + data.astype("<f8").tobytes())
+    return path
+
+
+def write_run(folder, run):
+    for name, (plotname, columns) in run.items():
+        write_raw(folder / name, plotname, columns)
+
+
+def simulate(deck, folder):
+    # ngspice is looked up inside the test, so a machine without it reports failures, not skips
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(
+        [program, "-b", str(CASES / deck)],
+        cwd=folder, capture_output=True, text=True, timeout=120,
+    )
+    output = folder / deck.replace(".cir", ".raw")
+    if result.returncode != 0 or not output.exists():
+        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
+    return output
+
+
+def header_and_data(path):
+    data = path.read_bytes()
+    split = data.index(b"Binary:\n") + len(b"Binary:\n")
+    lines = data[:split].decode("latin-1").splitlines()
+    return [line for line in lines if not line.startswith(("Date:", "Command:"))], data[split:]
+
+
+@pytest.mark.parametrize("deck", ["rc_ac.cir", "rc_tran.cir", "post_divider_dc.cir"])
+def test_writer_matches_ngspice(tmp_path, deck):
+    made = simulate(deck, tmp_path)
+    plots = raw.read(made)
+    assert len(plots) == 1
+    plot = plots[0]
+
+    copy = write_raw(tmp_path / "copy.raw", plot.name, plot.vectors, title=plot.title)
+    assert header_and_data(copy) == header_and_data(made)
+
+    again = raw.read(copy)[0]
+    assert (again.name, again.flags, again.scale) == (plot.name, plot.flags, plot.scale)
+    for name, vector in plot.vectors.items():
+        assert np.array_equal(again.get(name), vector)
+
+
+# Running the post script
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def parse_figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        name, value = match.groups()
+        assert name not in found, f"{name} is printed twice"
+        found[name] = float(value)
+    return found
+
+
+def run_post(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.main([bench])
+    return parse_figures(capsys.readouterr().out)
+
+
+def run_failing(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(SystemExit) as caught:
+        post.main([bench])
+    # A message string exits with status 1
+    assert caught.value.code not in (None, 0)
+    return parse_figures(capsys.readouterr().out)
+
+
+# function
+
+FUNCTION_END = 562e-6
+FUNCTION_OFFSET = 6e-3
+
+
+def triangle(time, center, half_width, height):
+    return height * np.clip(1 - np.abs(time - center) / half_width, 0, None)
+
+
+def plateau(time, start, stop, height, edge=10e-9):
+    return np.interp(time, [start - edge, start, stop, stop + edge], [0, height, height, 0])
+
+
+def function_run(off_window=1, offset=-FUNCTION_OFFSET):
+    start, stop = post.FUNCTION_SETTLED[off_window]
+    hold = (start - 2e-6, min(stop + 1e-6, FUNCTION_END))
+
+    # Spikes close outside two settled windows, then the range and load events
+    bumps = [
+        (109e-6, 0.5e-6, 0.100),
+        (121e-6, 0.5e-6, 0.100),
+        (270e-6, 8e-6, -0.030),
+        (345e-6, 3e-6, 0.050),
+        (395e-6, 10e-6, -0.025),
+        (490e-6, 8e-6, -0.040),
+    ]
+    marks = [center + shift for center, width, _ in bumps for shift in (-width, 0, width)]
+    marks += [hold[0] - 10e-9, hold[0], hold[1], hold[1] + 10e-9]
+    time = np.unique(np.concatenate((np.linspace(0, FUNCTION_END, 5621), marks)))
+    time = time[time <= FUNCTION_END]
+
+    vout = NOMINAL + plateau(time, *hold, offset)
+    for center, width, height in bumps:
+        vout += triangle(time, center, width, height)
+    edges = [0, 260e-6, 260.01e-6, 340e-6, 340.01e-6, 480e-6, 480.01e-6]
+    range_pin = np.interp(time, edges, [1.8, 1.8, 0, 0, 1.8, 1.8, 0])
+    return {"function.raw": ("Transient Analysis", {"time": time, "v(vout)": vout, "v(range)": range_pin})}
+
+
+def test_function_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, function_run())
+    found = run_post("function", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx({
+        "vout_err_pct": 0.5,
+        "range_fall_peak_mv": 30,
+        "range_rise_peak_mv": 50,
+        "range_fall_again_peak_mv": 40,
+        "load_after_wait_drop_mv": 25,
+    }, rel=1e-4)
+
+
+@pytest.mark.parametrize("window", range(len(post.FUNCTION_SETTLED)))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_function_error_in_each_window(tmp_path, monkeypatch, capsys, window, sign):
+    write_run(tmp_path, function_run(window, sign * FUNCTION_OFFSET))
+    found = run_post("function", tmp_path, monkeypatch, capsys)
+    assert found["vout_err_pct"] == pytest.approx(100 * FUNCTION_OFFSET / NOMINAL, rel=1e-4)
+
+
+# accuracy
+
+def dc_sweep(conductance, vout, gate):
+    return ("DC transfer characteristic", {
+        "v(v-sweep)": conductance, "v(vout)": vout, "v(xdut.xcore.vg1)": gate, "v(gload)": conductance,
+    })
+
+
+def accuracy_run(fast_start=83.33e-6, fast_stop=16.667e-3, lp_stop=1.6667e-3, descending=False):
+    points = 200
+    fast = [np.linspace(fast_start, fast_stop, points), np.linspace(1.21, 1.19, points),
+            np.linspace(1.45, 1.10, points)]
+    if descending:
+        fast = [column[::-1] for column in fast]
+    lp = [np.linspace(83.33e-6, lp_stop, points), np.linspace(1.215, 1.200, points),
+          np.linspace(1.50, 0.95, points)]
+    return {"accuracy_fast.raw": dc_sweep(*fast), "accuracy_lp.raw": dc_sweep(*lp)}
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_accuracy_figures(tmp_path, monkeypatch, capsys, descending):
+    # The highest deviation is in the low-power file and the lowest in the fast one
+    write_run(tmp_path, accuracy_run(descending=descending))
+    found = run_post("accuracy", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx({
+        "vout_dev_max_pct": 100 * (1.215 / NOMINAL - 1),
+        "vout_dev_min_pct": 100 * (1.19 / NOMINAL - 1),
+        "vgate_full_load_v": 1.10,
+    }, rel=1e-4)
+
+
+@pytest.mark.parametrize("sweep", [
+    {"fast_stop": 10e-3},
+    {"lp_stop": 1.0e-3},
+    {"fast_start": 0.5e-3},
+], ids=["fast_short", "lp_short", "fast_late_start"])
+def test_accuracy_partial_sweep_fails(tmp_path, monkeypatch, capsys, sweep):
+    write_run(tmp_path, accuracy_run(**sweep))
+    assert run_failing("accuracy", tmp_path, monkeypatch, capsys) == {}
+
+
+# psr
+
+PSR_FREQUENCY = 10e3 * 10 ** (np.arange(81) / 20)
+PSR_CORNER = 200e3
+
+# |H| at 1 MHz for (enhancer on, enhancer off)
+PSR_LEVELS = {
+    ("fast", "res"): (0.10, 0.20),
+    ("fast", "sink"): (0.05, 0.40),
+    ("lp", "res"): (0.03, 0.30),
+    ("lp", "sink"): (0.06, 0.15),
+}
+
+
+def first_order(level_at_1mhz):
+    shape = 1 / (1 + 1j * PSR_FREQUENCY / PSR_CORNER)
+    return shape * level_at_1mhz / abs(1 / (1 + 1j * 1e6 / PSR_CORNER))
+
+
+def psr_run(levels=PSR_LEVELS):
+    run = {}
+    for (mode, load), (on, off) in levels.items():
+        run[f"psr_{mode}_{load}.raw"] = ("AC Analysis", {
+            "frequency": PSR_FREQUENCY, "v(vout_on)": first_order(on), "v(vout_off)": first_order(off),
+        })
+    return run
+
+
+def db(level):
+    return 20 * math.log10(level)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["worse_on_in_res", "worse_on_in_sink"])
+def test_psr_figures(tmp_path, monkeypatch, capsys, swap):
+    levels = dict(PSR_LEVELS)
+    if swap:
+        levels = {(mode, {"res": "sink", "sink": "res"}[load]): level for (mode, load), level in levels.items()}
+    write_run(tmp_path, psr_run(levels))
+    found = run_post("psr", tmp_path, monkeypatch, capsys)
+
+    expected = {}
+    for (mode, load), (on, off) in levels.items():
+        expected[f"psr_{mode}_{load}_db"] = db(on)
+        expected[f"psr_{mode}_{load}_off_db"] = db(off)
+    expected.update({
+        "psr_fast_db": db(0.10), "psr_fast_off_db": db(0.40),
+        "psr_lp_db": db(0.06), "psr_lp_off_db": db(0.30),
+    })
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+# loop
+
+LOOP_CASES = [
+    f"{mode}_{load}_{current}_{capacitor}"
+    for mode, currents in (("fast", ("0p1ma", "2ma", "20ma")), ("lp", ("0p1ma", "2ma")))
+    for load in ("res", "sink")
+    for current in currents
+    for capacitor in ("0pf", "100pf")
+]
+LOOP_FREQUENCY = 10 * 10 ** (np.arange(161) / 20)
+DC_GAIN = 1000
+FIRST_POLE = 100
+
+
+def return_ratio(freq, second_pole):
+    return DC_GAIN / ((1 + 1j * freq / FIRST_POLE) * (1 + 1j * freq / second_pole))
+
+
+def analytic_margin(second_pole):
+    crossover = 10 ** brentq(lambda exponent: abs(return_ratio(10 ** exponent, second_pole)) - 1,
+                             math.log10(FIRST_POLE), 9)
+    return 180 - math.degrees(math.atan(crossover / FIRST_POLE)) - math.degrees(math.atan(crossover / second_pole))
+
+
+def second_poles(base, worst):
+    poles = {case: base * 1.1 ** index for index, case in enumerate(LOOP_CASES)}
+    poles.update(worst or {})
+    return poles
+
+
+def loop_run(vb_worst=None, fb_worst=None, drive=1.0, sign=1):
+    vb_poles, fb_poles = second_poles(100e3, vb_worst), second_poles(200e3, fb_worst)
+    injected = np.full(len(LOOP_FREQUENCY), drive, dtype=complex)
+    run = {}
+    for case in LOOP_CASES:
+        run[f"loop_{case}.raw"] = ("AC Analysis", {
+            "frequency": LOOP_FREQUENCY,
+            "v(vb_ea)": -sign * injected * return_ratio(LOOP_FREQUENCY, vb_poles[case]),
+            "v(vb_core)": injected,
+            "v(fb_div)": -sign * injected * return_ratio(LOOP_FREQUENCY, fb_poles[case]),
+            "v(fb_ea)": injected,
+        })
+    return run
+
+
+def expected_loop(vb_worst=None, fb_worst=None):
+    vb_margins = {case: analytic_margin(pole) for case, pole in second_poles(100e3, vb_worst).items()}
+    fb_margins = {case: analytic_margin(pole) for case, pole in second_poles(200e3, fb_worst).items()}
+    expected = {f"pm_{case}_deg": margin for case, margin in vb_margins.items()}
+    for mode in ("fast", "lp"):
+        expected[f"pm_{mode}_deg"] = min(margin for case, margin in vb_margins.items() if case.startswith(mode + "_"))
+        expected[f"pm_fb_{mode}_deg"] = min(margin for case, margin in fb_margins.items() if case.startswith(mode + "_"))
+    return expected
+
+
+def test_loop_cases_are_twenty():
+    assert len(LOOP_CASES) == len(set(LOOP_CASES)) == 20
+
+
+LOOP_WORST = [
+    ({"fast_res_0p1ma_0pf": 30e3, "lp_sink_2ma_100pf": 60e3}, {"fast_sink_20ma_100pf": 45e3, "lp_res_0p1ma_0pf": 70e3}),
+    ({"fast_sink_2ma_100pf": 60e3, "lp_res_0p1ma_0pf": 30e3}, {"fast_res_0p1ma_0pf": 70e3, "lp_sink_2ma_100pf": 45e3}),
+    ({"fast_sink_20ma_0pf": 30e3, "lp_res_2ma_100pf": 40e3}, {"fast_res_2ma_0pf": 45e3, "lp_sink_0p1ma_0pf": 45e3}),
+]
+
+
+@pytest.mark.parametrize("vb_worst, fb_worst", LOOP_WORST, ids=["first_last", "last_first", "middle"])
+@pytest.mark.parametrize("drive", [1.0, 0.5 * np.exp(0.3j)], ids=["unit", "complex"])
+def test_loop_figures(tmp_path, monkeypatch, capsys, vb_worst, fb_worst, drive):
+    write_run(tmp_path, loop_run(vb_worst, fb_worst, drive))
+    found = run_post("loop", tmp_path, monkeypatch, capsys)
+    expected = expected_loop(vb_worst, fb_worst)
+    assert found == pytest.approx(expected, abs=0.1)
+
+    # The chosen cases really are the worst, by a clear step
+    for mode in ("fast", "lp"):
+        vb_case = next(case for case in vb_worst if case.startswith(mode + "_"))
+        assert expected[f"pm_{mode}_deg"] == analytic_margin(vb_worst[vb_case])
+        others = [expected[f"pm_{case}_deg"] for case in LOOP_CASES if case.startswith(mode + "_") and case != vb_case]
+        assert min(others) > expected[f"pm_{mode}_deg"] + 5
+
+
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_worst_in_any_file(tmp_path, monkeypatch, capsys, case):
+    mode = case.split("_")[0]
+    write_run(tmp_path, loop_run({case: 30e3}))
+    found = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert found[f"pm_{mode}_deg"] == pytest.approx(analytic_margin(30e3), abs=0.1)
+    assert found[f"pm_{mode}_deg"] == pytest.approx(30.66, abs=0.1)
+
+
+def test_loop_sign(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, loop_run(sign=-1))
+    found = run_post("loop", tmp_path, monkeypatch, capsys)
+    expected = expected_loop()
+    for name in ("pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg", "pm_fast_res_2ma_0pf_deg"):
+        assert abs(found[name] - expected[name]) > 90, name
+
+
+def test_loop_without_crossover_fails(tmp_path, monkeypatch, capsys):
+    run = loop_run()
+    _, columns = run["loop_lp_res_2ma_0pf.raw"]
+    columns["v(vb_ea)"] = columns["v(vb_ea)"] / 1e4
+    write_run(tmp_path, run)
+    assert "pm_lp_deg" not in run_failing("loop", tmp_path, monkeypatch, capsys)
+
+
+# Every bench: good run and broken runs
+
+GOOD_RUNS = {
+    "function": function_run,
+    "accuracy": accuracy_run,
+    "psr": psr_run,
+    "loop": loop_run,
+}
+
+FIGURES = {
+    "function": {"vout_err_pct", "range_fall_peak_mv", "range_rise_peak_mv", "range_fall_again_peak_mv",
+                 "load_after_wait_drop_mv"},
+    "accuracy": {"vout_dev_max_pct", "vout_dev_min_pct", "vgate_full_load_v"},
+    "psr": {f"psr_{mode}{part}_db" for mode in ("fast", "lp")
+            for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off")},
+    "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
+             | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}),
+}
+
+NEEDED_VECTOR = {
+    "function": "v(vout)",
+    "accuracy": "v(gload)",
+    "psr": "v(vout_on)",
+    "loop": "v(vb_core)",
+}
+
+# Damaged file and the figures that depend on it
+DAMAGED = [
+    ("function", "function.raw", FIGURES["function"]),
+    ("accuracy", "accuracy_fast.raw", FIGURES["accuracy"]),
+    ("accuracy", "accuracy_lp.raw", {"vout_dev_max_pct", "vout_dev_min_pct"}),
+    ("psr", "psr_fast_res.raw", {"psr_fast_res_db", "psr_fast_res_off_db", "psr_fast_db", "psr_fast_off_db"}),
+    ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db"}),
+    ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg"}),
+    ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg"}),
+]
+
+
+@pytest.mark.parametrize("bench", GOOD_RUNS)
+def test_good_run_prints_every_figure(tmp_path, monkeypatch, capsys, bench):
+    write_run(tmp_path, GOOD_RUNS[bench]())
+    assert set(run_post(bench, tmp_path, monkeypatch, capsys)) == FIGURES[bench]
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no_vector"])
+@pytest.mark.parametrize("bench, name, dependent", DAMAGED, ids=[f"{bench}-{name}" for bench, name, _ in DAMAGED])
+def test_damaged_run_fails(tmp_path, monkeypatch, capsys, bench, name, dependent, damage):
+    run = GOOD_RUNS[bench]()
+    assert name in run
+    if damage == "missing":
+        del run[name]
+    elif damage == "no_vector":
+        del run[name][1][NEEDED_VECTOR[bench]]
+    write_run(tmp_path, run)
+
+    if damage == "truncated":
+        path = tmp_path / name
+        data = path.read_bytes()
+        path.write_bytes(data[:len(data) * 2 // 3])
+
+    printed = run_failing(bench, tmp_path, monkeypatch, capsys)
+    assert not set(printed) & dependent
+
+
+def test_unset_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as caught:
+        post.main(["psr"])
+    assert caught.value.code not in (None, 0)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("argv", [[], ["no_such_bench"], ["psr", "loop"]])
+def test_bad_arguments_fail(argv, capsys):
+    with pytest.raises(SystemExit) as caught:
+        post.main(argv)
+    assert caught.value.code not in (None, 0)
+    assert capsys.readouterr().out == ""

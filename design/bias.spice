@@ -51,8 +51,8 @@ xc_pb PB VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xoff_pb PB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate, one std-VT diode above the lvt cascode leaves about 0.15 V on node X
-xcas_p NCAS PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcas_n NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas_p NCAS PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas_n NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_ncas NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * soft start on VREF, reset while EN is low

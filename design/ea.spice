@@ -2,12 +2,13 @@
 
 .subckt boaquell_ea VIN VSS INP INN VB VOUT INJ_L INJ_R PB NCAS ENI PARK2
 
-* tail, 4 x 1 uA, three units parked in the low-power range
+* tail, 4 x 1 uA, two units parked in the low-power range
+* The low-power range keeps 2 uA, not 1 uA, because the enhancer's constant current in the
+* diode loads would otherwise multiply each mirror's mismatch at the input by four.
 xtail1 TAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail2 TAIL PB tail_s2 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 TAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail3 TAIL PB tail_s3 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail4 TAIL PB tail_s4 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw2 tail_s2 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw3 tail_s3 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw4 tail_s4 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

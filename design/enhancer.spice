@@ -5,10 +5,10 @@
 * high-pass
 * Cin is five times the pair's gate load, so that load does not pull the corner below 2 MHz.
 xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=14
+xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=16
 
-* tail 3 uA
-xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail 2.25 uA
+xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * degenerated pair, own well on the tail
 * The source resistors make gm near 1/Rs, so the injected current follows a resistor ratio.

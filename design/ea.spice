@@ -21,12 +21,12 @@ xload_l INJ_L INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=1
 xload_r INJ_R INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * left side to the PMOS pull-up, ratio 1.5
-* The left leg is cascoded like the right one, so both NMOS mirrors see the same VDS
-* and the systematic offset between the ranges stays near 0.4 %.
+* The left leg is cascoded like the right one, so both NMOS mirrors see the same VDS.
 xcasc_l PD NCAS XL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir_l XL INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpd PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpu VB PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* A wide PMOS mirror lets VB rise to within about 0.1 V of VIN, which light loads at 105 C need.
+xpd PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpu VB PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * right side to the cascoded pull-down, ratio 1.5
 xmir_r X INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=5 ad=2.18 as=2.18 pd=15.58 ps=15.58

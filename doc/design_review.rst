@@ -43,14 +43,15 @@ corner) unless another corner is named.
        the DC level of VOUT. ``tests/test_netlists.py`` compares the bench's
        copies of the top with the top-level netlist.
      - pm_fast and pm_lp, with pm_fb_fast_deg and pm_fb_lp_deg printed
-       beside them. The FB break reads about 73 and 82 degrees (fast and low
-       power) where the VB break reads about 50 and 49.
+       beside them. The FB break reads about 74 and 78 degrees (fast and low
+       power) where the VB break reads about 51 and 48.
    * - 3
      - The lvt pass device leaks about 0.9 mA at ff and 105 C. VOUT then
        rises at light load, and EN low no longer turns the output off.
      - serious
      - A 110 um replica of the pass device is held off, and its leakage is
-       mirrored 1 to 30 into VOUT as a bleeder that stays on while EN is low.
+       mirrored 1 to 40 into VOUT, and 1 to 75 in the fast range, as a bleeder
+       that stays on while EN is low.
        The pass device uses L = 0.35 um.
      - ``accuracy`` at 0.1 mA and ff_hot (vout_high, vout_low), ``iq`` at tt
        and ``startup`` from EN low.
@@ -81,8 +82,8 @@ corner) unless another corner is named.
        its gain runs from 1.6 times typical at ss_cold to 0.63 times at
        ff_hot.
      - minor
-     - The pair is degenerated with res_high_po on a 3 uA tail, with Cin of
-       about 5 pF and Rin of about 13 kohm. The gain is not yet set by a
+     - The pair is degenerated with res_high_po on a 2.25 uA tail, with Cin of
+       about 5 pF and Rin of about 16 kohm. The gain is not yet set by a
        resistor ratio over corners.
      - psr_fast and psr_lp at every corner. The crossings run is not built
        yet.
@@ -97,7 +98,7 @@ corner) unless another corner is named.
        several microseconds. An RC edge released them within a fraction of a
        microsecond and gave a 235 mV spike.
      - ``function`` changes RANGE at 2 mA in both directions and prints
-       range_fall_peak_mv and range_rise_peak_mv (about 30 mV each).
+       range_fall_peak_mv and range_rise_peak_mv (30 and 35 mV).
    * - 8
      - With EN low a 1 mA ideal sink drags VOUT below ground until the drain
        junction breaks down near -12 V.
@@ -112,7 +113,7 @@ corner) unless another corner is named.
      - Each follower slice runs at 9 uA, giving 36 uA in the fast range.
      - ``loop`` at ff_hot.
 
-Note that with no load the output sits near 1.22 V at tt. The pass slices
+Note that with no load the output sits near 1.21 V at tt. The pass slices
 then leak more than the bleeder and divider take, because the gate cannot
 reach VIN. The specification states accuracy from 0.1 mA, where the output
 regulates.
@@ -134,9 +135,9 @@ and nothing was simulated for either when it was raised.
    * - A
      - Resistor loads damp the output, so the stability and PSR rows can pass
        while a constant-current load fails. In the fast range at 20 mA and
-       100 pF the margin is 76 degrees with a resistor load and 50 degrees
+       100 pF the margin is 77 degrees with a resistor load and 51 degrees
        with a transistor current sink. Before the fix the sink case read
-       23 degrees and the resistor case 41.
+       23 degrees and the resistor case 41 (first compensation).
      - ``loop``, ``psr`` and ``load_step`` run both a resistor load and an
        NMOS current sink (a 1 to 100 mirror fed by a bench reference). Each
        row reports the worse of the two.
@@ -144,8 +145,9 @@ and nothing was simulated for either when it was raised.
    * - B
      - The output collapses if the load rises to 20 mA as soon as RANGE goes
        high, because the slices are released slowly.
-     - The datasheet requires the load to stay at 2 mA or less until 40 us
-       after RANGE rises, and to be 2 mA or less before RANGE falls.
+     - The load must stay at 2 mA or less until 40 us after RANGE rises,
+       and must be 2 mA or less before RANGE falls. The README states this
+       rule, and the datasheet will.
      - ``function`` applies 20 mA exactly 40 us after RANGE rises at every
        corner and prints load_after_wait_drop_mv. The settled window after
        that step counts in vout_err_pct (function_tt, function).

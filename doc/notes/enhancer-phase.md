@@ -4,11 +4,11 @@ With Cin of 1 pF and Rin of 33 kohm, switching the enhancer on improved PSR at 1
 
 ## Cause
 
-The pair's gate (100 um² for matching) loads the high-pass node with about 0.8 pF, which pulled the corner down to about 1.9 MHz. At 1 MHz the injected current then led VIN by only about 30 degrees. We measured the current that would cancel the output ripple by injecting a test current at the diode loads with VIN quiet: it must lead VIN by about 100 degrees in the fast range and 120 degrees in the low-power range, with about 2.5 uA for each volt of ripple. An injection 70 degrees away from that cannot cancel much, whatever its size.
+The pair's gate (100 um² for matching) loads the high-pass node with about 0.8 pF, which pulled the corner down to about 1.9 MHz. At 1 MHz the injected current then led VIN by only about 30 degrees. We measured the current that would cancel the output ripple by injecting a test current at the diode loads with VIN quiet: it must lead VIN by about 100 degrees in the fast range and 120 degrees in the low-power range, with 1.5 to 2.5 uA for each volt of ripple depending on the compensation. An injection 70 degrees away from that cannot cancel much, whatever its size.
 
 ## Fix
 
-Cin was raised to about 5 pF, so the gate load no longer sets the corner, and Rin lowered to about 13 kohm. The tail went from 1 to 3 uA and the source resistors from 32 to 5 kohm to restore the gain. The enhancer now gives about 3.4 dB in the fast range and 2.6 dB in the low-power range (signoff sim, typical corner, worse of resistor and current-sink load).
+Cin was raised to about 5 pF, so the gate load no longer sets the corner, and Rin lowered to about 16 kohm. The tail went from 1 to 2.25 uA and the source resistors from 32 to about 5 kohm to restore the gain. The enhancer now improves PSR at 1 MHz by about 3 to 4 dB in both ranges (psr bench, with and without the enhancer, signoff sim, typical corner, worse of resistor and current-sink load). A 3 uA tail gained another 0.5 dB but cost accuracy in the low-power range (see the note on low-power mismatch).
 
 ## Still open
 

@@ -4,8 +4,8 @@ With no external load the output settles near 1.22 V in both ranges at the typic
 
 ## Cause
 
-The pass device must be almost off at no load. Its gate can come no closer to VIN than the pull-up's saturation voltage (about 0.1 V), and at VSG = 0.1 V the 5.5 mm lvt device conducts several tens of microamperes. The divider (1 uA) and the bleeder (about 3 uA at the typical corner) take less than that, so VOUT rises until the pass device runs out of VSD.
+The pass device must be almost off at no load. Its gate can come no closer to VIN than the pull-up's saturation voltage (about 0.1 V), and at VSG = 0.1 V the 5.5 mm lvt device conducts several tens of microamperes. The divider (1 uA) and the bleeder (about 4 uA in the low-power range and 7 uA in the fast range at the typical corner) take less than that, so VOUT rises until the pass device runs out of VSD.
 
 ## Status
 
-Not fixed. The specification's accuracy starts at 0.1 mA, where the output regulates, and the iq rows are met at no load. Raising the bleeder to cover this would cost about 40 uA at the typical corner, more than the low-power budget allows. The datasheet must state the 0.1 mA minimum load.
+Not fixed. The specification's accuracy starts at 0.1 mA, where the output regulates, and the iq rows are met at no load. Raising the bleeder to cover this would cost tens of microamperes at the typical corner, more than the low-power budget allows. The datasheet must state the 0.1 mA minimum load.

@@ -1,0 +1,15 @@
+# Gate headroom at the two corners
+
+At ff, 1.95 V and 105 C the output leaves regulation at light load (7 % high at 0.1 mA and 1.95 V), and at ss, 1.6 V and -40 C the fast-range PSR at 20 mA falls to about -15 dB (signoff sim at each corner).
+
+## Cause
+
+Both come from the range that VB must cover. At ss_cold and 20 mA the pass gate sits at 0.86 V and the follower needs about 0.62 V, so VB is near 0.24 V. The EA's cascoded pull-down needs about 0.3 V, so it leaves saturation there, the EA loses its gain and the loop no longer helps the supply rejection. At ff_hot and light load the lvt pass device leaks about 0.9 mA at VSG = 0 and several mA at VSG = 0.07 V, so its gate must come within about 30 mV of VIN. The follower still conducts a few microamperes at a VSG of 0.1 V, so VB must reach VIN less about 0.1 V, which is the top of the EA's output.
+
+## What was tried
+
+A PMOS output mirror with five times the W/L (same area) lets VB rise about 50 mV higher and took the ff_hot function error from 10.5 % to 3.0 %. It is in the design. A narrower follower (15 um and 10 um instead of 30 um) puts the gate higher for the same VB and brought vout_high at ff_hot down to 3.4 % and 2.0 %, but it lowers VB at ss_cold by the same amount and the fast-range PSR there fell to -6.5 dB and -3.6 dB. It was not kept. A larger fast-range bleeder (1 to 100) gained only 0.3 % at ff_hot.
+
+## Next
+
+The cascode bias should track the follower so that node X sits lower at the cold corner, or the pass device should be wider so that its gate sits higher at 20 mA. Each must be checked at both corners.

@@ -4,7 +4,7 @@ With the bleeder mirrored 1 to 30 from its replica, VOUT rose to 1.44 V at 1 mA 
 
 ## Cause
 
-The bleeder sank about 0.85 times the pass device's off current at ff_hot, because its replica runs at a larger VSD than the pass device and its mirror leaves weak inversion there. The pass gate also cannot reach VIN exactly, so the four active slices leak about twice their off current at light load. One active slice with three parked ones at VIN leaks about 1.3 times.
+The bleeder sank about 0.85 times the pass device's off current at ff_hot (a one-off operating-point run of the bleeder and four pass slices, not kept), because its replica runs at a larger VSD than the pass device and its mirror leaves weak inversion there. The pass gate also cannot reach VIN exactly, so the four active slices leak about twice their off current at light load. One active slice with three parked ones at VIN leaks about 1.3 times.
 
 ## Fix
 

@@ -4,7 +4,7 @@ With Cin of 1 pF and Rin of 33 kohm, switching the enhancer on improved PSR at 1
 
 ## Cause
 
-The pair's gate (100 um² for matching) loads the high-pass node with about 0.8 pF, which pulled the corner down to about 1.9 MHz. At 1 MHz the injected current then led VIN by only about 30 degrees. We measured the current that would cancel the output ripple by injecting a test current at the diode loads with VIN quiet: it must lead VIN by about 100 degrees in the fast range and 120 degrees in the low-power range, with 1.5 to 2.5 uA for each volt of ripple depending on the compensation. An injection 70 degrees away from that cannot cancel much, whatever its size.
+The pair's gate (100 um² for matching) loads the high-pass node with about 0.8 pF, which pulled the corner down to about 1.9 MHz. At 1 MHz the injected current then led VIN by only about 30 degrees. We found the current that would cancel the output ripple by injecting a test current at the diode loads with VIN quiet (a one-off AC run on a copy of the top, not kept in the project): it must lead VIN by about 100 degrees in the fast range and 120 degrees in the low-power range, with 1.5 to 2.5 uA for each volt of ripple depending on the compensation. An injection 70 degrees away from that cannot cancel much, whatever its size.
 
 ## Fix
 

@@ -8,6 +8,8 @@ Both come from the range that VB must cover. At ss_cold and 20 mA the pass gate 
 
 ## What was tried
 
+Each figure here is from signoff sim on a copy of the project with the changed sizes (not kept), except where the design now holds the change.
+
 A PMOS output mirror with five times the W/L (same area) lets VB rise about 50 mV higher and took the ff_hot function error from 10.5 % to 3.0 %. It is in the design. A narrower follower (15 um and 10 um instead of 30 um) puts the gate higher for the same VB and brought vout_high at ff_hot down to 3.4 % and 2.0 %, but it lowers VB at ss_cold by the same amount and the fast-range PSR there fell to -6.5 dB and -3.6 dB. It was not kept. A larger fast-range bleeder (1 to 100) gained only 0.3 % at ff_hot.
 
 ## Next

@@ -12,4 +12,4 @@ Cc was raised to about 9.8 pF, C1 to about 7.2 pF and R1 lowered to about 3.3 ko
 
 ## Cost
 
-The same change lowers the loop gain at 1 MHz, so PSR in the fast range fell from about -24.6 dB to -21.7 dB. A sweep of Cc, C1 and R1 at the typical corner found no point with 45 degrees in both ranges and better than about -23 dB in the fast range.
+The same change lowers the loop gain at 1 MHz, so PSR in the fast range fell from about -24.6 dB to -21.7 dB. A sweep of Cc, C1 and R1 (signoff sim at the typical corner on copies of the project with the changed sizes, not kept) found no point with 45 degrees in both ranges and better than about -23 dB in the fast range.

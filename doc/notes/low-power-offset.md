@@ -8,4 +8,4 @@ The two current paths from the diode loads to VB did not have the same gain. The
 
 ## Fix
 
-The left NMOS leg was cascoded like the right one, so both mirrors see the same VDS, and the PMOS mirror became pfet_01v8_lvt with L = 10 um. The two ranges now differ by about 0.4 %.
+The left NMOS leg was cascoded like the right one, so both mirrors see the same VDS, and the PMOS mirror became pfet_01v8_lvt. The accuracy bench now reads +0.79 % and +0.12 % as the highest and lowest VOUT over both ranges from 0.1 mA to full load (signoff sim, typical corner).

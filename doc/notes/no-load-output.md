@@ -1,6 +1,6 @@
 # Output rises at no load
 
-With no external load the output settles near 1.22 V in both ranges at the typical corner (iq bench), where the loop should hold 1.20 V.
+With no external load the output settles near 1.21 V in both ranges at the typical corner (iq bench, signoff sim), where the loop should hold 1.20 V.
 
 ## Cause
 

@@ -94,8 +94,8 @@ corner) unless another corner is named.
      - serious
      - Four buffer and pass slices keep the same current density in both
        ranges. Slices 2 to 4 are parked and released by a control node
-       charged by about 0.1 uA into 6 pF, which stretches each change over
-       several microseconds. An RC edge released them within a fraction of a
+       charged by a few tenths of a microampere into 6 pF, which stretches
+       each change over several microseconds. An RC edge released them within a fraction of a
        microsecond and gave a 235 mV spike.
      - ``function`` changes RANGE at 2 mA in both directions and prints
        range_fall_peak_mv and range_rise_peak_mv (30 and 35 mV).

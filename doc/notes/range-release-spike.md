@@ -8,4 +8,4 @@ The follower's drain switch and the park switch each change over about 100 mV of
 
 ## Fix
 
-The control node of slices 2 to 4 (ON2) is now charged and discharged by about 0.1 uA from the bias lines into 6 pF, so it ramps linearly and the release takes several microseconds. The peak is now about 30 mV in either direction. The slices are released about 25 us after RANGE rises, so the load may exceed 2 mA only 40 us after RANGE rises, and the function bench applies 20 mA exactly then.
+The control node of slices 2 to 4 (ON2) is now charged and discharged by a few tenths of a microampere from the bias lines (about 0.4 uA at tt) into 6 pF, so it ramps linearly and the release takes several microseconds. The peak is now 30 to 35 mV in either direction. The parked gates start to leave VIN about 10 us after RANGE rises at tt and ff_hot and 4 us at ss_cold, and have settled well before 40 us (function bench, signoff sim at each corner). The load may therefore exceed 2 mA only 40 us after RANGE rises, and the function bench applies 20 mA exactly then.

@@ -38,7 +38,7 @@ xoff_ibias IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * NMOS line filter
 * The bench's IBIAS source couples VIN ripple into the diode, so the mirrored line is
-* low-passed to VSS at about 30 kHz before any mirror sees it.
+* low-passed to VSS near 190 kHz before any mirror sees it.
 xc_ibias IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xr_nb IBIAS NB VSS sky130_fd_pr__res_high_po w=0.35 l=180
 xc_nb NB VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -50,7 +50,7 @@ xr_pb pb_raw PB VSS sky130_fd_pr__res_high_po w=0.35 l=180
 xc_pb PB VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xoff_pb PB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode gate, one std-VT diode above the lvt cascode leaves about 0.15 V on node X
+* cascode gate, one std-VT diode above the lvt cascode leaves 0.15 to 0.2 V on node X
 xcas_p NCAS PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcas_n NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_ncas NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -11,7 +11,8 @@ xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=16
 xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * degenerated pair, own well on the tail
-* The source resistors make gm near 1/Rs, so the injected current follows a resistor ratio.
+* The source resistors are light (about 5 kohm against a 1/gm near 25 kohm), so the gain
+* still follows gm over the corners.
 xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xhp INJ_R VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58

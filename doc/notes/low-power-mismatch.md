@@ -8,4 +8,4 @@ The enhancer's pair is not switched by RANGE, so in the low-power range its 1.5 
 
 ## Fix
 
-The EA keeps 2 uA of tail in the low-power range (two of its four units parked instead of three), and the enhancer tail came down to 2.25 uA with Rin raised to about 16 kohm to keep its gain. The highest VOUT is now +2.4 % at three sigma and the lowest -1.0 %, and iq_lp is 23.6 uA (signoff sim, typical corner). A PMOS output mirror of standard-VT devices was also tried for its lower gm/ID (signoff sim on a copy of the project, not kept). It matched better but could not lift VB high enough, and VOUT rose by 6 % at light load.
+The EA keeps 2 uA of tail in the low-power range (two of its four units parked instead of three), and the enhancer tail came down to 2.25 uA with Rin raised to about 16 kohm to keep its gain. The highest VOUT is now +2.4 % at three sigma and the lowest -1.4 %, and iq_lp is 23.6 uA (signoff sim, typical corner). A PMOS output mirror of standard-VT devices was also tried for its lower gm/ID (signoff sim on a copy of the project, not kept). It matched better but could not lift VB high enough, and VOUT rose by 6 % at light load.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := function accuracy psr loop load_step startup iq
 
-.PHONY: all packages benches test pytest signoff crossings clean
+.PHONY: all packages benches test pytest signoff clean
 
 all: packages benches
 

@@ -69,15 +69,10 @@ def function():
 
 # accuracy
 
-def _dc(name):
-    plot = raw.plot(_folder() / name, "dc transfer")
-    return plot
-
-
 def accuracy():
     deviations, gate_full_load = [], None
     for name, full_load in (("accuracy_fast.raw", 20e-3), ("accuracy_lp.raw", 2e-3)):
-        plot = _dc(name)
+        plot = raw.plot(_folder() / name, "dc transfer")
         vout, conductance = plot.get("v(vout)"), plot.get("v(gload)")
         # The load is a conductance sized for its current at 1.2 V.
         reach = NOMINAL * conductance

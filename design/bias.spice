@@ -23,8 +23,9 @@ xc_park2 PARK2 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * slices 2 to 4 ramp
 * A switch changes over about 100 mV of its gate, so an RC edge releases three pass slices
-* within a fraction of a microsecond. ON2 is instead charged by a few tenths of a microampere into 6 pF, which
-* stretches each park and release over several microseconds, and it is reset while EN is low.
+* within a fraction of a microsecond. ON2 is instead charged by a few tenths of a microampere
+* into 6 pF, which stretches each park and release over several microseconds, and it is reset
+* while EN is low.
 xramp_p ON2 FASTB ramp_p VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xramp_ps ramp_p PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xramp_n ON2 FASTB ramp_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

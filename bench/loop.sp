@@ -89,147 +89,46 @@ vtest vtest 0 dc 0 ac 1
 
 .control
 set filetype=binary
-* one AC run for each case: range, load kind, load current, external capacitor
-* loop_fast_res_0p1ma_0pf
-alter vgload dc=8.33333e-05
-alter isink_ref dc=0
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_res_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_res_0p1ma_100pf
-alter vgload dc=8.33333e-05
-alter isink_ref dc=0
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_res_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_res_2ma_0pf
-alter vgload dc=0.00166667
-alter isink_ref dc=0
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_res_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_res_2ma_100pf
-alter vgload dc=0.00166667
-alter isink_ref dc=0
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_res_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_res_20ma_0pf
-alter vgload dc=0.0166667
-alter isink_ref dc=0
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_res_20ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_res_20ma_100pf
-alter vgload dc=0.0166667
-alter isink_ref dc=0
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_res_20ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_0p1ma_0pf
-alter vgload dc=0
-alter isink_ref dc=1e-06
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_sink_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_0p1ma_100pf
-alter vgload dc=0
-alter isink_ref dc=1e-06
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_sink_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_2ma_0pf
-alter vgload dc=0
-alter isink_ref dc=2e-05
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_sink_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_2ma_100pf
-alter vgload dc=0
-alter isink_ref dc=2e-05
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_sink_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_20ma_0pf
-alter vgload dc=0
-alter isink_ref dc=0.0002
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_fast_sink_20ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_fast_sink_20ma_100pf
-alter vgload dc=0
-alter isink_ref dc=0.0002
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_fast_sink_20ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_res_0p1ma_0pf
-alter vrange dc=0
-alter vgload dc=8.33333e-05
-alter isink_ref dc=0
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_lp_res_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_res_0p1ma_100pf
-alter vgload dc=8.33333e-05
-alter isink_ref dc=0
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_lp_res_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_res_2ma_0pf
-alter vgload dc=0.00166667
-alter isink_ref dc=0
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_lp_res_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_res_2ma_100pf
-alter vgload dc=0.00166667
-alter isink_ref dc=0
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_lp_res_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_sink_0p1ma_0pf
-alter vgload dc=0
-alter isink_ref dc=1e-06
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_lp_sink_0p1ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_sink_0p1ma_100pf
-alter vgload dc=0
-alter isink_ref dc=1e-06
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_lp_sink_0p1ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_sink_2ma_0pf
-alter vgload dc=0
-alter isink_ref dc=2e-05
-alter cext_vb c=1e-18
-alter cext_fb c=1e-18
-ac dec 20 10 1g
-write loop_lp_sink_2ma_0pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
-* loop_lp_sink_2ma_100pf
-alter vgload dc=0
-alter isink_ref dc=2e-05
-alter cext_vb c=100p
-alter cext_fb c=100p
-ac dec 20 10 1g
-write loop_lp_sink_2ma_100pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+
+* loads by current step (0.1, 2 and 20 mA): resistor conductance and sink mirror reference
+set currents = ( "0p1" "2" "20" )
+set conductances = ( 8.33333e-05 0.00166667 0.0166667 )
+set references = ( 1e-06 2e-05 0.0002 )
+
+* one AC run for each range, load kind, load current and external capacitor
+foreach mode fast lp
+  set steps = ( 1 2 3 )
+  strcmp low_power $mode lp
+  if $low_power = 0
+    alter vrange dc=0
+    set steps = ( 1 2 )
+  end
+
+  foreach load res sink
+    strcmp resistor $load res
+    foreach step $steps
+      set current = "$currents[$step]"
+      if $resistor = 0
+        alter vgload dc=$conductances[$step]
+        alter isink_ref dc=0
+      else
+        alter vgload dc=0
+        alter isink_ref dc=$references[$step]
+      end
+
+      foreach capacitor 0 100
+        if $capacitor = 0
+          alter cext_vb c=1e-18
+          alter cext_fb c=1e-18
+        else
+          alter cext_vb c=100p
+          alter cext_fb c=100p
+        end
+        ac dec 20 10 1g
+        write loop_{$mode}_{$load}_{$current}ma_{$capacitor}pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+      end
+    end
+  end
+end
 .endc
 .end

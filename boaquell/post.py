@@ -115,6 +115,22 @@ LOOP_CASES = [f"{mode}_{load}_{current}ma_{capacitor}pf"
               for load in ("res", "sink") for current in currents for capacitor in (0, 100)]
 
 
+# The sweep starts at 10 Hz, which stands in for DC.
+LOOP_DC_FREQUENCY = 10.0
+
+
+def lowest_gain_db(sweeps, frequency=LOOP_DC_FREQUENCY):
+    if not sweeps:
+        raise ValueError("no sweeps given")
+    gains = []
+    for label, freq, gain in sweeps:
+        try:
+            gains.append(ac.at_frequency(freq, ac.db(gain), frequency))
+        except ValueError as error:
+            raise ValueError(f"sweep {label!r}: {error}") from None
+    return min(gains)
+
+
 def loop():
     found = sorted(path.stem[len("loop_"):] for path in _folder().glob("loop_*.raw"))
     if found != sorted(LOOP_CASES):
@@ -137,6 +153,8 @@ def loop():
         _print(f"pm_{mode}_deg", margin.margin_deg)
         _, margin = ac.worst_margin(sweeps["fb"][mode])
         _print(f"pm_fb_{mode}_deg", margin.margin_deg)
+        _print(f"dc_gain_{mode}_db", lowest_gain_db(sweeps["vb"][mode]))
+        _print(f"dc_gain_fb_{mode}_db", lowest_gain_db(sweeps["fb"][mode]))
 
 
 # load_step

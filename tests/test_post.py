@@ -295,8 +295,8 @@ DC_GAIN = 1000
 FIRST_POLE = 100
 
 
-def return_ratio(freq, second_pole):
-    return DC_GAIN / ((1 + 1j * freq / FIRST_POLE) * (1 + 1j * freq / second_pole))
+def return_ratio(freq, second_pole, dc_gain=DC_GAIN):
+    return dc_gain / ((1 + 1j * freq / FIRST_POLE) * (1 + 1j * freq / second_pole))
 
 
 def analytic_margin(second_pole):
@@ -311,16 +311,19 @@ def second_poles(base, worst):
     return poles
 
 
-def loop_run(vb_worst=None, fb_worst=None, drive=1.0, sign=1):
+def loop_run(vb_worst=None, fb_worst=None, drive=1.0, sign=1, vb_gains=None, fb_gains=None):
     vb_poles, fb_poles = second_poles(100e3, vb_worst), second_poles(200e3, fb_worst)
+    vb_gains, fb_gains = vb_gains or {}, fb_gains or {}
     injected = np.full(len(LOOP_FREQUENCY), drive, dtype=complex)
     run = {}
     for case in LOOP_CASES:
+        vb_ratio = return_ratio(LOOP_FREQUENCY, vb_poles[case], vb_gains.get(case, DC_GAIN))
+        fb_ratio = return_ratio(LOOP_FREQUENCY, fb_poles[case], fb_gains.get(case, DC_GAIN))
         run[f"loop_{case}.raw"] = ("AC Analysis", {
             "frequency": LOOP_FREQUENCY,
-            "v(vb_ea)": -sign * injected * return_ratio(LOOP_FREQUENCY, vb_poles[case]),
+            "v(vb_ea)": -sign * injected * vb_ratio,
             "v(vb_core)": injected,
-            "v(fb_div)": -sign * injected * return_ratio(LOOP_FREQUENCY, fb_poles[case]),
+            "v(fb_div)": -sign * injected * fb_ratio,
             "v(fb_ea)": injected,
         })
     return run
@@ -333,7 +336,16 @@ def expected_loop(vb_worst=None, fb_worst=None):
     for mode in ("fast", "lp"):
         expected[f"pm_{mode}_deg"] = min(margin for case, margin in vb_margins.items() if case.startswith(mode + "_"))
         expected[f"pm_fb_{mode}_deg"] = min(margin for case, margin in fb_margins.items() if case.startswith(mode + "_"))
+        expected[f"dc_gain_{mode}_db"] = expected[f"dc_gain_fb_{mode}_db"] = DC_GAIN_DB
     return expected
+
+
+# 1000 at 10 Hz, a tenth of the first pole, and far below the second
+DC_GAIN_DB = 60 - 10 * math.log10(1.01)
+
+
+def gain_at_10hz_db(dc_gain, second_pole):
+    return 20 * math.log10(abs(return_ratio(10.0, second_pole, dc_gain)))
 
 
 def test_loop_cases_are_twenty():
@@ -380,6 +392,50 @@ def test_loop_sign(tmp_path, monkeypatch, capsys):
         assert abs(found[name] - expected[name]) > 90, name
 
 
+LOOP_LOW_GAIN = [
+    ({"fast_res_0p1ma_0pf": 300, "lp_sink_2ma_100pf": 150}, {"fast_sink_20ma_100pf": 200, "lp_res_0p1ma_0pf": 400}),
+    ({"fast_sink_20ma_100pf": 300, "lp_res_0p1ma_0pf": 150}, {"fast_res_0p1ma_0pf": 200, "lp_sink_2ma_100pf": 400}),
+]
+
+
+@pytest.mark.parametrize("vb_gains, fb_gains", LOOP_LOW_GAIN, ids=["first_last", "last_first"])
+def test_loop_dc_gain(tmp_path, monkeypatch, capsys, vb_gains, fb_gains):
+    # A second, higher case in each range must not be picked
+    vb_gains = {**vb_gains, "fast_res_2ma_0pf": 600, "lp_sink_0p1ma_100pf": 600}
+    fb_gains = {**fb_gains, "fast_sink_2ma_0pf": 600, "lp_res_2ma_100pf": 600}
+    write_run(tmp_path, loop_run(vb_gains=vb_gains, fb_gains=fb_gains))
+    found = run_post("loop", tmp_path, monkeypatch, capsys)
+
+    for prefix, gains, base in (("dc_gain", vb_gains, 100e3), ("dc_gain_fb", fb_gains, 200e3)):
+        poles = second_poles(base, None)
+        for mode in ("fast", "lp"):
+            case = min((case for case in gains if case.startswith(mode + "_")), key=gains.get)
+            assert found[f"{prefix}_{mode}_db"] == pytest.approx(gain_at_10hz_db(gains[case], poles[case]), abs=0.01)
+
+    assert found["dc_gain_fast_db"] == pytest.approx(20 * math.log10(300), abs=0.05)
+    assert found["dc_gain_lp_db"] == pytest.approx(20 * math.log10(150), abs=0.05)
+    assert found["dc_gain_fb_fast_db"] == pytest.approx(20 * math.log10(200), abs=0.05)
+    assert found["dc_gain_fb_lp_db"] == pytest.approx(20 * math.log10(400), abs=0.05)
+
+
+def test_loop_dc_gain_ignores_drive(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, loop_run(drive=0.5 * np.exp(0.3j), vb_gains={"lp_res_2ma_0pf": 250}))
+    found = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert found["dc_gain_fast_db"] == pytest.approx(DC_GAIN_DB, abs=0.01)
+    assert found["dc_gain_lp_db"] == pytest.approx(20 * math.log10(250), abs=0.05)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_loop_sweep_above_10hz_fails(tmp_path, monkeypatch, capsys, mode):
+    run = loop_run()
+    case = next(case for case in LOOP_CASES if case.startswith(mode + "_") and "sink" in case)
+    _, columns = run[f"loop_{case}.raw"]
+    columns["frequency"] = 2 * LOOP_FREQUENCY
+    write_run(tmp_path, run)
+    printed = run_failing("loop", tmp_path, monkeypatch, capsys)
+    assert not {f"dc_gain_{mode}_db", f"dc_gain_fb_{mode}_db"} & set(printed)
+
+
 def test_loop_without_crossover_fails(tmp_path, monkeypatch, capsys):
     run = loop_run()
     _, columns = run["loop_lp_res_2ma_0pf.raw"]
@@ -404,7 +460,8 @@ FIGURES = {
     "psr": {f"psr_{mode}{part}_db" for mode in ("fast", "lp")
             for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off")},
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
-             | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}),
+             | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
+             | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
 }
 
 NEEDED_VECTOR = {
@@ -421,8 +478,10 @@ DAMAGED = [
     ("accuracy", "accuracy_lp.raw", {"vout_dev_max_pct", "vout_dev_min_pct"}),
     ("psr", "psr_fast_res.raw", {"psr_fast_res_db", "psr_fast_res_off_db", "psr_fast_db", "psr_fast_off_db"}),
     ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db"}),
-    ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg"}),
-    ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg"}),
+    ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg",
+                                             "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
+    ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",
+                                            "dc_gain_lp_db", "dc_gain_fb_lp_db"}),
 ]
 
 

@@ -1,27 +1,36 @@
-* Boaquell start-up from EN with a 1 mA load, after EN has been low
+* Boaquell start-up from EN after EN has been low, 1 mA resistor and current-sink loads
 .include ../design/boaquell.spice
 
 * supply and inputs, EN rises at 20 us
 vin vin 0 {vdd}
 vref_src vref_s 0 0.6
 rref vref_s vref 10k
-iibias vin ibias 1u
-ribias vin ibias 10meg
-cibias vin ibias 0.5p
 ven en_s 0 pwl(0 0 20u 0 20.01u {vdd})
 ren en_s en 1k
 vrange range_s 0 {vdd}
 rrange range_s range 1k
+iibias_res vin ibias_res 1u
+ribias_res vin ibias_res 10meg
+cibias_res vin ibias_res 0.5p
+iibias_sink vin ibias_sink 1u
+ribias_sink vin ibias_sink 10meg
+cibias_sink vin ibias_sink 0.5p
 
 * 1 mA at 1.2 V
-rload vout 0 1.2k
+rload vout_res 0 1.2k
 
-xdut vin 0 vout vref ibias en range boaquell
+* current-sink load, NMOS mirror of 1 to 100, off until EN rises
+isink_ref 0 sink_gate pwl(0 0 20u 0 20.01u 10u)
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink vout_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+
+xres vin 0 vout_res vref ibias_res en range boaquell
+xsnk vin 0 vout_sink vref ibias_sink en range boaquell
 
 .tran 20n 320u
 .control
 set filetype=binary
 run
-write startup.raw v(vout) v(en)
+write startup.raw v(vout_res) v(vout_sink) v(en)
 .endc
 .end

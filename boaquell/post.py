@@ -181,14 +181,50 @@ def load_step():
 EN_RISE = 20e-6
 
 
+def _disabled_level(time, vout):
+    return tran.average(time, vout, EN_RISE - 5e-6, EN_RISE)
+
+
+def _settle_us(time, vout):
+    return 1e6 * (tran.settle_time(time, vout, NOMINAL, 0.03 * NOMINAL, EN_RISE) - EN_RISE)
+
+
+def _peak(time, vout):
+    return tran.extreme(time, vout, EN_RISE, time[-1], "max")[0]
+
+
+# name stem, unit and measurement, each worst as its highest value over the loads
+STARTUP_FIGURES = [("vout_disabled", "v", _disabled_level), ("t_settle", "us", _settle_us), ("vout_peak", "v", _peak)]
+
+
 def startup():
     time, plot = _transient("startup.raw")
-    vout = plot.get("v(vout)")
-    _print("vout_disabled_v", tran.average(time, vout, EN_RISE - 5e-6, EN_RISE))
-    settled = tran.settle_time(time, vout, NOMINAL, 0.03 * NOMINAL, EN_RISE)
-    _print("t_settle_us", 1e6 * (settled - EN_RISE))
-    peak, _ = tran.extreme(time, vout, EN_RISE, time[-1], "max")
-    _print("vout_peak_v", peak)
+
+    # A figure that cannot be measured is reported at the end, so that every other one is still printed.
+    failures = []
+    values = {stem: [] for stem, _, _ in STARTUP_FIGURES}
+    for load in ("res", "sink"):
+        for stem, unit, measure in STARTUP_FIGURES:
+            name = f"{stem}_{load}_{unit}"
+            try:
+                value = float(measure(time, plot.get(f"v(vout_{load})")))
+            except (raw.RawError, ValueError) as error:
+                failures.append(f"{name}: {error}")
+                continue
+            if not np.isfinite(value):
+                failures.append(f"{name} is not a finite number ({value})")
+                continue
+            _print(name, value)
+            values[stem].append(value)
+
+    for stem, unit, _ in STARTUP_FIGURES:
+        if len(values[stem]) == 2:
+            _print(f"{stem}_{unit}", max(values[stem]))
+        else:
+            failures.append(f"{stem}_{unit} is not printed, since it needs both loads")
+
+    if failures:
+        raise SystemExit("startup: " + "; ".join(failures))
 
 
 # iq

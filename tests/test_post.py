@@ -444,6 +444,102 @@ def test_loop_without_crossover_fails(tmp_path, monkeypatch, capsys):
     assert "pm_lp_deg" not in run_failing("loop", tmp_path, monkeypatch, capsys)
 
 
+# startup
+
+STARTUP_END = 320e-6
+BAND = 0.03 * NOMINAL
+
+# disabled level, peak, time of the peak and time back at 1.2 V, both times from EN rising
+STARTUP_SHAPES = {
+    "res": (0.02, 1.25, 40e-6, 80e-6),
+    "sink": (0.05, 1.22, 70e-6, 100e-6),
+}
+
+
+def startup_vout(time, disabled, peak, peak_time, back_time, final=NOMINAL):
+    rise = post.EN_RISE
+    return np.interp(time, [0, rise, rise + peak_time, rise + back_time, STARTUP_END],
+                     [disabled, disabled, peak, final, final])
+
+
+def startup_settle_us(disabled, peak, peak_time, back_time):
+    # Last entry into the band: on the way down from an overshoot, or else on the way up
+    if peak > NOMINAL + BAND:
+        return 1e6 * (peak_time + (back_time - peak_time) * (peak - NOMINAL - BAND) / (peak - NOMINAL))
+    return 1e6 * peak_time * (NOMINAL - BAND - disabled) / (peak - disabled)
+
+
+def startup_run(shapes=STARTUP_SHAPES, finals=None):
+    finals = finals or {}
+    marks = [post.EN_RISE + shift for shape in shapes.values() for shift in (0, shape[2], shape[3])]
+    time = np.unique(np.concatenate((np.linspace(0, STARTUP_END, 3201), marks)))
+    columns = {"time": time}
+    for load, shape in shapes.items():
+        columns[f"v(vout_{load})"] = startup_vout(time, *shape, final=finals.get(load, NOMINAL))
+    columns["v(en)"] = np.interp(time, [0, post.EN_RISE, post.EN_RISE + 10e-9, STARTUP_END], [0, 0, 1.8, 1.8])
+    return {"startup.raw": ("Transient Analysis", columns)}
+
+
+def test_startup_settle_reference():
+    assert startup_settle_us(*STARTUP_SHAPES["res"]) == pytest.approx(51.2)
+    assert startup_settle_us(*STARTUP_SHAPES["sink"]) == pytest.approx(70 * 1.114 / 1.17)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as_given", "loads_swapped"])
+def test_startup_figures(tmp_path, monkeypatch, capsys, swap):
+    shapes = dict(STARTUP_SHAPES)
+    if swap:
+        shapes = {"res": STARTUP_SHAPES["sink"], "sink": STARTUP_SHAPES["res"]}
+    write_run(tmp_path, startup_run(shapes))
+    found = run_post("startup", tmp_path, monkeypatch, capsys)
+
+    expected = {}
+    for load, shape in shapes.items():
+        expected[f"vout_disabled_{load}_v"] = shape[0]
+        expected[f"t_settle_{load}_us"] = startup_settle_us(*shape)
+        expected[f"vout_peak_{load}_v"] = shape[1]
+    expected.update({"vout_disabled_v": 0.05, "t_settle_us": 70 * 1.114 / 1.17, "vout_peak_v": 1.25})
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_startup_undershoot_then_settle(tmp_path, monkeypatch, capsys):
+    # Settled after a dip below the band, not at the first entry
+    run = startup_run()
+    _, columns = run["startup.raw"]
+    time = columns["time"]
+    dip = 0.1 * np.clip(1 - np.abs(time - 150e-6) / 5e-6, 0, None)
+    columns["v(vout_res)"] = columns["v(vout_res)"] - dip
+    write_run(tmp_path, run)
+    found = run_post("startup", tmp_path, monkeypatch, capsys)
+    last_entry = 150e-6 + 5e-6 * (1 - BAND / 0.1)
+    assert found["t_settle_res_us"] == pytest.approx(1e6 * (last_entry - post.EN_RISE), rel=1e-4)
+    assert found["t_settle_us"] == pytest.approx(found["t_settle_res_us"])
+
+
+@pytest.mark.parametrize("load", ["res", "sink"])
+def test_startup_unsettled_load_fails_but_prints_the_rest(tmp_path, monkeypatch, capsys, load):
+    # The output ends 3.1 % high on one load, as at ff_hot
+    write_run(tmp_path, startup_run(finals={load: 1.2372}))
+    printed = run_failing("startup", tmp_path, monkeypatch, capsys)
+    other = {"res": "sink", "sink": "res"}[load]
+    assert f"t_settle_{load}_us" not in printed
+    assert "t_settle_us" not in printed
+    assert printed[f"vout_peak_{load}_v"] == pytest.approx(max(STARTUP_SHAPES[load][1], 1.2372))
+    assert printed[f"vout_disabled_{load}_v"] == pytest.approx(STARTUP_SHAPES[load][0])
+    assert {f"vout_disabled_{other}_v", f"t_settle_{other}_us", f"vout_peak_{other}_v",
+            "vout_disabled_v", "vout_peak_v"} <= set(printed)
+
+
+def test_startup_run_ending_before_en_fails(tmp_path, monkeypatch, capsys):
+    run = startup_run()
+    _, columns = run["startup.raw"]
+    keep = columns["time"] < post.EN_RISE - 1e-6
+    for name in columns:
+        columns[name] = columns[name][keep]
+    write_run(tmp_path, run)
+    assert run_failing("startup", tmp_path, monkeypatch, capsys) == {}
+
+
 # Every bench: good run and broken runs
 
 GOOD_RUNS = {
@@ -451,6 +547,7 @@ GOOD_RUNS = {
     "accuracy": accuracy_run,
     "psr": psr_run,
     "loop": loop_run,
+    "startup": startup_run,
 }
 
 FIGURES = {
@@ -462,6 +559,8 @@ FIGURES = {
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
+    "startup": {f"{stem}{load}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
+                for load in ("", "_res", "_sink")},
 }
 
 NEEDED_VECTOR = {
@@ -469,6 +568,7 @@ NEEDED_VECTOR = {
     "accuracy": "v(gload)",
     "psr": "v(vout_on)",
     "loop": "v(vb_core)",
+    "startup": "v(vout_sink)",
 }
 
 # Damaged file and the figures that depend on it
@@ -482,6 +582,8 @@ DAMAGED = [
                                              "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
     ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",
                                             "dc_gain_lp_db", "dc_gain_fb_lp_db"}),
+    ("startup", "startup.raw", {"vout_disabled_sink_v", "t_settle_sink_us", "vout_peak_sink_v",
+                                "vout_disabled_v", "t_settle_us", "vout_peak_v"}),
 ]
 
 

@@ -242,9 +242,48 @@ def iq():
         _print(f"vout_{mode}_no_load_v", tran.average(time, plot.get(f"v(vout_{mode})"), 350e-6, 400e-6))
 
 
+# pass_op
+
+PASS_CURRENTS = {"fast": 20e-3, "lp": 2e-3}
+PASS_FREQUENCY = 1e6
+
+
+def _admittance(freq, plot, current, voltage):
+    drive = plot.get(voltage)
+    if not (np.abs(drive) > 0).all():
+        raise ValueError(f"{voltage} is not driven at every frequency")
+    return ac.response_at(freq, plot.get(current) / drive, PASS_FREQUENCY)
+
+
+def pass_op():
+    point = raw.plot(_folder() / "pass_op.raw", "operating point")
+    gate_freq, gate_drive = _ac("pass_gate_drive.raw")
+    drain_freq, drain_drive = _ac("pass_drain_drive.raw")
+    for mode, current in PASS_CURRENTS.items():
+        # The deck sets the gate from a measure, which keeps an old value when it fails.
+        drawn = float(point.get(f"i(vdrain_{mode})")[0])
+        if abs(drawn - current) > 0.01 * current:
+            raise ValueError(f"the {mode} operating point carries {1e3 * drawn:.4g} mA, not {1e3 * current:.3g} mA")
+
+        # The drain source takes the pass current, so a rising gate or drain lowers it.
+        gm = -_admittance(gate_freq, gate_drive, f"i(vdrain_{mode})", f"v(gate_{mode})").real
+        gds = -_admittance(drain_freq, drain_drive, f"i(vdrain_{mode})", f"v(drain_{mode})").real
+        feedback = _admittance(drain_freq, drain_drive, f"i(vgate_{mode})", f"v(drain_{mode})")
+        cgd = feedback.imag / (2 * np.pi * PASS_FREQUENCY)
+        for name, value in (("gm", gm), ("gds", gds), ("cgd", cgd)):
+            if not value > 0:
+                raise ValueError(f"the {mode} {name} is {value:.4g}, not positive")
+
+        _print(f"pass_gm_{mode}_ms", 1e3 * gm)
+        _print(f"pass_gds_{mode}_ms", 1e3 * gds)
+        _print(f"pass_gm_over_gds_{mode}", gm / gds)
+        _print(f"pass_cgd_{mode}_pf", 1e12 * cgd)
+        _print(f"pass_vg_{mode}_v", float(point.get(f"v(gate_{mode})")[0]))
+
+
 def main(argv):
     benches = {"function": function, "accuracy": accuracy, "psr": psr, "loop": loop,
-               "load_step": load_step, "startup": startup, "iq": iq}
+               "load_step": load_step, "startup": startup, "iq": iq, "pass_op": pass_op}
     if len(argv) != 1 or argv[0] not in benches:
         raise SystemExit(f"usage: python3 -m boaquell.post {{{','.join(benches)}}}")
     try:

@@ -540,6 +540,86 @@ def test_startup_run_ending_before_en_fails(tmp_path, monkeypatch, capsys):
     assert run_failing("startup", tmp_path, monkeypatch, capsys) == {}
 
 
+# pass_op
+
+PASS_FREQUENCY = 100e3 * 10 ** (np.arange(21) / 10)
+
+# gm, gds, Cgd, drain-to-bulk capacitance, gate voltage and current
+PASS_DEVICES = {
+    "fast": (0.160, 0.0145, 0.115e-12, 2.0e-12, 1.277, 20e-3),
+    "lp": (0.0217, 0.0018, 0.028e-12, 1.9e-12, 1.375, 2e-3),
+}
+
+
+def pass_run(devices=PASS_DEVICES, gate_drive=0.9 * np.exp(-0.05j), frequency=PASS_FREQUENCY):
+    omega = 2 * np.pi * frequency
+    point = {"v(vin)": np.array([1.8])}
+    gate, drain = {"frequency": frequency}, {"frequency": frequency}
+    for mode, (gm, gds, cgd, cdb, vg, current) in devices.items():
+        point[f"v(gate_{mode})"] = np.array([vg])
+        point[f"i(vdrain_{mode})"] = np.array([current])
+
+        # The drain source takes the pass current, so a rising gate or drain lowers it.
+        vgate = np.full(len(frequency), gate_drive, dtype=complex)
+        gate[f"v(gate_{mode})"] = vgate
+        gate[f"i(vdrain_{mode})"] = -(gm - 1j * omega * cgd) * vgate
+        drain[f"v(drain_{mode})"] = np.ones(len(frequency), dtype=complex)
+        drain[f"i(vdrain_{mode})"] = -(gds + 1j * omega * (cgd + cdb))
+        drain[f"i(vgate_{mode})"] = 1j * omega * cgd
+    return {
+        "pass_op.raw": ("Operating Point", point),
+        "pass_gate_drive.raw": ("AC Analysis", gate),
+        "pass_drain_drive.raw": ("AC Analysis", drain),
+    }
+
+
+def test_pass_op_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, pass_run())
+    found = run_post("pass_op", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx({
+        "pass_gm_fast_ms": 160, "pass_gds_fast_ms": 14.5, "pass_gm_over_gds_fast": 160 / 14.5,
+        "pass_cgd_fast_pf": 0.115, "pass_vg_fast_v": 1.277,
+        "pass_gm_lp_ms": 21.7, "pass_gds_lp_ms": 1.8, "pass_gm_over_gds_lp": 21.7 / 1.8,
+        "pass_cgd_lp_pf": 0.028, "pass_vg_lp_v": 1.375,
+    }, rel=1e-4)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+@pytest.mark.parametrize("vector, file", [
+    ("i(vdrain_{})", "pass_gate_drive.raw"),
+    ("i(vdrain_{})", "pass_drain_drive.raw"),
+    ("i(vgate_{})", "pass_drain_drive.raw"),
+], ids=["gm", "gds", "cgd"])
+def test_pass_op_wrong_sign_fails(tmp_path, monkeypatch, capsys, mode, vector, file):
+    run = pass_run()
+    columns = run[file][1]
+    columns[vector.format(mode)] = -columns[vector.format(mode)]
+    write_run(tmp_path, run)
+    printed = run_failing("pass_op", tmp_path, monkeypatch, capsys)
+    assert not {name for name in printed if name.endswith(mode) or f"_{mode}_" in name}
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+@pytest.mark.parametrize("scale", [0.95, 1.05, 0.0])
+def test_pass_op_wrong_current_fails(tmp_path, monkeypatch, capsys, mode, scale):
+    # A failed measure in the deck leaves the gate where it was, so the current is off.
+    run = pass_run()
+    run["pass_op.raw"][1][f"i(vdrain_{mode})"] *= scale
+    write_run(tmp_path, run)
+    printed = run_failing("pass_op", tmp_path, monkeypatch, capsys)
+    assert f"pass_gm_{mode}_ms" not in printed
+
+
+def test_pass_op_sweep_below_1mhz_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, pass_run(frequency=PASS_FREQUENCY / 20))
+    assert run_failing("pass_op", tmp_path, monkeypatch, capsys) == {}
+
+
+def test_pass_op_without_gate_drive_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, pass_run(gate_drive=0))
+    assert run_failing("pass_op", tmp_path, monkeypatch, capsys) == {}
+
+
 # Every bench: good run and broken runs
 
 GOOD_RUNS = {
@@ -548,6 +628,7 @@ GOOD_RUNS = {
     "psr": psr_run,
     "loop": loop_run,
     "startup": startup_run,
+    "pass_op": pass_run,
 }
 
 FIGURES = {
@@ -561,6 +642,8 @@ FIGURES = {
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
     "startup": {f"{stem}{load}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
                 for load in ("", "_res", "_sink")},
+    "pass_op": {name.format(mode) for mode in ("fast", "lp") for name in
+                ("pass_gm_{}_ms", "pass_gds_{}_ms", "pass_gm_over_gds_{}", "pass_cgd_{}_pf", "pass_vg_{}_v")},
 }
 
 NEEDED_VECTOR = {
@@ -569,6 +652,7 @@ NEEDED_VECTOR = {
     "psr": "v(vout_on)",
     "loop": "v(vb_core)",
     "startup": "v(vout_sink)",
+    "pass_op": "i(vdrain_fast)",
 }
 
 # Damaged file and the figures that depend on it
@@ -584,6 +668,9 @@ DAMAGED = [
                                             "dc_gain_lp_db", "dc_gain_fb_lp_db"}),
     ("startup", "startup.raw", {"vout_disabled_sink_v", "t_settle_sink_us", "vout_peak_sink_v",
                                 "vout_disabled_v", "t_settle_us", "vout_peak_v"}),
+    ("pass_op", "pass_op.raw", FIGURES["pass_op"]),
+    ("pass_op", "pass_gate_drive.raw", FIGURES["pass_op"]),
+    ("pass_op", "pass_drain_drive.raw", FIGURES["pass_op"]),
 ]
 
 

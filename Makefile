@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-BENCHES := function accuracy psr loop load_step startup iq
+BENCHES := function accuracy psr loop load_step startup iq pass_op
 
 .PHONY: all packages benches test pytest signoff clean
 

@@ -1,10 +1,11 @@
 # Boaquell build and checks
 
 PYTHON ?= python3
+LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := function accuracy psr loop load_step startup iq
 
-.PHONY: all packages benches test pytest signoff clean
+.PHONY: all packages benches test pytest signoff layout layout-plot clean
 
 all: packages benches
 
@@ -23,8 +24,15 @@ test: packages pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core, which signoff/core.toml judges
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py
+
 # signoff's last line is its verdict, and it exits 1 on SIGNOFF FAIL
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -3,11 +3,11 @@
 .subckt boaquell_buffer VIN VSS VB VG PB ON
 
 * pull-up, 9 uA from the 1 uA line
-xpull VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xpull VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 
 * follower, own well on VG
 * 9 uA keeps the gate-node pole above 5 MHz at 105 C with a quarter of the pass gate.
-xfollow fd VB VG VG sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xfollow fd VB VG VG sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 xon fd ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park, pulls the pass gate to VIN as ON falls

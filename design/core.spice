@@ -17,10 +17,4 @@ xpass4 VIN VG4 VOUT boaquell_pass
 
 xenh VIN VSS VFF VREF_PSR INJ_L INJ_R PB boaquell_enhancer
 
-* wire loads (estimates)
-cw_vg1 VG1 VSS 50f
-cw_vg2 VG2 VSS 50f
-cw_vg3 VG3 VSS 50f
-cw_vg4 VG4 VSS 50f
-cw_vb VB VSS 20f
 .ends boaquell_core

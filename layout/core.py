@@ -162,7 +162,7 @@ class Drawing:
             self.rect("licon", x - 95, min(inner, outer), x + 95, max(inner, outer))
             self.rect("li", x - half, min(inner - sign * 80, outer + sign * 80), x + half, max(inner - sign * 80, outer + sign * 80))
             self.cuts("mcon", x - 85, min(inner, outer) + 10, x + 85, max(inner, outer) - 10)
-            head = (x - 125, min(inner - sign * 55, outer + sign * 50), x + 125, max(inner - sign * 55, outer + sign * 50))
+            head = (x - 140, min(inner - sign * 55, outer + sign * 55), x + 140, max(inner - sign * 55, outer + sign * 55))
             self.rect("met1", *head)
             heads.append(head)
         return heads
@@ -253,23 +253,135 @@ def build(drawing, slices=SLICES, enhancer=True):
     drawing.tap(x0, tap_y, right, tap_y + 410, "n")
     for x in sources:
         drawing.rect("met1", x - STRIP_M1 // 2, y2, x + STRIP_M1 // 2, tap_y + 370)
-    drawing.tap(x0, -1310, right, -900, "n")
     for x in (strips[0], strips[-1]):
         drawing.rect("met1", x - STRIP_M1 // 2, -1270, x + STRIP_M1 // 2, y1)
 
     # buffer slices under their pass slices
     row_a = ROW_A
     buses = {"VB": -22750, "PB": -23750, "ON1": -24750, "ON2": -25750, "VSS": -26750}
-    bus_right = right
     for s in range(slices):
         sx = strips[1 + s * nf] - SD // 2
         buffer_slice(drawing, s, sx, bars[1 + s], buses)
-    well_right = right + 180
-
-    drawing.rect("nwell", x0 - 180, row_a - 9000 - 200, well_right, tap_y + 410 + 180)
+    tail_right = enhancer_block(drawing, right + 1500, buses) if enhancer else right
+    drawing.rect("nwell", x0 - 180, row_a - 9000 - 200, right + 180, tap_y + 410 + 180)
+    drawing.rect("nwell", right, row_a - 9000 - 200, tail_right + 180, -720)
+    drawing.tap(x0, -1310, tail_right, -900, "n")
     for name, y in buses.items():
-        hline(drawing, "met2", x0, bus_right, y, 500)
+        hline(drawing, "met2", x0, tail_right if name == "PB" else right, y, 500)
         drawing.label("met2", name, x0 + 500, y)
+
+
+def enhancer_block(drawing, e0, buses):
+    """Tail, matched pair, degeneration resistors, Rin and Cin, right of the array from x = e0.
+
+    Returns the right end of the tail, where the VIN well tie and the PB bus must reach."""
+    tail, pair, rin, degen, cin = (SIZES[key] for key in ("tail", "pair", "rin", "degen", "cin"))
+
+    # tail under the array's lower well tie, sources up to it
+    tail_finger = nm(tail["w"]) // tail["nf"]
+    t_strips, _, (t_bar,) = drawing.mos(e0 + 500, ROW_A - tail_finger, tail["w"], tail["l"], tail["nf"], lvt=True)
+    for x in t_strips[::2]:
+        drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
+    tail_right = t_strips[-1] + SD // 2
+
+    # pair as D A..A | B..B | A..A D in three islands of its own well, A the VHP side
+    half = pair["nf"] // 2
+    pair_finger = nm(pair["w"]) // pair["nf"]
+    pair_pitch = nm(pair["l"]) + SD
+    yp = 19000
+    islands = [(1 + half, [[0], list(range(1, 1 + half))]), (pair["nf"], None),
+               (1 + half, [list(range(half)), [half]])]
+    x, found = e0 + 500, []
+    for count, bars in islands:
+        found.append(drawing.mos(x, yp, pair_finger * count / 1000, pair["l"], count, lvt=True, bars=bars))
+        x += count * pair_pitch + SD + 700
+    pair_right = x - 700
+    (s1, _, b1), (s2, _, (b_bar,)), (s3, _, b3) = found
+    nets = {
+        "es_hp": s1[:1] + s1[1::2] + s3[0::2] + s3[-1:],
+        "INJ_R": s1[2::2] + s3[1:-1:2],
+        "es_ref": s2[0::2],
+        "INJ_L": s2[1::2],
+    }
+    lines = {}
+    for n, (net, xs) in enumerate(nets.items()):
+        y = yp + 900 + n * 1300
+        lines[net] = y
+        hline(drawing, "met2", e0 + 500, pair_right, y, 320)
+        for strip in sorted(set(xs)):
+            via1(drawing, strip, y)
+    drawing.label("met2", "INJ_R", e0 + 1000, lines["INJ_R"])
+    drawing.label("met2", "INJ_L", e0 + 1000, lines["INJ_L"])
+    for end, bar in ((s1[0], b1[0]), (s3[-1], b3[-1])):
+        drawing.rect("met1", end - STRIP_M1 // 2, bar[1], end + STRIP_M1 // 2, yp)
+    tap_y = yp + pair_finger + 500
+    drawing.tap(e0 + 500, tap_y, pair_right, tap_y + 410, "n")
+    drawing.rect("nwell", e0 + 320, yp - 180, pair_right + 180, tap_y + 590)
+
+    # gates: VHP over the A bars, VREF_PSR below the B bar
+    vhp_y = (b1[1][1] + b1[1][3]) // 2
+    hline(drawing, "met2", (b1[1][0] + b1[1][2]) // 2, e0 + 40000, vhp_y, 320)
+    via1(drawing, (b1[1][0] + b1[1][2]) // 2, vhp_y)
+    via1(drawing, (b3[0][0] + b3[0][2]) // 2, vhp_y)
+    vref_y = yp - 1600
+    b_x = (b_bar[0] + b_bar[2]) // 2
+    drawing.rect("met1", b_x - 200, vref_y - 200, b_x + 200, b_bar[1])
+    via1(drawing, b_x, vref_y)
+
+    # resistors below the pair
+    rs_x, rin_x = e0 + 20000, e0 + 30000
+    hp_heads = drawing.resistor(rs_x, 10000, degen["w"], degen["l"])
+    ref_heads = drawing.resistor(rs_x + 1200, 10000, degen["w"], degen["l"])
+    rin_heads = drawing.resistor(rin_x, 2000, rin["w"], rin["l"])
+
+    def centre(box):
+        return (box[0] + box[2]) // 20 * 10, (box[1] + box[3]) // 20 * 10
+
+    # met3 links: x, stops on met2, and the met2 stubs that reach them
+    etail_x, eshp_x, esref_x, vref_x, vhp_x = e0 + 12000, e0 + 14000, e0 + 16000, e0 + 35000, e0 + 40000
+    cin_x = e0 + 47000
+    top_hp, top_ref = centre(hp_heads[1]), centre(ref_heads[1])
+    bottom_hp, bottom_ref = centre(hp_heads[0]), centre(ref_heads[0])
+    rin_top, rin_bottom = centre(rin_heads[1]), centre(rin_heads[0])
+    t_drain = (t_strips[1], ROW_A - tail_finger // 2)
+    links = [
+        (etail_x, [tap_y + 205, top_hp[1] + 600, t_drain[1]]),
+        (eshp_x, [lines["es_hp"], bottom_hp[1]]),
+        (esref_x, [lines["es_ref"], bottom_ref[1] - 600]),
+        (vref_x, [vref_y, rin_bottom[1]]),
+        (vhp_x, [vhp_y, rin_top[1]]),
+        (e0 + 6000, [(t_bar[1] + t_bar[3]) // 2, buses["PB"]]),
+    ]
+    for x, stops in links:
+        vline(drawing, x, min(stops), max(stops))
+        for y in stops:
+            via2(drawing, x, y)
+    via1(drawing, etail_x, tap_y + 205)
+    for head in (top_hp, top_ref):
+        drawing.rect("met1", head[0] - 160, head[1], head[0] + 160, top_hp[1] + 760)
+        via1(drawing, head[0], top_hp[1] + 600)
+    hline(drawing, "met2", etail_x, top_ref[0], top_hp[1] + 600, 320)
+    via1(drawing, *t_drain)
+    hline(drawing, "met2", t_drain[0], etail_x, t_drain[1], 320)
+    via1(drawing, *bottom_hp)
+    hline(drawing, "met2", eshp_x, bottom_hp[0], bottom_hp[1], 320)
+    drawing.rect("met1", bottom_ref[0] - 160, bottom_ref[1] - 760, bottom_ref[0] + 160, bottom_ref[1])
+    via1(drawing, bottom_ref[0], bottom_ref[1] - 600)
+    hline(drawing, "met2", esref_x, bottom_ref[0], bottom_ref[1] - 600, 320)
+    hline(drawing, "met2", b_x, vref_x, vref_y, 320)
+    drawing.label("met2", "VREF_PSR", b_x, vref_y)
+    via1(drawing, *rin_bottom)
+    hline(drawing, "met2", rin_x, vref_x, rin_bottom[1], 320)
+    via1(drawing, *rin_top)
+    hline(drawing, "met2", rin_x, vhp_x, rin_top[1], 320)
+    via1(drawing, (t_bar[0] + t_bar[2]) // 2, (t_bar[1] + t_bar[3]) // 2)
+    hline(drawing, "met2", (t_bar[0] + t_bar[2]) // 2, e0 + 6000, (t_bar[1] + t_bar[3]) // 2, 320)
+
+    # Cin, its bottom plate reached by a met3 tab
+    drawing.mim(cin_x, -23000, cin["w"], cin["l"])
+    drawing.rect("met3", vhp_x, rin_top[1] - 1000, cin_x, rin_top[1] + 1000)
+    drawing.label("met4", "VFF", cin_x + nm(cin["w"]) // 2, 2000)
+    return max(tail_right, e0 + 6500)
 
 
 def sparse_cuts(drawing, layer, box, pitch):

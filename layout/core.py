@@ -262,6 +262,9 @@ def build(drawing, slices=SLICES, enhancer=True):
     for s in range(slices):
         sx = strips[1 + s * nf] - SD // 2
         buffer_slice(drawing, s, sx, bars[1 + s], buses)
+        bar = bars[1 + s]
+        drawing.cell.shapes(drawing.index["met1.label"]).insert(
+            db.Text(f"VG{s + 1}", db.Trans((bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2)))
     tail_right = enhancer_block(drawing, right + 1500, buses) if enhancer else right
     drawing.rect("nwell", x0 - 180, row_a - 9000 - 200, right + 180, tap_y + 410 + 180)
     drawing.rect("nwell", right, row_a - 9000 - 200, tail_right + 180, -720)

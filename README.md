@@ -19,7 +19,7 @@ The circuits are hand-written SPICE subcircuits in `design/`, one block a file, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/boaquell.toml BENCH --corner tt` on the committed netlists. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure below is from the schematic at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/boaquell.toml BENCH --corner tt` on the committed netlists. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -41,6 +41,21 @@ Every figure below is from the schematic (no layout is drawn yet) at the typical
 
 The slow-cold (ss, 1.6 V, -40 C) and fast-hot (ff, 1.95 V, 105 C) corners are run by `make test`. With `signoff sim` at those corners, the fast-range PSR reads -14.8 dB at ss_cold and -21.9 dB at ff_hot, and at ff_hot the output rises by up to 7 % at 0.1 mA, because the pass gate cannot get close enough to VIN there. Every other row holds at both corners. The rows that miss are listed, with their figures and reasons, in `signoff/pending`, which `make test` prints.
 
+## Layout
+
+The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 50 fingers each with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into three islands (dummy, A, A, then four B, then A, A, dummy) in its own well, beside the degeneration resistors, Rin and Cin. The picture `doc/core_layout.png` is generated from the GDS by `layout/plot.py`.
+
+The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures.
+
+`signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VB to pass gate bandwidth, extracted | 8.33 MHz | 9.88 MHz | 7.32 MHz | at least 5 MHz |
+| Area | 228.6 x 56.4 um, 12,887 um² | | | goal below 15,000 um² |
+
+The regulator's own rows in `signoff/boaquell.toml` still simulate the core's schematic, because its layout key is not set there yet.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -58,6 +73,8 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 ## Commands
 
 `make` installs the Python packages that the project imports, if they are missing, and runs every testbench once at the typical corner.
+
+`make layout` draws the core into `build/gds/boaquell_core.gds`, and `make layout-plot` redraws its picture.
 
 `make test` runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this.
 

@@ -28,6 +28,7 @@ MA_PER_UM = {"met2": 0.65, "met3": 1.5}
 # Magic's LU.3 wants every p-diffusion within 15 um of a well tie.
 TIE_REACH = 15000
 
+# geometry from here on is in nm, the database unit
 ROW_A = -2500     # top of the pull-ups, under the pass array's lower well tie
 
 LAYERS = {
@@ -200,7 +201,7 @@ def vline(drawing, x, y1, y2, width=400):
 def levels():
     """Heights of the buffer rows and the buses under the pass array, from the device sizes."""
     pull, park, follow, switch = (SIZES[key] for key in ("pull", "park", "follow", "switch"))
-    level = {"row_a": ROW_A}
+    level = {}
     level["vin_well"] = ROW_A - max(nm(pull["w"]) // pull["nf"], nm(park["w"]) // park["nf"]) - 200
     level["follow_well"] = level["vin_well"] - 1400
     level["follow_tie"] = level["follow_well"] - 180 - 410

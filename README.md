@@ -24,22 +24,22 @@ Every figure below is from the schematic at the typical corner (tt, 1.8 V, 27 C)
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | function_tt, worst settled error of VOUT | at most 3 % | 0.59 % | met |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -22.7 dB (-18.8 dB without the enhancer) | missed, pending |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -21.8 dB (-18.3 dB without the enhancer) | met |
-| psr_fast_stretch | at most -32 dB | -22.7 dB | missed (stretch) |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -23.2 dB (-19.0 dB without the enhancer) | missed, pending |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -22.4 dB (-18.5 dB without the enhancer) | met |
+| psr_fast_stretch | at most -32 dB | -23.2 dB | missed (stretch) |
 | vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +0.79 %, +0.12 % | met |
 | vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | -1.03 to +2.41 %, -1.36 to +1.57 % | met |
 | gate_floor, pass gate at 20 mA | at least 0.8 V | 1.28 V (the row is judged at ss_cold) | met |
-| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 50.8 deg (74.3 deg at the FB break) | met |
-| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 47.5 deg (78.2 deg at the FB break) | met |
+| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 50.8 deg (74.4 deg at the FB break) | met |
+| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 48.2 deg (78.2 deg at the FB break) | met |
 | undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 87 mV | met |
-| iq_fast, no load | at most 100 uA | 42.8 uA | met |
-| iq_lp, no load | at most 25 uA | 23.6 uA | met |
+| iq_fast, no load | at most 100 uA | 43.0 uA | met |
+| iq_lp, no load | at most 25 uA | 23.9 uA | met |
 | startup_time, EN to within 3 %, 1 mA | at most 200 us | 72 us | met |
 | startup_peak | at most 1.26 V | 1.204 V | met |
 | model_fast, model_lp | at most 3 dB | not built | pending |
 
-The slow-cold (ss, 1.6 V, -40 C) and fast-hot (ff, 1.95 V, 105 C) corners are run by `make test`. With `signoff sim` at those corners, the fast-range PSR reads -14.8 dB at ss_cold and -21.9 dB at ff_hot, and at ff_hot the output rises by up to 7 % at 0.1 mA, because the pass gate cannot get close enough to VIN there. Every other row holds at both corners. The rows that miss are listed, with their figures and reasons, in `signoff/pending`, which `make test` prints.
+The slow-cold (ss, 1.6 V, -40 C) and fast-hot (ff, 1.95 V, 105 C) corners are run by `make test`. With `signoff sim` at those corners, the fast-range PSR reads -15.1 dB at ss_cold and -21.9 dB at ff_hot, and at ff_hot the output rises by up to 7 % at 0.1 mA, because the pass gate cannot get close enough to VIN there. Every other row holds at both corners. The rows that miss are listed, with their figures and reasons, in `signoff/pending`, which `make test` prints.
 
 ## Layout
 

@@ -29,7 +29,7 @@ xc_park2 PARK2 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xramp_p ON2 FASTB ramp_p VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xramp_ps ramp_p PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xramp_n ON2 FASTB ramp_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp_ns ramp_n NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_ns ramp_n NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_on2 ON2 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xreset_on2 ON2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -61,9 +61,15 @@ xr_ss VREF VREF_EA VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 xc_ss VREF_EA VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xreset_ss VREF_EA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* enhancer reference copy, decoupled on its own
-xr_psr VREF VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=540
-xc_psr VREF_PSR VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* enhancer bias, one pair VSG and 0.1 V below VIN
+* A diode at the pair's current density sets the level, so the enhancer tail keeps about
+* 0.1 V at every corner and its drains can reach PD. The 30 kHz low-pass to VSS keeps it quiet
+* at 1 MHz, which the high-pass needs as its reference.
+xpsr_d psr_a psr_a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xpsr_n psr_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_psr psr_b VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=1080
+xc_psr VREF_PSR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire loads (estimates)
 cw_nb NB VSS 5f

@@ -1,16 +1,22 @@
-* Boaquell leakage bleeder
+* Boaquell leakage bleeder and disabled-output pull-down
 
-.subckt boaquell_bleeder VIN VSS VOUT FAST_ON
+.subckt boaquell_bleeder VIN VSS VOUT FAST_ON ENB
 
-* replica, 1/50 of the pass device, held off
-xreplica bd VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 ad=31.9 as=31.9 pd=220.58 ps=220.58
+* replica, a tenth of the pass device, held off
+xreplica bd VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=700 l=0.4 nf=28 ad=101.5 as=101.5 pd=708.1 ps=708.1
 
-* sink, 1 to 40 in both ranges and 1 to 75 in the fast range
-* The pass gate stops a few tens of millivolts short of VIN at light load, where four active
-* slices leak about twice their off current at ff and 105 C, and one slice with three parked ones
-* about 1.3 times. Switching the fast-range part keeps the low-power quiescent current in budget.
+* sink, 1 to 20 in both ranges and another 1 to 50 in the fast range
+* The replica runs at a larger VSD than the pass device, so it leaks about twice as much per
+* micrometre and the sink comes to several times the pass off current. The pass gate must then
+* stay well clear of VIN at light load at ff and 105 C. Switching most of it with the range
+* keeps the low-power quiescent current in budget.
 xdiode bd bd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink VOUT bd VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsink_fast sink_fast bd VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xsink VOUT bd VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsink_fast sink_fast bd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 xswitch_fast VOUT FAST_ON sink_fast VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output pull-down while disabled
+* The pass device still leaks with its gate at VIN, up to about half a milliampere at ff and
+* 105 C, so the bleeder alone cannot hold the disabled output near ground.
+xdisable VOUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends boaquell_bleeder

@@ -1,6 +1,6 @@
 * Boaquell error amplifier, symmetrical OTA with cascoded pull-down
 
-.subckt boaquell_ea VIN VSS INP INN VB VOUT INJ_L INJ_R PB NCAS ENI PARK2
+.subckt boaquell_ea VIN VSS INP INN VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD
 
 * tail, 4 x 1 uA, two units parked in the low-power range
 * The low-power range keeps 2 uA, not 1 uA, because the enhancer's constant current in the
@@ -16,29 +16,33 @@ xsw4 tail_s4 PARK2 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xin_p INJ_L INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xin_n INJ_R INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* diode loads, shared with the enhancer pair
-xload_l INJ_L INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* diode loads
+* The left one also carries the enhancer's reference-side current, which its mirror pulls back
+* out of PD, so it is drawn larger to keep that current's mismatch small.
+xload_l INJ_L INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xload_r INJ_R INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* left side to the PMOS pull-up, ratio 1.5
+* left side to the PMOS pull-up, ratio 2
 * The left leg is cascoded like the right one, so both NMOS mirrors see the same VDS.
 xcasc_l PD NCAS XL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir_l XL INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* A wide PMOS mirror lets VB rise to within about 0.1 V of VIN, which light loads at 105 C need.
-xpd PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpu VB PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmir_l XL INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* The enhancer injects at PD, so the mirror is kept short to hold the PD pole near 10 MHz
+* with 1 uA in the diode. Its W/L still lets VB rise to about 0.1 V below VIN.
+xpd PD PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpu VB PD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* right side to the cascoded pull-down, ratio 1.5
-xmir_r X INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* right side to the cascoded pull-down, ratio 2
+xmir_r X INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 * Cc into the cascode source closes a fast local loop through the buffer, and R1-C1 to
 * VIN holds VB still against the supply while setting most of its capacitance.
-* Larger Cc or smaller C1 lifts the loop gain at 1 MHz but costs margin in the fast range.
+* C1 of about 14 pF buys the margin that the larger pass gate costs, and the enhancer
+* makes up the loop gain that it takes from the supply rejection.
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=10
-xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * VB to VIN while disabled
 xoff_vb VB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,21 +1,22 @@
 * Boaquell PSR enhancer, feed-forward supply cancellation
 
-.subckt boaquell_enhancer VIN VSS VFF VREF_PSR INJ_L INJ_R PB
+.subckt boaquell_enhancer VIN VSS VFF VREF_PSR INJ_L PD PB
 
 * high-pass
-* Cin is five times the pair's gate load, so that load does not pull the corner below 2 MHz.
+* Cin is several times the pair's gate load, so that load does not pull the corner far below 2 MHz.
 xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=16
 
-* tail 2.25 uA
-xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+* tail 6 uA
+xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 
 * degenerated pair, own well on the tail
-* The source resistors are light (about 5 kohm against a 1/gm near 25 kohm), so the gain
-* still follows gm over the corners.
+* The VHP side sources straight into PD, the EA's PMOS mirror diode, and the VREF_PSR side goes
+* into the EA's left diode load, whose mirror pulls the same DC current back out of PD. The
+* reference device is 10 % wider because its drain sits about 0.5 V lower.
 xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=5
-xhp INJ_R VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
-xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=4 ad=3.625 as=5.4375 pd=26.16 ps=39.24
+xhp PD VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=4 ad=7.25 as=10.88 pd=52.32 ps=78.48
+xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=4 ad=7.98 as=11.96 pd=57.32 ps=85.98
 
 .ends boaquell_enhancer

@@ -180,7 +180,7 @@ EDITS = [
     ("xdiv node", "boaquell_break_fb",
      "xdiv VOUT FB VSS boaquell_divider", "xdiv VOUT FB_EA VSS boaquell_divider", "xdiv"),
     ("xbleed dropped", "boaquell_enhancer_off",
-     "xbleed VIN VSS VOUT ON2 boaquell_bleeder\n", "", "xbleed"),
+     "xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder\n", "", "xbleed"),
     ("wire load value", "boaquell_break_vb",
      "cw_vout VOUT VSS 200f", "cw_vout VOUT VSS 100f", "cw_vout"),
     ("path left closed", "boaquell_enhancer_off",

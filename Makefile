@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := function accuracy psr loop load_step startup iq pass_op
 
-.PHONY: all packages benches test pytest signoff layout layout-plot clean
+.PHONY: all packages benches test pytest signoff layout layout-plot crossings clean
 
 all: packages benches
 
@@ -39,6 +39,18 @@ signoff: layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# the crossings that the locked corners miss, outside CI; doc/crossings.md records them
+CROSSINGS := ss_hot ff_cold tt_passives_high tt_passives_low
+CROSSING_BENCHES := function accuracy psr loop load_step startup iq
+
+crossings: packages
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/boaquell.toml $$bench --corner $$corner --samples 0; \
+		done; \
+	done | tee build/crossings/results.txt
 
 clean:
 	rm -rf build spec

@@ -13,27 +13,32 @@ ipb pb 0 1u
 rpb pb 0 10meg
 cpb pb vin 50p
 
-* enhancer: VREF_PSR from 0.6 V, its drains into the EA's diode loads
-vref_src vref_s 0 0.6
-rref vref_s vref_psr 10k
-xload_l inj_l inj_l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload_r inj_r inj_r 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* VREF_PSR one pair VSG and about 0.1 V below VIN, low-passed near 30 kHz
+xpsr_diode psr_a psr_a vin vin sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=100
+ipsr psr_b 0 1u
+rpsr psr_b vref_psr 1meg
+cpsr vref_psr 0 5p
+
+* enhancer drains: the PD mirror diode from VIN and the EA's left diode load
+xpd_diode pd pd vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinj_diode inj_l inj_l 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * 20 mA into a resistor at 1.2 V
 rload vout 0 60
 
-* VB held at DC by a slow servo on VOUT, open above a few microhertz, and driven through 1 kohm
-rsense vout sense 1g
-csense sense 0 1
-vset set 0 1.2
-vbase base 0 0.6
-eservo vb_dc base sense set 30
-vac vb_ac vb_dc dc 0 ac 1
-rvb vb_ac vb 1k
+* VB driven through 1 kohm, its DC level found below
+vvb vb_source 0 dc 0.6 ac 1
+rvb vb_source vb 1k
 
-xdut vin 0 vout vb vin vref_psr inj_l inj_r pb on1 on2 boaquell_core
+xdut vin 0 vout vb vin vref_psr inj_l pd pb on1 on2 boaquell_core
 
 .control
+* VB for 20 mA
+dc vvb 0 2 1m
+meas dc vb_set when v(vout) = 1.2
+alter vvb dc = $&vb_set
+
 ac dec 40 10k 1g
 let g1 = db(v(xdut.vg1) / v(vb))
 let g2 = db(v(xdut.vg2) / v(vb))
@@ -49,6 +54,8 @@ meas ac f3 when g3 = $&edge3 fall = 1
 meas ac f4 when g4 = $&edge4 fall = 1
 let slowest = min(min(f1, f2), min(f3, f4)) / 1e6
 echo "vg_bw_mhz = $&slowest"
+
+* operating point check
 op
 let load_ma = v(vout) / 60 * 1e3
 let gate_v = v(xdut.vg1)

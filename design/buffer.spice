@@ -3,13 +3,13 @@
 .subckt boaquell_buffer VIN VSS VB VG PB ON
 
 * pull-up, 9 uA from the 1 uA line
-xpull VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xpull VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
 
 * follower, own well on VG
 * 9 uA keeps the gate-node pole above 5 MHz at 105 C with a quarter of the pass gate.
 * The width keeps it in weak inversion, so its VSG leaves VB above the EA's cascode at ss,
 * -40 C, 1.6 V and 20 mA.
-xfollow fd VB VG VG sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=4 ad=13.05 as=19.58 pd=91.16 ps=136.74
+xfollow fd VB VG VG sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=12 ad=13.05 as=15.225 pd=93.48 ps=109.06
 xon fd ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park, pulls the pass gate to VIN as ON falls

@@ -8,7 +8,7 @@ xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=16
 
 * tail 6 uA
-xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
+xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * degenerated pair, own well on the tail
 * The VHP side sources straight into PD, the EA's PMOS mirror diode, and the VREF_PSR side goes
@@ -16,7 +16,7 @@ xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96
 * reference device is 10 % wider because its drain sits about 0.5 V lower.
 xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=5
-xhp PD VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=4 ad=7.25 as=10.88 pd=52.32 ps=78.48
-xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=4 ad=7.98 as=11.96 pd=57.32 ps=85.98
+xhp PD VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32
+xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=4 ad=7.975 as=11.9625 pd=56.16 ps=84.24
 
 .ends boaquell_enhancer

@@ -7,13 +7,14 @@ import klayout.db as db
 
 # Device sizes in um, as in design/core.spice and its children. Finger counts divide w.
 SIZES = {
-    "pass": dict(w=1375, l=0.35, nf=50),
-    "pull": dict(w=36, l=4, nf=4),
-    "follow": dict(w=30, l=0.5, nf=4),
+    "pass": dict(w=1750, l=0.4, nf=70),
+    "pull": dict(w=36, l=4, nf=8),
+    "follow": dict(w=90, l=0.5, nf=12),
     "switch": dict(w=4, l=0.15, nf=1),
     "park": dict(w=2, l=0.5, nf=1),
-    "tail": dict(w=9, l=4, nf=2),
-    "pair": dict(w=25, l=4, nf=4),
+    "tail": dict(w=24, l=4, nf=2),
+    "hp": dict(w=50, l=8, nf=4),
+    "ref": dict(w=55, l=8, nf=4),
     "rin": dict(w=0.35, l=16),
     "degen": dict(w=0.35, l=5),
     "cin": dict(w=50, l=50),
@@ -262,7 +263,9 @@ def build(drawing, slices=SLICES, enhancer=True):
     if enhancer:
         tail_right = enhancer_block(drawing, right + 1500, top_tie + 410, level)
     drawing.rect("nwell", -180, level["vin_well"], right + 180, top_tie + 590)
-    drawing.rect("nwell", right, level["vin_well"], tail_right + 180, -720)
+    tail = SIZES["tail"]
+    well_bottom = min(level["vin_well"], ROW_A - nm(tail["w"]) // tail["nf"] - 180)
+    drawing.rect("nwell", right, well_bottom, tail_right + 180, -720)
     drawing.tap(0, -1310, tail_right, -900, "n")
     for name in ("VB", "PB", "ON1", "ON2", "VSS"):
         hline(drawing, "met2", 0, tail_right if name == "PB" else right, level[name], 500)
@@ -274,30 +277,33 @@ def enhancer_block(drawing, e0, top, level):
 
     The pair's well tie ends at top. Returns the right end of the tail, where the VIN well tie
     and the PB bus must reach."""
-    tail, pair, rin, degen, cin = (SIZES[key] for key in ("tail", "pair", "rin", "degen", "cin"))
+    tail, hp, ref, rin, degen, cin = (SIZES[key] for key in ("tail", "hp", "ref", "rin", "degen", "cin"))
+    assert hp["nf"] == ref["nf"] and hp["l"] == ref["l"], "pair halves must interleave finger for finger"
 
     # tail under the array's lower well tie, sources up to it
     tail_finger = nm(tail["w"]) // tail["nf"]
     t_strips, _, (t_bar,) = drawing.mos(e0 + 500, ROW_A - tail_finger, tail["w"], tail["l"], tail["nf"], lvt=True)
     for x in t_strips[::2]:
         drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
-    assert ROW_A - tail_finger > level["vin_well"] + 700, "tail deeper than the VIN well"
+    assert ROW_A - tail_finger + TIE_REACH > -900, "tail too deep for the VIN well tie"
 
     # pair as D A..A | B..B | A..A D in three islands of its own well, A the VHP side
-    half = pair["nf"] // 2
-    pair_finger = nm(pair["w"]) // pair["nf"]
+    # The halves differ in width, so each island takes its own finger and their bottoms line up.
+    half = hp["nf"] // 2
+    hp_finger, ref_finger = nm(hp["w"]) // hp["nf"], nm(ref["w"]) // ref["nf"]
+    pair_finger = max(hp_finger, ref_finger)
     yp = top - 410 - 500 - pair_finger
-    islands = [(1 + half, [[0], list(range(1, 1 + half))]), (pair["nf"], None),
-               (1 + half, [list(range(half)), [half]])]
+    islands = [(1 + half, hp_finger, [[0], list(range(1, 1 + half))]), (ref["nf"], ref_finger, None),
+               (1 + half, hp_finger, [list(range(half)), [half]])]
     x, found = e0 + 500, []
-    for count, bars in islands:
-        found.append(drawing.mos(x, yp, pair_finger * count / 1000, pair["l"], count, lvt=True, bars=bars))
-        x += count * (nm(pair["l"]) + SD) + SD + 700
+    for count, finger, bars in islands:
+        found.append(drawing.mos(x, yp, finger * count / 1000, hp["l"], count, lvt=True, bars=bars))
+        x += count * (nm(hp["l"]) + SD) + SD + 700
     pair_right = x - 700
     (s1, _, b1), (s2, _, (b_bar,)), (s3, _, b3) = found
     nets = {
         "es_hp": s1[:1] + s1[1::2] + s3[0::2] + s3[-1:],
-        "INJ_R": s1[2::2] + s3[1:-1:2],
+        "PD": s1[2::2] + s3[1:-1:2],
         "es_ref": s2[0::2],
         "INJ_L": s2[1::2],
     }
@@ -307,8 +313,8 @@ def enhancer_block(drawing, e0, top, level):
         hline(drawing, "met2", e0 + 500, pair_right, lines[net], 320)
         for strip in sorted(set(xs)):
             via1(drawing, strip, lines[net])
-    assert lines["INJ_L"] + 500 < yp + pair_finger, "pair fingers too short for four lines"
-    drawing.label("met2", "INJ_R", e0 + 1000, lines["INJ_R"])
+    assert lines["INJ_L"] + 500 < yp + min(hp_finger, ref_finger), "pair fingers too short for four lines"
+    drawing.label("met2", "PD", e0 + 1000, lines["PD"])
     drawing.label("met2", "INJ_L", e0 + 1000, lines["INJ_L"])
     for end, bar in ((s1[0], b1[0]), (s3[-1], b3[-1])):
         drawing.rect("met1", end - STRIP_M1 // 2, bar[1], end + STRIP_M1 // 2, yp)
@@ -323,7 +329,7 @@ def enhancer_block(drawing, e0, top, level):
 
     # gates: VHP over the A bars, VREF_PSR below the B bar
     vhp_y = (b1[1][1] + b1[1][3]) // 2
-    hline(drawing, "met2", (b1[1][0] + b1[1][2]) // 2, vhp_x, vhp_y, 320)
+    hline(drawing, "met2", (b1[1][0] + b1[1][2]) // 2, max(vhp_x, (b3[0][0] + b3[0][2]) // 2), vhp_y, 320)
     via1(drawing, (b1[1][0] + b1[1][2]) // 2, vhp_y)
     via1(drawing, (b3[0][0] + b3[0][2]) // 2, vhp_y)
     vref_y = yp - 1600

@@ -16,7 +16,7 @@ xtail ETAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96
 * reference device is 10 % wider because its drain sits about 0.5 V lower.
 xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=5
 xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=5
-xhp PD VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=4 ad=7.25 as=14.5 pd=51.16 ps=102.32
-xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=4 ad=7.975 as=11.9625 pd=56.16 ps=84.24
+xhp PD VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+xref INJ_L VREF_PSR es_ref ETAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=2 ad=7.975 as=15.95 pd=55.58 ps=111.16
 
 .ends boaquell_enhancer

@@ -13,8 +13,8 @@ SIZES = {
     "switch": dict(w=4, l=0.15, nf=1),
     "park": dict(w=2, l=0.5, nf=1),
     "tail": dict(w=24, l=4, nf=2),
-    "hp": dict(w=50, l=8, nf=4),
-    "ref": dict(w=55, l=8, nf=4),
+    "hp": dict(w=50, l=8, nf=2),
+    "ref": dict(w=55, l=8, nf=2),
     "rin": dict(w=0.35, l=16),
     "degen": dict(w=0.35, l=5),
     "cin": dict(w=50, l=50),
@@ -135,23 +135,37 @@ class Drawing:
         self.cuts("mcon", x1 + 120, y1 + 120, x2 - 120, y2 - 120)
         self.rect("met1", x1 + 40, y1 + 40, x2 - 40, y2 - 40)
 
-    def resistor(self, x, y, w, l):
-        """A res_high_po body centred on (x, y), vertical; returns its two met1 heads."""
+    def resistor(self, x, y, w, l, horizontal=False):
+        """A res_high_po body centred on (x, y), vertical unless horizontal; returns its two met1 heads,
+        the lower or left one first."""
+        def rect(layer, across1, along1, across2, along2):
+            if horizontal:
+                self.rect(layer, x + along1, y + across1, x + along2, y + across2)
+            else:
+                self.rect(layer, x + across1, y + along1, x + across2, y + along2)
+
+        def cuts(layer, across1, along1, across2, along2):
+            if horizontal:
+                self.cuts(layer, x + along1, y + across1, x + along2, y + across2)
+            else:
+                self.cuts(layer, x + across1, y + along1, x + across2, y + along2)
+
         half, body = nm(w) // 2, nm(l) // 2
-        self.rect("poly", x - half, y - body - 2080, x + half, y + body + 2080)
-        self.rect("polyres", x - half, y - body, x + half, y + body)
-        self.rect("npc", x - half - 95, y - body - 2175, x + half + 95, y + body + 2175)
-        self.rect("rpm", x - 635, y - body - 2280, x + 635, y + body + 2280)
-        self.rect("psdm", x - 635, y - body - 2280, x + 635, y + body + 2280)
+        rect("poly", -half, -body - 2080, half, body + 2080)
+        rect("polyres", -half, -body, half, body)
+        rect("npc", -half - 95, -body - 2175, half + 95, body + 2175)
+        rect("rpm", -635, -body - 2280, 635, body + 2280)
+        rect("psdm", -635, -body - 2280, 635, body + 2280)
         heads = []
         for sign in (-1, 1):
-            inner, outer = y + sign * body, y + sign * (body + 2000)
-            self.rect("licon", x - 95, min(inner, outer), x + 95, max(inner, outer))
-            self.rect("li", x - half, min(inner - sign * 80, outer + sign * 80), x + half, max(inner - sign * 80, outer + sign * 80))
-            self.cuts("mcon", x - 85, min(inner, outer) + 10, x + 85, max(inner, outer) - 10)
-            head = (x - 140, min(inner - sign * 55, outer + sign * 55), x + 140, max(inner - sign * 55, outer + sign * 55))
-            self.rect("met1", *head)
-            heads.append(head)
+            inner, outer = sign * body, sign * (body + 2000)
+            rect("licon", -95, min(inner, outer), 95, max(inner, outer))
+            rect("li", -half, min(inner - sign * 80, outer + sign * 80), half, max(inner - sign * 80, outer + sign * 80))
+            cuts("mcon", -85, min(inner, outer) + 10, 85, max(inner, outer) - 10)
+            along1, along2 = min(inner - sign * 55, outer + sign * 55), max(inner - sign * 55, outer + sign * 55)
+            rect("met1", -140, along1, 140, along2)
+            heads.append((x + along1, y - 140, x + along2, y + 140) if horizontal
+                         else (x - 140, y + along1, x + 140, y + along2))
         return heads
 
     def mim(self, x0, y0, w, l):
@@ -256,36 +270,53 @@ def build(drawing, slices=SLICES, enhancer=True):
     # buffer slices under their pass slices, VG labelled on each gate bar for probing
     for s in range(slices):
         bar = bars[1 + s]
-        buffer_slice(drawing, s, strips[1 + s * nf] - SD // 2, bar, level)
+        park_right = buffer_slice(drawing, s, strips[1 + s * nf] - SD // 2, bar, level)
         drawing.cell.shapes(drawing.index["met1.label"]).insert(
             db.Text(f"VG{s + 1}", db.Trans((bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2)))
-    tail_right = right
+    pb_right = right
     if enhancer:
-        tail_right = enhancer_block(drawing, right + 1500, top_tie + 410, level)
+        t_drain, pb_right = tail_device(drawing, park_right + 1000, right, level)
+        enhancer_block(drawing, right + 1130, top_tie + 410, level, t_drain)
     drawing.rect("nwell", -180, level["vin_well"], right + 180, top_tie + 590)
-    tail = SIZES["tail"]
-    well_bottom = min(level["vin_well"], ROW_A - nm(tail["w"]) // tail["nf"] - 180)
-    drawing.rect("nwell", right, well_bottom, tail_right + 180, -720)
-    drawing.tap(0, -1310, tail_right, -900, "n")
+    drawing.tap(0, -1310, right, -900, "n")
     for name in ("VB", "PB", "ON1", "ON2", "VSS"):
-        hline(drawing, "met2", 0, tail_right if name == "PB" else right, level[name], 500)
+        hline(drawing, "met2", 0, pb_right if name == "PB" else right, level[name], 500)
         drawing.label("met2", name, 500, level[name])
 
 
-def enhancer_block(drawing, e0, top, level):
-    """Tail, matched pair, degeneration resistors, Rin and Cin, right of the array from x = e0.
+def tail_device(drawing, x0, right, level):
+    """The enhancer's tail in the VIN well beside the last slice's park, sources up to the array's lower tie.
 
-    The pair's well tie ends at top. Returns the right end of the tail, where the VIN well tie
-    and the PB bus must reach."""
-    tail, hp, ref, rin, degen, cin = (SIZES[key] for key in ("tail", "hp", "ref", "rin", "degen", "cin"))
-    assert hp["nf"] == ref["nf"] and hp["l"] == ref["l"], "pair halves must interleave finger for finger"
-
-    # tail under the array's lower well tie, sources up to it
-    tail_finger = nm(tail["w"]) // tail["nf"]
-    t_strips, _, (t_bar,) = drawing.mos(e0 + 500, ROW_A - tail_finger, tail["w"], tail["l"], tail["nf"], lvt=True)
-    for x in t_strips[::2]:
+    Returns its drain's met2 point and the right end that the PB bus must reach."""
+    tail = SIZES["tail"]
+    finger = nm(tail["w"]) // tail["nf"]
+    strips, (y1, _), (bar,) = drawing.mos(x0, ROW_A - finger, tail["w"], tail["l"], tail["nf"], lvt=True)
+    assert strips[-1] + SD // 2 < right, "tail wider than the space beside the park"
+    assert ROW_A - finger + TIE_REACH > -900, "tail too deep for the VIN well tie"
+    drawing.rect("nwell", x0 - 180, y1 - 180, right + 180, level["vin_well"])
+    for x in strips[::2]:
         drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
-    assert ROW_A - tail_finger + TIE_REACH > -900, "tail too deep for the VIN well tie"
+
+    # gate down to the PB bus
+    gate = centre(bar)
+    pb_x = gate[0] + 2000
+    via1(drawing, *gate)
+    hline(drawing, "met2", gate[0], pb_x, gate[1], 320)
+    vline(drawing, pb_x, gate[1], level["PB"])
+    for y in (gate[1], level["PB"]):
+        via2(drawing, pb_x, y)
+
+    drain = (strips[1], ROW_A - finger // 2)
+    via1(drawing, *drain)
+    return drain, pb_x + 500
+
+
+def enhancer_block(drawing, e0, top, level, t_drain):
+    """Matched pair, degeneration resistors, Rin and Cin, right of the array from x = e0.
+
+    The pair's upper well tie ends at top, and t_drain is the tail's drain, which joins ETAIL."""
+    hp, ref, rin, degen, cin = (SIZES[key] for key in ("hp", "ref", "rin", "degen", "cin"))
+    assert hp["nf"] == ref["nf"] and hp["l"] == ref["l"], "pair halves must interleave finger for finger"
 
     # pair as D A..A | B..B | A..A D in three islands of its own well, A the VHP side
     # The halves differ in width, so each island takes its own finger and their bottoms line up.
@@ -298,19 +329,22 @@ def enhancer_block(drawing, e0, top, level):
     x, found = e0 + 500, []
     for count, finger, bars in islands:
         found.append(drawing.mos(x, yp, finger * count / 1000, hp["l"], count, lvt=True, bars=bars))
-        x += count * (nm(hp["l"]) + SD) + SD + 700
-    pair_right = x - 700
+        x += count * (nm(hp["l"]) + SD) + SD + 400
+    pair_right = x - 400
+    drawing.rect("psdm", e0 + 375, yp - 125, pair_right + 125, yp + pair_finger + 125)
     (s1, _, b1), (s2, _, (b_bar,)), (s3, _, b3) = found
+    # the third island mirrors the first, so both dummies short onto es_hp
+    hp_side = ["es_hp"] + ["es_hp" if k % 2 == 0 else "PD" for k in range(half + 1)]
     nets = {
-        "es_hp": s1[:1] + s1[1::2] + s3[0::2] + s3[-1:],
-        "PD": s1[2::2] + s3[1:-1:2],
+        "es_hp": [x for x, net in zip(s1 + s3, hp_side + hp_side[::-1]) if net == "es_hp"],
+        "PD": [x for x, net in zip(s1 + s3, hp_side + hp_side[::-1]) if net == "PD"],
         "es_ref": s2[0::2],
         "INJ_L": s2[1::2],
     }
     lines = {}
     for n, (net, xs) in enumerate(nets.items()):
         lines[net] = yp + 900 + n * 1300
-        hline(drawing, "met2", e0 + 500, pair_right, lines[net], 320)
+        hline(drawing, "met2", e0 + 500, max(xs) + 200, lines[net], 320)
         for strip in sorted(set(xs)):
             via1(drawing, strip, lines[net])
     assert lines["INJ_L"] + 500 < yp + min(hp_finger, ref_finger), "pair fingers too short for four lines"
@@ -318,43 +352,52 @@ def enhancer_block(drawing, e0, top, level):
     drawing.label("met2", "INJ_L", e0 + 1000, lines["INJ_L"])
     for end, bar in ((s1[0], b1[0]), (s3[-1], b3[-1])):
         drawing.rect("met1", end - STRIP_M1 // 2, bar[1], end + STRIP_M1 // 2, yp)
+
+    # well ties above and below the pair, the lower one split where the VREF_PSR riser passes
+    b_x = (b_bar[0] + b_bar[2]) // 2
     tie = yp + pair_finger + 500
     drawing.tap(e0 + 500, tie, pair_right, tie + 410, "n")
-    drawing.rect("nwell", e0 + 320, yp - 180, pair_right + 180, tie + 590)
+    low_tie = yp - 1700
+    drawing.tap(e0 + 500, low_tie, b_x - 700, low_tie + 410, "n")
+    drawing.tap(b_x + 700, low_tie, pair_right, low_tie + 410, "n")
+    assert (tie - low_tie - 410) // 2 < TIE_REACH, "pair fingers too long for ties above and below"
+    drawing.rect("nwell", e0 + 320, low_tie - 180, pair_right + 180, tie + 590)
 
     # met3 link columns, left to right
-    etail_x, eshp_x, esref_x = e0 + 12000, e0 + 14000, e0 + 16000
-    rs_x, rin_x, vref_x, vhp_x = e0 + 20000, e0 + 30000, e0 + 35000, e0 + 40000
-    cin_x = max(pair_right, vhp_x) + 1500
+    etail_x, eshp_x, esref_x, rs_x = e0 + 12000, e0 + 14000, e0 + 16000, e0 + 18000
+    rin_x = e0 + 30000
+    vref_x, vhp_x = rin_x - 9800, rin_x + 9800
+
+    # Cin overlaps the pair's right dummy by about 3 um to save width. Only ETAIL and es_hp
+    # run under its VHP plate there, and both follow VHP through the hp device.
+    cin_x = e0 + 49000
+    assert cin_x - 200 > max(nets["PD"]) + 1500, "Cin over a drain of the pair"
 
     # gates: VHP over the A bars, VREF_PSR below the B bar
     vhp_y = (b1[1][1] + b1[1][3]) // 2
     hline(drawing, "met2", (b1[1][0] + b1[1][2]) // 2, max(vhp_x, (b3[0][0] + b3[0][2]) // 2), vhp_y, 320)
     via1(drawing, (b1[1][0] + b1[1][2]) // 2, vhp_y)
     via1(drawing, (b3[0][0] + b3[0][2]) // 2, vhp_y)
-    vref_y = yp - 1600
-    b_x = (b_bar[0] + b_bar[2]) // 2
+    vref_y = yp - 2600
     drawing.rect("met1", b_x - 200, vref_y - 200, b_x + 200, b_bar[1])
     via1(drawing, b_x, vref_y)
 
-    # degeneration pair side by side, Rin below them
-    hp_heads = drawing.resistor(rs_x, yp - 9000, degen["w"], degen["l"])
-    ref_heads = drawing.resistor(rs_x + 1200, yp - 9000, degen["w"], degen["l"])
-    rin_heads = drawing.resistor(rin_x, yp - 17000, rin["w"], rin["l"])
+    # degeneration pair side by side, Rin lying under them
+    degen_y, rin_y = yp - 8500, yp - 17000
+    hp_heads = drawing.resistor(rs_x, degen_y, degen["w"], degen["l"])
+    ref_heads = drawing.resistor(rs_x + 1200, degen_y, degen["w"], degen["l"])
+    rin_heads = drawing.resistor(rin_x, rin_y, rin["w"], rin["l"], horizontal=True)
     top_hp, top_ref = centre(hp_heads[1]), centre(ref_heads[1])
     bottom_hp, bottom_ref = centre(hp_heads[0]), centre(ref_heads[0])
-    rin_top, rin_bottom = centre(rin_heads[1]), centre(rin_heads[0])
+    rin_left, rin_right = centre(rin_heads[0]), centre(rin_heads[1])
+    assert top_hp[1] + 760 < vref_y - 500, "degeneration resistors under the VREF_PSR line"
 
-    t_drain = (t_strips[1], ROW_A - tail_finger // 2)
-    t_gate = centre(t_bar)
-    pb_x = t_gate[0] + 2000
     links = [
         (etail_x, [tie + 205, top_hp[1] + 600, t_drain[1]]),
         (eshp_x, [lines["es_hp"], bottom_hp[1]]),
         (esref_x, [lines["es_ref"], bottom_ref[1] - 600]),
-        (vref_x, [vref_y, rin_bottom[1]]),
-        (vhp_x, [vhp_y, rin_top[1]]),
-        (pb_x, [t_gate[1], level["PB"]]),
+        (vref_x, [vref_y, rin_left[1]]),
+        (vhp_x, [vhp_y, rin_right[1]]),
     ]
     for x, stops in links:
         vline(drawing, x, min(stops), max(stops))
@@ -367,7 +410,6 @@ def enhancer_block(drawing, e0, top, level):
         drawing.rect("met1", head[0] - 160, head[1], head[0] + 160, top_hp[1] + 760)
         via1(drawing, head[0], top_hp[1] + 600)
     hline(drawing, "met2", etail_x, top_ref[0], top_hp[1] + 600, 320)
-    via1(drawing, *t_drain)
     hline(drawing, "met2", t_drain[0], etail_x, t_drain[1], 320)
     via1(drawing, *bottom_hp)
     hline(drawing, "met2", eshp_x, bottom_hp[0], bottom_hp[1], 320)
@@ -376,19 +418,16 @@ def enhancer_block(drawing, e0, top, level):
     hline(drawing, "met2", esref_x, bottom_ref[0], bottom_ref[1] - 600, 320)
     hline(drawing, "met2", b_x, vref_x, vref_y, 320)
     drawing.label("met2", "VREF_PSR", b_x, vref_y)
-    via1(drawing, *rin_bottom)
-    hline(drawing, "met2", rin_x, vref_x, rin_bottom[1], 320)
-    via1(drawing, *rin_top)
-    hline(drawing, "met2", rin_x, vhp_x, rin_top[1], 320)
-    via1(drawing, *t_gate)
-    hline(drawing, "met2", t_gate[0], pb_x, t_gate[1], 320)
+    via1(drawing, *rin_left)
+    hline(drawing, "met2", vref_x, rin_left[0], rin_left[1], 320)
+    via1(drawing, *rin_right)
+    hline(drawing, "met2", rin_right[0], vhp_x, rin_right[1], 320)
 
     # Cin from the bus floor up, its bottom plate reached by a met3 tab
     cin_y = level["VSS"] - 50
     drawing.mim(cin_x, cin_y, cin["w"], cin["l"])
-    drawing.rect("met3", vhp_x, rin_top[1] - 1000, cin_x, rin_top[1] + 1000)
+    drawing.rect("met3", vhp_x, rin_right[1] - 1000, cin_x, rin_right[1] + 1000)
     drawing.label("met4", "VFF", cin_x + nm(cin["w"]) // 2, cin_y + nm(cin["l"]) // 2)
-    return max(t_strips[-1] + SD // 2, pb_x + 500)
 
 
 def centre(box):
@@ -475,6 +514,7 @@ def buffer_slice(drawing, index, sx, pass_bar, level):
     via1(drawing, ptap_x + 205, vss_y)
     hline(drawing, "met2", ptap_x + 205, vss_x, vss_y, 260)
     via1(drawing, *centre(pull_bar))
+    return park_strips[-1] + SD // 2
 
 
 if __name__ == "__main__":

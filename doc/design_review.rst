@@ -152,10 +152,154 @@ and nothing was simulated for either when it was raised.
        corner and prints load_after_wait_drop_mv. The settled window after
        that step counts in vout_err_pct (function_tt, function).
 
+Review of the first circuit
+---------------------------
+
+Four findings came from reading the first circuit's netlists and its runs at
+tt, ss_cold and ff_hot on the schematic. The numbering follows *Design review
+of the architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Supply rejection at 1 MHz is set by the pass device's gds and the
+       local loop through Cc. With L = 0.35 um, gm/gds is 10 to 11 at 20 mA,
+       and psr_fast read -22.7, -14.8 and -21.9 dB.
+     - serious
+     - The enhancer injects at PD, so its whole differential current reaches
+       VB through the PMOS output mirror. The pass device is L = 0.4 um and
+       7 mm, the followers 90 um and C1 about 14 pF. The note on supply
+       rejection lists the attempts.
+     - ``psr`` at every corner with the core extracted (psr_fast, psr_lp),
+       and ``pass_op``, which prints gm, gds and Cgd at 20 and 2 mA.
+   * - 11
+     - VB's range exceeded the EA's output stage. At ss_cold and 20 mA VB sat
+       at 0.21 V with 70 mV on the cascode, and at ff_hot and 0.1 mA the PMOS
+       mirror was in triode, so VOUT rose by 7 %.
+     - serious
+     - Wide followers lift VB to about 0.25 V at ss_cold. The longer pass
+       device and a bleeder of several times its off current keep the pass
+       gate well below VIN at light load at ff_hot.
+     - ``loop`` prints dc_gain_fast_db and dc_gain_lp_db beside the margins,
+       and ``accuracy`` at ff_hot and 0.1 mA (vout_high).
+   * - 12
+     - With EN low the output sat at 0.57 V with 1 mA at ff_hot, and at
+       0.56 V with no load at tt, because the pass device leaks with its gate
+       at VIN.
+     - serious
+     - An NMOS switch from VOUT to VSS, driven by the inverted EN, holds the
+       disabled output near ground.
+     - ``startup`` prints vout_disabled_v with a resistor and with a
+       current-sink load that turns on with EN. It reads at most 37 mV at
+       ff_hot.
+   * - 13
+     - The load-release overshoot is not bounded by any row.
+     - minor
+     - None. The figure is printed and stated in the datasheet.
+     - ``load_step`` prints overshoot_mv at every corner.
+
+Review of the changed plan
+--------------------------
+
+The changes above (enhancer injection at PD and its bias from VIN, the EA's
+mirrors and compensation, the followers, the pass device and the bleeder)
+were reviewed against the specification and the changed plan alone, by
+working cases through them with hand analysis and single-device runs. No
+regulator simulation was run for the review. The answers below come from the
+regulator's testbenches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The high-pass and the pair's gate load give only 53 to 57 degrees of
+       lead at the pair's drains, and the PMOS mirror takes more, so the
+       injected current arrives 30 to 49 degrees behind the null. That limits
+       the enhancer to a few dB, and the stretch row is out of reach.
+     - serious
+     - Partly confirmed. The enhancer gains 9 to 14 dB in the fast range
+       (psr, enhancer on and off), more than the phase estimate, because
+       VREF_PSR is not quiet (C6 below). The stretch row stays unmet.
+     - psr_fast, psr_lp and psr_fast_stretch at every corner.
+   * - C2
+     - The wider VREF_PSR-side device makes the DC imbalance at PD worse, by
+       280 to 416 nA, which would move VOUT by 3 to 7.6 %.
+     - serious
+     - Not confirmed. With equal widths VOUT reads 0.7 to 1.8 % high at every
+       corner (accuracy, copy of the project), and with the 10 % wider device
+       0.8 % low to 0.9 % high. The estimate leaves out the error of the
+       cascoded left path, which the simulation includes.
+     - vout_high, vout_low and both mismatch rows at every corner.
+   * - C3
+     - The budget rows sum to 26 to 27 uA in the low-power range, above the
+       25 uA limit.
+     - serious
+     - The table was corrected from the iq bench, which reads 24.9 uA at tt.
+       The margin is 0.1 uA, so any further current in that range must be
+       found elsewhere.
+     - iq_lp.
+   * - C4
+     - The plan did not say where the ratio B = 2 sits. A 1:2 left NMOS
+       mirror would pull twice the enhancer current out of PD.
+     - serious
+     - The left NMOS mirror is 1:1, the PMOS mirror and the right NMOS mirror
+       are 1:2. The plan's text is unchanged, and the EA netlist states it.
+     - accuracy and iq in the low-power range.
+   * - C5
+     - With Cc of 10 pF the current-buffer pole gm_X/Cc is at most 2 MHz in
+       the low-power range, below the local loop's crossover.
+     - serious
+     - Not a failure in simulation. The worst margin is 50.7 degrees in the
+       fast range and 57.3 degrees in the low-power range (loop, broken at
+       VB, schematic), with Cc as in the first circuit.
+     - pm_fast and pm_lp at every corner with the core extracted.
+   * - C6
+     - VREF_PSR is not quiet with 1 Mohm and 5 pF. It carries about half of
+       the ripple that Cin's current brings through Rin.
+     - minor
+     - Confirmed, and kept. The enhancer was tuned with that node as it is,
+       and a copy with 50 pF there read 8 dB worse in the fast range.
+       Both ends of that network are res_high_po and MIM, like Rin and Cin.
+     - psr at every corner.
+   * - C7
+     - The enhancer tail keeps only about 0.1 V, below the 4 UT rule at
+       105 C.
+     - minor
+     - A drop of 0.15 V was tried on a copy. It gained 1 to 2 dB in the fast
+       range but moved the output offset by 0.4 % and took
+       vout_low_mismatch to -3.5 % at ff_hot, so the 0.1 V drop stays.
+     - psr and the mismatch rows at ff_hot.
+   * - C8
+     - L = 0.4 um does not halve gds. It cuts it by about 20 %.
+     - minor
+     - Confirmed. The pass device's comment says so, and the pass_op bench
+       prints gm/gds of 12.3 to 14.0 at 20 mA.
+     - pass_op.
+   * - C9
+     - In the low-power range the left diode's mismatch counts 4 to 6 times
+       and the enhancer pair's 2 to 3 times, more than the random budget
+       allows for.
+     - minor
+     - Confirmed in size. The left diode and mirror are 7.5/7.5 um and the
+       pair 50/8 um. Three sigma of VOUT stays within 3 % at every corner,
+       with 0.2 to 0.3 % to spare.
+     - vout_high_mismatch and vout_low_mismatch at every corner.
+
 Not yet covered
 ---------------
 
-The drawn core and its extracted rows are not built yet. The crossings run
-(slow and hot, fast at low supply, passives against transistors) is not built
-either, and until it is, finding 6 stays open across those crossings. Both
+The Verilog-A model and its bench are not built yet, so the model's two rows
 are on the project's pending list.

@@ -13,3 +13,7 @@ Cin was raised to about 5 pF, so the gate load no longer sets the corner, and Ri
 ## Still open
 
 The injection still arrives about 25 degrees short of the phase that is needed, because it reaches VB through the EA's diode loads and output mirrors. psr_fast stays on the pending list. The next step is a path that injects at VB with less delay, or a high-pass that gives more lead.
+
+## Since then
+
+The enhancer now injects at PD, so its whole current reaches VB through the PMOS output mirror alone (see the note on supply rejection).

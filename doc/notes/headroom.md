@@ -12,6 +12,6 @@ Each figure here is from signoff sim on a copy of the project with the changed s
 
 A PMOS output mirror with five times the W/L (same area) lets VB rise about 50 mV higher and took the ff_hot function error from 10.5 % to 3.0 %. It is in the design. A narrower follower (15 um and 10 um instead of 30 um) puts the gate higher for the same VB and brought vout_high at ff_hot down to 3.4 % and 2.0 %, but it lowers VB at ss_cold by the same amount and the fast-range PSR there fell to -6.5 dB and -3.6 dB. It was not kept. A larger fast-range bleeder (1 to 100) gained only 0.3 % at ff_hot.
 
-## Next
+## Fix
 
-The cascode bias should track the follower so that node X sits lower at the cold corner, or the pass device should be wider so that its gate sits higher at 20 mA. Each must be checked at both corners.
+The followers went to 90/0.5 um, which run in weak inversion with a smaller VSG, so VB sits near 0.25 V at ss_cold and 20 mA. On their own they made ff_hot worse (the function error rose to 8.8 %), because VB must then come even closer to VIN at light load. The pass device went to L = 0.4 um and 7 mm, which leaks about 0.45 mA instead of 1.15 mA at ff and 105 C, and the bleeder now sinks several times that (see the note on the bleeder). The pass gate then stays well below VIN at light load, vout_high reads at most 0.9 % at ff_hot and the start-up bench settles there (signoff sim at each corner, core extracted).

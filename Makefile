@@ -5,7 +5,7 @@ LAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCHES := function accuracy psr loop load_step startup iq pass_op
 
-.PHONY: all packages benches test pytest signoff layout layout-plot crossings clean
+.PHONY: all packages benches test pytest signoff layout layout-plot plots crossings clean
 
 all: packages benches
 
@@ -30,6 +30,11 @@ layout:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py
+
+# datasheet plots in doc/plots from fresh runs in build/plots
+# (make plots PLOTS_FLAGS=--replot draws them again from the last runs)
+plots: packages layout-plot
+	$(PYTHON) -m boaquell.plots $(PLOTS_FLAGS)
 
 # signoff's last line is its verdict, and it exits 1 on SIGNOFF FAIL
 signoff: layout

@@ -94,9 +94,14 @@ def _ac(name):
     return plot.get("frequency"), plot
 
 
+# figures for the datasheet beside the specification's 1 MHz
+PSR_OTHER_FREQUENCIES = {"100khz": 100e3, "2mhz": 2e6, "5mhz": 5e6}
+
+
 def psr():
     for mode in ("fast", "lp"):
         worst = {}
+        others = {}
         for load in ("res", "sink"):
             freq, plot = _ac(f"psr_{mode}_{load}.raw")
             for enhancer, vector in (("on", "v(vout_on)"), ("off", "v(vout_off)")):
@@ -104,8 +109,13 @@ def psr():
                 suffix = "" if enhancer == "on" else "_off"
                 _print(f"psr_{mode}_{load}{suffix}_db", value)
                 worst[enhancer] = max(worst.get(enhancer, -np.inf), value)
+            for name, frequency in PSR_OTHER_FREQUENCIES.items():
+                value = ac.at_frequency(freq, ac.db(plot.get("v(vout_on)")), frequency)
+                others[name] = max(others.get(name, -np.inf), value)
         _print(f"psr_{mode}_db", worst["on"])
         _print(f"psr_{mode}_off_db", worst["off"])
+        for name, value in others.items():
+            _print(f"psr_{mode}_{name}_db", value)
 
 
 # loop

@@ -301,5 +301,12 @@ regulator's testbenches on the schematic.
 Not yet covered
 ---------------
 
-The Verilog-A model and its bench are not built yet, so the model's two rows
-are on the project's pending list.
+Finding 6 is open across the crossings: the crossings run misses psr_fast and
+psr_lp at ss with 105 C and 1.6 V, and psr_fast at tt with the passives low
+(*Crossings*), and those misses are on the pending list.
+
+The bleeder of finding 3 sinks far more than twice the pass device's off
+current at ff_hot. With no load the iq bench reads 6.8 mA in the fast range
+and 0.94 mA in the low-power range there (signoff sim of the iq bench at
+ff_hot). The quiescent-current rows hold at the typical corner only, so no row
+fails, and the datasheet states both figures.

@@ -1,4 +1,4 @@
-"""Writes doc/core_layout.png, a picture of the drawn core, from build/gds/boaquell_core.gds."""
+"""Writes doc/plots/core_layout.png, a picture of the drawn core, from build/gds/boaquell_core.gds."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 GDS = "build/gds/boaquell_core.gds"
-PNG = "doc/core_layout.png"
+PNG = "doc/plots/core_layout.png"
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
 
 
@@ -22,6 +22,7 @@ def main():
             layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in SHOWN
     view.max_hier()
     view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
     view.save_image(PNG, 1600, 400)
     print(f"{PNG} {os.path.getsize(PNG) // 1024} kB")
 

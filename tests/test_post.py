@@ -278,6 +278,11 @@ def test_psr_figures(tmp_path, monkeypatch, capsys, swap):
         "psr_fast_db": db(0.10), "psr_fast_off_db": db(0.40),
         "psr_lp_db": db(0.06), "psr_lp_off_db": db(0.30),
     })
+    # the worse load at 1 MHz stays the worse one at any frequency, for one shape
+    for mode, worst in (("fast", 0.10), ("lp", 0.06)):
+        for name, frequency in (("100khz", 100e3), ("2mhz", 2e6), ("5mhz", 5e6)):
+            level = worst * abs(1 + 1j * 1e6 / PSR_CORNER) / abs(1 + 1j * frequency / PSR_CORNER)
+            expected[f"psr_{mode}_{name}_db"] = db(level)
     assert found == pytest.approx(expected, abs=1e-3)
 
 
@@ -636,7 +641,7 @@ FIGURES = {
                  "load_after_wait_drop_mv"},
     "accuracy": {"vout_dev_max_pct", "vout_dev_min_pct", "vgate_full_load_v"},
     "psr": {f"psr_{mode}{part}_db" for mode in ("fast", "lp")
-            for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off")},
+            for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off", "_100khz", "_2mhz", "_5mhz")},
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
@@ -660,8 +665,10 @@ DAMAGED = [
     ("function", "function.raw", FIGURES["function"]),
     ("accuracy", "accuracy_fast.raw", FIGURES["accuracy"]),
     ("accuracy", "accuracy_lp.raw", {"vout_dev_max_pct", "vout_dev_min_pct"}),
-    ("psr", "psr_fast_res.raw", {"psr_fast_res_db", "psr_fast_res_off_db", "psr_fast_db", "psr_fast_off_db"}),
-    ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db"}),
+    ("psr", "psr_fast_res.raw", {"psr_fast_res_db", "psr_fast_res_off_db", "psr_fast_db", "psr_fast_off_db",
+                                 "psr_fast_100khz_db", "psr_fast_2mhz_db", "psr_fast_5mhz_db"}),
+    ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db",
+                                "psr_lp_100khz_db", "psr_lp_2mhz_db", "psr_lp_5mhz_db"}),
     ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg",
                                              "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
     ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",

@@ -27,9 +27,9 @@ Every figure below is the worst over the three corners of `signoff/corners.toml`
 | psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB (-16.0 dB without the enhancer) | ff_hot | extracted core | met |
 | psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -20.4 dB (-13.5 dB without the enhancer) | ff_hot | extracted core | met |
 | psr_fast_stretch | at most -32 dB | -26.0 dB | tt | extracted core | missed (stretch) |
-| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | VOUT_HIGH, VOUT_LOW | ff_hot | extracted core | met |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | MM_HIGH, MM_LOW | ff_hot | extracted core | met |
-| gate_floor, pass gate at 20 mA | at least 0.8 V | GATE_FLOOR | ss_cold | extracted core | met |
+| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +0.96 %, -0.78 % | ff_hot | extracted core | met |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | +2.56 %, -2.60 % | ff_hot | extracted core | met |
+| gate_floor, pass gate at 20 mA | at least 0.8 V | 0.834 V | ss_cold | extracted core | met |
 | pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 55.9 deg | ss_cold | extracted core | met |
 | pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 57.1 deg | tt | extracted core | met |
 | undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 140 mV | tt | extracted core | met |
@@ -37,22 +37,28 @@ Every figure below is the worst over the three corners of `signoff/corners.toml`
 | iq_lp, no load, typical | at most 25 uA | 24.0 uA | tt | extracted core | met |
 | startup_time, EN to within 3 %, 1 mA | at most 200 us | 87 us | ss_cold | extracted core | met |
 | startup_peak | at most 1.26 V | 1.210 V | ff_hot | extracted core | met |
-| model_fast, model_lp | at most 3 dB | not built | | | pending |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.75 dB | ss_cold | model against extracted core | met |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.23 dB | tt | model against extracted core | met |
 
-The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core, which is the larger of the two (24.9 uA on the schematic). The stretch row and the model's rows are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core, which is the larger of the two (24.9 uA on the schematic). The stretch row is listed, with its reason, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
 Other figures that no row bounds, from the same runs:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Output with EN low, 1 mA or no load (startup, vout_disabled_v) | 0.07 mV | below 0.01 mV | 38 mV |
+| Quiescent current at no load, fast and low-power range (iq) | 73.8, 24.0 uA | 56.8, 23.5 uA | 6.8, 0.94 mA |
 | Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 306 mV | 229 mV | 140 mV |
 | Peak deviation when RANGE changes at 2 mA (function) | 92 mV | 77 mV | 49 mV |
 | Lowest DC loop gain, fast and low-power range (loop) | 54.4, 56.2 dB | 53.0, 56.9 dB | 41.3, 26.3 dB |
 
+## Behavioural model
+
+`model/boaquell.va` is a continuous-time Verilog-A model with the transistor top's ports, small-signal about the operating point of each range. The bench `model` (`python3 -m boaquell.model`) takes its parameters from block runs at the same corner, compiles it with OpenVAF, and compares its supply rejection at 1 MHz with that of the transistors in both ranges. The datasheet describes its equations and gives its error at each corner.
+
 ## Layout
 
-The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into islands (dummy, A, then B, B, then A, dummy) in its own well, beside the tail, the degeneration resistors, Rin and Cin. The picture `doc/core_layout.png` is generated from the GDS by `layout/plot.py`.
+The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into islands (dummy, A, then B, B, then A, dummy) in its own well, beside the tail, the degeneration resistors, Rin and Cin. The picture `doc/plots/core_layout.png` is generated from the GDS by `layout/plot.py`.
 
 The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures.
 
@@ -85,6 +91,8 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make layout` draws the core into `build/gds/boaquell_core.gds`, and `make layout-plot` redraws its picture.
 
+`make plots` runs the psr, loop, load_step and startup benches again and draws the datasheet's plots into `doc/plots/`, each naming its runs.
+
 `make crossings` runs the regulator's testbenches once at the four crossings in `crossings/boaquell.toml` (ss at 105 C and 1.6 V, ff at -40 C and 1.95 V, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`.
 
 `make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this.
@@ -93,4 +101,4 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 The project needs `signoff`, the sign-off tool installed on the design machines (read `signoff help`). Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, with its reason. The locked corners and rows are copied unchanged into `signoff/corners.toml` and `signoff/boaquell.limits.toml`.
 
-The Python code uses numpy, scipy and pytest, and matplotlib for plots. The layout scripts need the klayout module, which `$PYTHON_EXE` provides on the design machines.
+The Python code uses numpy, scipy and pytest, and matplotlib for plots. The layout scripts need the klayout module, which `$PYTHON_EXE` provides on the design machines. The model bench compiles `model/boaquell.va` with OpenVAF (`openvaf`) and loads it into ngspice.

@@ -8,4 +8,4 @@ The enhancer tail went from 2.25 to 6 uA and the bleeder now sinks several times
 
 ## Fix
 
-The bleeder's shared sink went from 1 to 20 to 1 to 16 of its replica. iq_lp is now 24.0 uA. The low-power output at 0.1 mA and ff_hot still regulates within 0.1 %, because the three parked slices sit with their gates at VIN and leak less than the active ones.
+The bleeder's shared sink went from 1 to 20 to 1 to 16 of its replica. iq_lp is now 24.0 uA. At 0.1 mA and ff_hot the low-power output reads +0.08 % at 1.6 V and +0.55 % at 1.95 V (accuracy bench, signoff sim at ff_hot with the core extracted), well inside the 3 % of vout_high.

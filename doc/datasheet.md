@@ -1,0 +1,118 @@
+# Boaquell datasheet
+
+Boaquell is a 1.2 V linear post-regulator for the core rails of a power-management chip, in SKY130 with 1.8 V devices. It runs from the output of an on-chip buck converter (1.6 to 1.95 V) that switches near 1 MHz, and it holds its output on 100 pF of on-chip MIM capacitance with no external capacitor. A feed-forward enhancer cancels most of the buck's ripple at 1 MHz. The RANGE pin selects a fast range for loads up to 20 mA or a low-power range for loads up to 2 mA.
+
+## How it works
+
+The pass device is a PMOS (pfet_01v8_lvt, 7 mm at L = 0.4 um) in four equal slices. Each slice has its own PMOS source follower, and the four followers take their input from VB, the output of a symmetrical OTA error amplifier that compares the divided output with VREF. A capacitor Cc from VOUT into the source of the EA's pull-down cascode closes a fast local loop through VB, and R1 with C1 from VB to VIN holds VB still against the supply and sets the dominant pole. In the low-power range only the first slice and its follower run, and half of the EA tail is parked.
+
+Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer high-passes VIN through Cin and Rin and feeds it to a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS and so is quiet at 1 MHz. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror. The current moves VB, and with it the pass gates, by slightly more than VIN, so that the pass device's gm times the extra gate drive cancels the ripple current through its gds. At 1 MHz the enhancer improves the supply rejection by 7 to 13 dB, depending on the range and the corner.
+
+A bleeder sinks a current from VOUT that a replica of the pass device sets from its own leakage, so that the output does not drift up at light load when the pass device leaks at high temperature. While EN is low, the pass gates are pulled to VIN and a switch pulls VOUT to VSS.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | 1.6 to 1.95 V from the buck converter |
+| VSS | ground | |
+| VOUT | output | 1.2 V, 0.1 mA up to 20 mA (fast range) or 2 mA (low-power range), 100 pF on chip |
+| VREF | input | 0.6 V reference, gate load only |
+| IBIAS | input | 1 uA bias current into the pin |
+| EN | input | high enables the regulator, CMOS levels referred to VIN |
+| RANGE | input | high selects the fast range, low the low-power range |
+
+## Operating conditions
+
+VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output drifts up by about 1 % at the typical corner, because nothing takes the pass device's leakage and the bleeder's share of it.
+
+The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. With EN low the output stays near VSS with no load or with 1 mA, 38 mV at most (at ff_hot).
+
+## The two ranges
+
+The figures are the worst over the three corners unless a corner is named.
+
+| | Fast range | Low-power range |
+|---|---|---|
+| Load | 0.1 to 20 mA | 0.1 to 2 mA |
+| Pass slices and followers running | 4 | 1 |
+| EA tail current | 4 uA | 2 uA |
+| Bleeder sink, a multiple of the replica's leakage | 136 | 16 |
+| Quiescent current at no load, tt | 73.8 uA | 24.0 uA |
+| PSR at 1 MHz, with and without the enhancer | -25.0 dB, -16.0 dB (ff_hot) | -20.4 dB, -13.5 dB (ff_hot) |
+| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 55.9 deg (ss_cold) | 57.1 deg (tt) |
+| Lowest DC loop gain | 41.3 dB (ff_hot) | 26.3 dB (ff_hot) |
+
+## Specification rows
+
+Every figure is the worst over the corners of the row, from `signoff sim signoff/boaquell.toml BENCH` on the committed netlists with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.95 V, 105 C). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
+
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 1.67 % | ss_cold | extracted core | function |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB | ff_hot | extracted core | psr |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -20.4 dB | ff_hot | extracted core | psr |
+| psr_fast_stretch, tt only | at most -32 dB | -26.0 dB, missed | tt | extracted core | psr |
+| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +0.96 %, -0.78 % | ff_hot | extracted core | accuracy |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | +2.56 %, -2.60 % | ff_hot | extracted core | accuracy |
+| gate_floor, pass gate at 20 mA | at least 0.8 V | 0.834 V | ss_cold | extracted core | accuracy |
+| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 55.9 deg | ss_cold | extracted core | loop |
+| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 57.1 deg | tt | extracted core | loop |
+| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 140 mV | tt | extracted core | load_step |
+| iq_fast, no load, tt only | at most 100 uA | 73.8 uA | tt | extracted core | iq |
+| iq_lp, no load, tt only | at most 25 uA | 24.0 uA | tt | extracted core | iq |
+| startup_time, EN to within 3 %, 1 mA | at most 200 us | 87 us | ss_cold | extracted core | startup |
+| startup_peak | at most 1.26 V | 1.210 V | ff_hot | extracted core | startup |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.75 dB | ss_cold | model against extracted core | model |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.23 dB | tt | model against extracted core | model |
+
+## Other figures
+
+No row bounds these, but a user of the regulator will need them. They come from the same kind of runs.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| PSR at 100 kHz, fast and low-power range | -30.3, -47.1 dB | -32.3, -40.8 dB | -25.9, -36.6 dB | psr |
+| PSR at 2 MHz, fast and low-power range | -17.9, -13.2 dB | -18.5, -14.4 dB | -17.0, -12.0 dB | psr |
+| PSR at 5 MHz, fast and low-power range | -8.6, -4.3 dB | -9.5, -5.1 dB | -7.4, -4.1 dB | psr |
+| Quiescent current at no load, fast range | 73.8 uA | 56.8 uA | 6.8 mA | iq |
+| Quiescent current at no load, low-power range | 24.0 uA | 23.5 uA | 0.94 mA | iq |
+| Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | startup |
+| Overshoot on release, 20 to 1 mA in 1 us | 306 mV | 229 mV | 140 mV | load_step |
+| Peak deviation when RANGE changes at 2 mA | 92 mV | 77 mV | 49 mV | function |
+
+The quiescent current at ff_hot is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. Above 1 MHz the supply rejection falls quickly, and at 5 MHz the low-power range passes more than half of the ripple.
+
+## Behavioural model
+
+`model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions, the bleeder) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz.
+
+The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it, and the quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
+
+| Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
+|---|---|---|---|---|
+| tt | -26.6 / -25.9 dB | 0.62 dB | -22.2 / -22.0 dB | 0.23 dB |
+| ss_cold | -27.4 / -25.6 dB | 1.75 dB | -22.7 / -22.9 dB | 0.18 dB |
+| ff_hot | -25.5 / -25.0 dB | 0.46 dB | -20.2 / -20.3 dB | 0.13 dB |
+
+These figures are from `signoff sim signoff/boaquell.toml model --corner CORNER`, a run each, with the worse of the two loads in each column.
+
+The model holds the supply rejection and the loop's small-signal response near each operating point. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
+
+## Area
+
+The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml`. The other blocks are not drawn yet. Their MIM capacitors add 82,675 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 20,113 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+
+## Plots
+
+Each plot is drawn by `make plots` (`boaquell/plots.py`) from the runs that its caption names.
+
+![Supply rejection in both ranges, with and without the enhancer, at the three corners](plots/psr.png)
+
+![Loop gain and phase of the worst case for phase margin](plots/loop.png)
+
+![Output during the 1 to 20 mA load step](plots/load_step.png)
+
+![Start-up from EN](plots/startup.png)
+
+![Layout of the drawn core](plots/core_layout.png)

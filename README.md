@@ -83,7 +83,7 @@ These figures are from `signoff run signoff/core.toml` on the redrawn core. The 
 | EN | input | high enables, CMOS levels referred to VIN |
 | RANGE | input | high selects the fast range, low the low-power range |
 
-The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. The output regulates from 0.1 mA up. With no load at all it drifts up by about 1 % at the typical corner, as the note on the output at no load in `doc/notes/` explains.
+The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. The output regulates from 0.1 mA up. With no load at all it reads 1.207 V in the fast range and 1.197 V in the low-power range at the typical corner (iq bench), as the note on the output at no load in `doc/notes/` explains.
 
 ## Commands
 

@@ -24,13 +24,13 @@ A bleeder sinks a current from VOUT that a replica of the pass device sets from 
 
 ## Operating conditions
 
-VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output drifts up by about 1 % at the typical corner, because nothing takes the pass device's leakage and the bleeder's share of it.
+VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output is not regulated, and the iq bench reads 1.207 V in the fast range and 1.197 V in the low-power range at tt, and 1.212 V and 1.213 V at ff_hot.
 
 The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. With EN low the output stays near VSS with no load or with 1 mA, 38 mV at most (at ff_hot).
 
 ## The two ranges
 
-The figures are the worst over the three corners unless a corner is named.
+The figures are the worst over the three corners unless a corner is named. They come from the iq, psr and loop benches, run as in the tables below, and the slice, tail and bleeder settings from the design netlists.
 
 | | Fast range | Low-power range |
 |---|---|---|
@@ -97,7 +97,7 @@ The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model
 
 These figures are from `signoff sim signoff/boaquell.toml model --corner CORNER`, a run each, with the worse of the two loads in each column.
 
-The model holds the supply rejection and the loop's small-signal response near each operating point. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
+The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area
 

@@ -9,3 +9,5 @@ The pass device must be almost off at no load. Its gate can come no closer to VI
 ## Status
 
 Not fixed. The specification's accuracy starts at 0.1 mA, where the output regulates, and the iq rows are met at no load. Raising the bleeder to cover this would cost tens of microamperes at the typical corner, more than the low-power budget allows. The datasheet must state the 0.1 mA minimum load.
+
+With the present pass device (7 mm at L = 0.4 um) and bleeder, the iq bench reads 1.207 V in the fast range and 1.197 V in the low-power range at no load at tt, 1.206 and 1.199 V at ss_cold, and 1.212 and 1.213 V at ff_hot (signoff sim of the iq bench at each corner, core extracted).

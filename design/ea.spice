@@ -41,7 +41,7 @@ xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * C1 of about 14 pF buys the margin that the larger pass gate costs, and the enhancer
 * makes up the loop gain that it takes from the supply rejection.
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=10
+xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=11
 xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * VB to VIN while disabled

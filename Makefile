@@ -46,15 +46,13 @@ signoff: layout
 	exit $$status
 
 # the crossings that the locked corners miss, outside CI; doc/crossings.md records them
-CROSSINGS := ss_hot ff_cold tt_passives_high tt_passives_low
+CROSSINGS := ss_cold_1v95,ss_hot_passives_low,ff_cold,ff_cold_passives_high,ff_hot_1v6_passives_high,tt_passives_high,tt_passives_low
 CROSSING_BENCHES := function accuracy psr loop load_step startup iq
 
-crossings: packages
+crossings: packages layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim crossings/boaquell.toml $$bench --corner $$corner --samples 0; \
-		done; \
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/boaquell.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench; \
 	done | tee build/crossings/results.txt
 
 clean:

@@ -13,15 +13,9 @@ ipb pb 0 1u
 rpb pb 0 10meg
 cpb pb vin 50p
 
-* PE from a pfet diode at one eleventh of the enhancer tail, fed as the constant-gm reference runs at tt
-xpe_diode pe pe vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipe pe 0 0.36u
-rpe pe 0 10meg
-cpe pe vin 3p
-
-* VREF_PSR one pair VSG and about 0.2 V below VIN, low-passed near 30 kHz
+* VREF_PSR one pair VSG and about 0.1 V below VIN, low-passed near 30 kHz
 xpsr_diode psr_a psr_a vin vin sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=215
+xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=100
 ipsr psr_b 0 1u
 rpsr psr_b vref_psr 1meg
 cpsr vref_psr 0 5p
@@ -37,7 +31,7 @@ rload vout 0 60
 vvb vb_source 0 dc 0.6 ac 1
 rvb vb_source vb 1k
 
-xdut vin 0 vout vb vin vref_psr inj_l pd pb pe on1 on2 boaquell_core
+xdut vin 0 vout vb vin vref_psr inj_l pd pb on1 on2 boaquell_core
 
 .control
 * VB for 20 mA

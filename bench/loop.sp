@@ -4,9 +4,9 @@
 * Copy of the top broken at VB: the EA drives VB_EA, the buffers take VB_CORE.
 * Only the VB pins of xea and xcore differ from design/boaquell.spice.
 .subckt boaquell_break_vb VIN VSS VOUT VREF IBIAS EN RANGE VB_EA VB_CORE
-xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB PE NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
+xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
 xea VIN VSS VREF_EA FB VB_EA VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
-xcore VIN VSS VOUT VB_CORE VIN VREF_PSR INJ_L PD PB PE ON1 ON2 boaquell_core
+xcore VIN VSS VOUT VB_CORE VIN VREF_PSR INJ_L PD PB ON1 ON2 boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap
@@ -35,9 +35,9 @@ eload_drain load_drain VSS load_level VSS 1
 * Copy of the top broken at FB: the EA takes FB_EA, the divider drives FB.
 * Only the FB pin of xea differs from design/boaquell.spice.
 .subckt boaquell_break_fb VIN VSS VOUT VREF IBIAS EN RANGE FB FB_EA
-xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB PE NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
+xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
 xea VIN VSS VREF_EA FB_EA VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
-xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L PD PB PE ON1 ON2 boaquell_core
+xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L PD PB ON1 ON2 boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap

@@ -94,28 +94,38 @@ def _ac(name):
     return plot.get("frequency"), plot
 
 
-# figures for the datasheet beside the specification's 1 MHz
-PSR_OTHER_FREQUENCIES = {"100khz": 100e3, "2mhz": 2e6, "5mhz": 5e6}
+# figures beside the specification's 1 MHz: the buck's range and the datasheet's points
+PSR_OTHER_FREQUENCIES = {"100khz": 100e3, "0p7mhz": 0.7e6, "1p4mhz": 1.4e6, "2mhz": 2e6, "5mhz": 5e6}
+
+# the highest PSR is taken over this band
+PSR_BAND = (10e3, 100e6)
 
 
 def psr():
     for mode in ("fast", "lp"):
         worst = {}
         others = {}
+        peak = -np.inf
         for load in ("res", "sink"):
             freq, plot = _ac(f"psr_{mode}_{load}.raw")
+            if freq.min() > PSR_BAND[0] * 1.0001 or freq.max() < PSR_BAND[1] * 0.9999:
+                raise ValueError(f"psr_{mode}_{load}.raw sweeps {freq.min():.3g} to {freq.max():.3g} Hz, "
+                                 f"not {PSR_BAND[0]:.3g} to {PSR_BAND[1]:.3g} Hz")
             for enhancer, vector in (("on", "v(vout_on)"), ("off", "v(vout_off)")):
                 value = ac.at_frequency(freq, ac.db(plot.get(vector)), 1e6)
                 suffix = "" if enhancer == "on" else "_off"
                 _print(f"psr_{mode}_{load}{suffix}_db", value)
                 worst[enhancer] = max(worst.get(enhancer, -np.inf), value)
+            response = ac.db(plot.get("v(vout_on)"))
             for name, frequency in PSR_OTHER_FREQUENCIES.items():
-                value = ac.at_frequency(freq, ac.db(plot.get("v(vout_on)")), frequency)
-                others[name] = max(others.get(name, -np.inf), value)
+                others[name] = max(others.get(name, -np.inf), ac.at_frequency(freq, response, frequency))
+            band = (freq >= PSR_BAND[0] * 0.9999) & (freq <= PSR_BAND[1] * 1.0001)
+            peak = max(peak, float(response[band].max()))
         _print(f"psr_{mode}_db", worst["on"])
         _print(f"psr_{mode}_off_db", worst["off"])
         for name, value in others.items():
             _print(f"psr_{mode}_{name}_db", value)
+        _print(f"psr_{mode}_peak_db", peak)
 
 
 # loop

@@ -1,6 +1,6 @@
 * Boaquell bias and control
 
-.subckt boaquell_bias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB PE NCAS ENI ENB ON1 ON2 PARK2
+.subckt boaquell_bias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2
 
 * enable and range decode, VIN-referred inverters
 xinv_en_p  ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,45 +61,16 @@ xr_ss VREF VREF_EA VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 xc_ss VREF_EA VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xreset_ss VREF_EA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* enhancer level, one pair VSG and 0.2 V below VIN
-* The 200 kohm drop keeps the enhancer tail in saturation. VREF_PSR is not quiet at 1 MHz,
-* since Cin's ripple current returns through its 5 pF; the series network stays a high-pass
-* of poly and MIM, so its phase follows the corners of R1 and C1.
+* enhancer bias, one pair VSG and 0.1 V below VIN
+* A diode at the pair's current density sets the level, so the enhancer tail keeps 70 to
+* 80 mV at every corner and its drains can reach PD. The 5 pF to VSS does not make it quiet at
+* 1 MHz. Cin's ripple current returns through it and it carries about half of VIN's ripple, so
+* the high-pass is Cin, Rin and this 5 pF in series.
 xpsr_d psr_a psr_a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xpsr_n psr_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr_psr psr_b VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=1080
 xc_psr VREF_PSR VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* constant-gm reference for the enhancer tail
-* The pair's gm then scales as 1/R of this resistor, so gm times Rin is a resistor ratio
-* and does not fall with temperature. About 0.36 uA a branch at tt.
-xcg_a PCG PCG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_b1 NCG PCG cg_s cg_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_b2 NCG PCG cg_s cg_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_b3 NCG PCG cg_s cg_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_b4 NCG PCG cg_s cg_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcg_r VIN cg_s VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xcg_na PCG NCG cg_en VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcg_nb NCG NCG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* reference off while EN is low
-xcg_en cg_en ENI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcg_off PCG ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcg_offn NCG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* reference start-up
-* The reference also holds with no current. SU is pulled up by a weak chain (about 0.1 uA)
-* and turns the kick device on until NCG rises and the sense device pulls SU back down.
-xsu_pull1 su_m1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_pull2 su_m2 VSS su_m1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_pull3 SU VSS su_m2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_sense SU NCG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu_kick PCG SU cg_en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* enhancer tail line, filtered to VIN near 300 kHz
-xr_pe PCG PE VSS sky130_fd_pr__res_high_po w=0.35 l=180
-xc_pe PE VIN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * wire loads (estimates)
 cw_nb NB VSS 5f

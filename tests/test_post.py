@@ -280,10 +280,36 @@ def test_psr_figures(tmp_path, monkeypatch, capsys, swap):
     })
     # the worse load at 1 MHz stays the worse one at any frequency, for one shape
     for mode, worst in (("fast", 0.10), ("lp", 0.06)):
-        for name, frequency in (("100khz", 100e3), ("2mhz", 2e6), ("5mhz", 5e6)):
+        for name, frequency in (("100khz", 100e3), ("0p7mhz", 0.7e6), ("1p4mhz", 1.4e6), ("2mhz", 2e6),
+                                ("5mhz", 5e6), ("peak", PSR_FREQUENCY[0])):
             level = worst * abs(1 + 1j * 1e6 / PSR_CORNER) / abs(1 + 1j * frequency / PSR_CORNER)
             expected[f"psr_{mode}_{name}_db"] = db(level)
     assert found == pytest.approx(expected, abs=1e-3)
+
+
+def test_psr_peak_found_above_1mhz(tmp_path, monkeypatch, capsys):
+    # a resonance of Q = 4 at 30 MHz on one load only, 12 dB above its flat level
+    run = psr_run()
+    bump = 1 / (1 - (PSR_FREQUENCY / 30e6) ** 2 + 1j * PSR_FREQUENCY / (4 * 30e6))
+    on = run["psr_lp_sink.raw"][1]["v(vout_on)"]
+    run["psr_lp_sink.raw"][1]["v(vout_on)"] = on * bump
+    write_run(tmp_path, run)
+    found = run_post("psr", tmp_path, monkeypatch, capsys)
+    expected = db(max(abs(on * bump)))
+    assert expected > db(abs(on[0]))
+    assert found["psr_lp_peak_db"] == pytest.approx(expected, abs=1e-3)
+    assert found["psr_fast_peak_db"] == pytest.approx(db(max(abs(first_order(0.10)))), abs=1e-3)
+
+
+def test_psr_short_sweep_fails(tmp_path, monkeypatch, capsys):
+    run = psr_run()
+    label, vectors = run["psr_fast_sink.raw"]
+    keep = PSR_FREQUENCY <= 50e6
+    run["psr_fast_sink.raw"] = (label, {name: values[keep] for name, values in vectors.items()})
+    write_run(tmp_path, run)
+    found = run_failing("psr", tmp_path, monkeypatch, capsys)
+    assert not any(name.startswith("psr_fast_sink") or name.startswith("psr_lp") for name in found)
+    assert "psr_fast_db" not in found and "psr_fast_peak_db" not in found
 
 
 # loop
@@ -641,7 +667,8 @@ FIGURES = {
                  "load_after_wait_drop_mv"},
     "accuracy": {"vout_dev_max_pct", "vout_dev_min_pct", "vgate_full_load_v"},
     "psr": {f"psr_{mode}{part}_db" for mode in ("fast", "lp")
-            for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off", "_100khz", "_2mhz", "_5mhz")},
+            for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off", "_100khz", "_0p7mhz", "_1p4mhz",
+                         "_2mhz", "_5mhz", "_peak")},
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
@@ -666,9 +693,11 @@ DAMAGED = [
     ("accuracy", "accuracy_fast.raw", FIGURES["accuracy"]),
     ("accuracy", "accuracy_lp.raw", {"vout_dev_max_pct", "vout_dev_min_pct"}),
     ("psr", "psr_fast_res.raw", {"psr_fast_res_db", "psr_fast_res_off_db", "psr_fast_db", "psr_fast_off_db",
-                                 "psr_fast_100khz_db", "psr_fast_2mhz_db", "psr_fast_5mhz_db"}),
+                                 "psr_fast_100khz_db", "psr_fast_0p7mhz_db", "psr_fast_1p4mhz_db",
+                                 "psr_fast_2mhz_db", "psr_fast_5mhz_db", "psr_fast_peak_db"}),
     ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db",
-                                "psr_lp_100khz_db", "psr_lp_2mhz_db", "psr_lp_5mhz_db"}),
+                                "psr_lp_100khz_db", "psr_lp_0p7mhz_db", "psr_lp_1p4mhz_db",
+                                "psr_lp_2mhz_db", "psr_lp_5mhz_db", "psr_lp_peak_db"}),
     ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg",
                                              "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
     ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",

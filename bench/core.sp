@@ -13,12 +13,12 @@ ipb pb 0 1u
 rpb pb 0 10meg
 cpb pb vin 50p
 
-* VREF_PSR one pair VSG and about 0.1 V below VIN, low-passed near 30 kHz
+* VREF_PSR one pair VSG and about 0.1 V below VIN, low-passed near 12 kHz
 xpsr_diode psr_a psr_a vin vin sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=100
 ipsr psr_b 0 1u
 rpsr psr_b vref_psr 1meg
-cpsr vref_psr 0 5p
+cpsr vref_psr 0 12.8p
 
 * enhancer drains: the PD mirror diode from VIN and the EA's left diode load
 xpd_diode pd pd vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

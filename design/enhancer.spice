@@ -4,7 +4,7 @@
 
 * high-pass
 xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=16
+xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=13
 
 * tail, 6 uA when saturated
 * It has only about 70 mV, so it runs in triode at 3.2 to 3.5 uA.

@@ -49,10 +49,10 @@ corner) unless another corner is named.
      - The lvt pass device leaks about 0.9 mA at ff and 105 C. VOUT then
        rises at light load, and EN low no longer turns the output off.
      - serious
-     - A 110 um replica of the pass device is held off, and its leakage is
-       mirrored 1 to 40 into VOUT, and 1 to 75 in the fast range, as a bleeder
-       that stays on while EN is low.
-       The pass device uses L = 0.35 um.
+     - A replica of a tenth of the pass device (700 um, L = 0.4 um) is held
+       off, and its leakage is mirrored 1 to 16 into VOUT, and another 1 to
+       120 in the fast range, as a bleeder that stays on while EN is low.
+       The pass device uses L = 0.4 um.
      - ``accuracy`` at 0.1 mA and ff_hot (vout_high, vout_low), ``iq`` at tt
        and ``startup`` from EN low.
    * - 4
@@ -298,12 +298,150 @@ regulator's testbenches on the schematic.
        with 0.2 to 0.3 % to spare.
      - vout_high_mismatch and vout_low_mismatch at every corner.
 
+Review of the drawn core
+------------------------
+
+These findings came from the drawn core, the model and the datasheet, run at
+the three corners of that time and at crossings of the specification's
+ranges. The numbering follows *Design review of the architecture*. Findings
+16 to 20, 23 and 24 concern the model and the output in motion, and are not
+covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - Supply rejection misses where low VIN meets heat: psr_fast and psr_lp
+       read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
+       and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
+     - serious
+     - Partly mended. R1 of 12 squares, Rin of 13 squares and 12.8 pF on
+       VREF_PSR bring ss_hot within both rows. At ff_hot_1v6 both rows still
+       miss, because the null current rises by half from 1.95 to 1.6 V as the
+       pass device's gm/gds falls to 9, and the enhancer's gain is fixed.
+       Three attempts with a constant-gm enhancer are in the note on supply
+       rejection at low VIN, and the rows are in the pending list.
+     - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
+   * - 15
+     - Above 3 to 5 MHz the enhancer makes PSR worse than without it, and
+       with a sink load the ripple is amplified (+0.8 dB at 28 MHz at
+       ss_cold).
+     - minor
+     - Measured, not mended. The psr bench prints the highest PSR from
+       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). It stays within
+       a fraction of a dB of 0 dB in the fast range.
+     - ``psr`` at every corner and in the crossings run.
+   * - 21
+     - The accuracy bench's DC sweep fell back to gmin stepping at nearly
+       every point and took 6.7 minutes a run with the core extracted, so CI
+       took about an hour.
+     - serious
+     - See the note on the accuracy bench's run time.
+     - The time of CI, given in the README.
+   * - 22
+     - Comments said what runs contradict: a 6 uA enhancer tail (it runs in
+       triode at 3.2 to 3.5 uA), a quiet VREF_PSR (it carries about half of
+       VIN's ripple), and finding 3 above with the first bleeder's sizes.
+     - minor
+     - The comments in the bias block and the enhancer, and finding 3, now
+       give the figures from the runs.
+     - Reading the netlists against ``psr`` and the enhancer's operating
+       point.
+   * - 25
+     - A constant-gm bias for the enhancer could stay at zero current after
+       EN rises with no row seeing the lost rejection.
+     - minor
+     - The constant-gm bias was tried with a start-up path (attempt 1 of the
+       note on supply rejection at low VIN) and not kept, so the design has
+       no bias that sets its own current.
+     - Nothing in the design needs it.
+   * - 26
+     - Later work could undo the CI time bound.
+     - minor
+     - CI's time on eight cores and its user CPU time are measured on each
+       landing and given in the README.
+     - ``.ci/run`` on a clean clone.
+   * - 27
+     - Fast devices with the passives high were in no run.
+     - minor
+     - The crossings add ff at -40 C and 1.95 V and ff at 1.6 V and 105 C,
+       both with the passives high.
+     - ``make crossings`` and *Crossings*.
+
+Review of the constant-gm enhancer
+----------------------------------
+
+Before attempt 1 was built, the changed plan (the enhancer tail fed from a
+constant-gm reference with a start-up path, VREF_PSR 0.2 V lower, a shorter
+pair and R1 of 13 squares) was read against the specification alone by a
+reviewer with no part in it, who worked cases with hand analysis and ngspice
+runs of the enhancer and its bias. The plan gave three resistors in squares
+where the netlist gives their lengths at w = 0.35 um, so three of the
+findings below rest on values three times too small. Attempt 1 was then built
+and not kept (see the note on supply rejection at low VIN).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - A VREF_PSR drop resistor of 215 squares (70 kohm) leaves the tail
+       22 to 47 mV, in triode, so its current is not the reference's.
+     - serious
+     - Not confirmed for the netlist, whose resistor is 215 um long at
+       w = 0.35 um (614 squares, about 200 kohm). The tail then had 0.21 to
+       0.25 V (operating point at tt and ff_hot_1v6).
+     - The enhancer's operating point in attempt 1.
+   * - G2
+     - A reference resistor of 300 squares gives about 1.2 uA a branch, three
+       times the plan's 0.36 uA.
+     - serious
+     - Not confirmed for the netlist (300 um, 857 squares). The reference ran
+       at 0.36 uA at tt, 0.25 uA at ss_cold and 0.49 uA at ff_hot.
+     - The same operating point.
+   * - G3
+     - The low-power quiescent current goes over 25 uA: the reference and
+       its start-up add about 1 uA to 24.0 uA.
+     - serious
+     - Confirmed in part. Attempt 1 read 24.85 uA at tt with a 3.4 uA tail,
+       and 25.37 uA with a 3.9 uA tail.
+     - iq_lp.
+   * - G4
+     - A pfet_01v8 of 0.42/20 um stops ngspice at ss with a negative Pclm.
+     - minor
+     - Not seen in signoff's runs at ss_cold and ss_hot. The design no longer
+       has the device.
+     - None needed.
+   * - G5
+     - The tail line's filter corner is near 850 kHz, not 300 kHz.
+     - minor
+     - Not confirmed for the netlist (180 um, 514 squares, with 3.2 pF).
+     - None needed.
+   * - G6
+     - R1 from 10 to 13 squares moves the phase of the R1-C1 branch by only
+       2 to 3 degrees.
+     - minor
+     - Not confirmed. On the regulator R1 of 12 squares gains 1 to 2 dB at
+       every corner and costs 6 degrees of margin at ss_cold.
+     - psr_fast, psr_lp and pm_fast at every corner.
+
 Not yet covered
 ---------------
 
-Finding 6 is open across the crossings: the crossings run misses psr_fast and
-psr_lp at ss with 105 C and 1.6 V, and psr_fast at tt with the passives low
-(*Crossings*), and those misses are on the pending list.
+psr_fast and psr_lp miss at ff_hot_1v6 (finding 14). They stand in the
+pending list with their best figures and the attempts in the note on supply
+rejection at low VIN.
 
 The bleeder of finding 3 sinks far more than twice the pass device's off
 current at ff_hot. With no load the iq bench reads 6.8 mA in the fast range

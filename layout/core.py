@@ -15,7 +15,7 @@ SIZES = {
     "tail": dict(w=24, l=4, nf=2),
     "hp": dict(w=50, l=8, nf=2),
     "ref": dict(w=55, l=8, nf=2),
-    "rin": dict(w=0.35, l=16),
+    "rin": dict(w=0.35, l=13),
     "degen": dict(w=0.35, l=5),
     "cin": dict(w=50, l=50),
 }

@@ -7,6 +7,7 @@ extracted layout. A run that fails, or a raw file or vector that is missing, sto
 
 import argparse
 import io
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,8 +28,9 @@ GDS = Path("build/gds/boaquell_core.gds")
 RUNS = Path("build/plots")
 PLOTS = Path("doc/plots")
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLORS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_1v6", "ss_hot")
+COLORS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red", "ff_hot_1v6": "tab:orange",
+          "ss_hot": "tab:green"}
 LOOP_CORNER = "ss_cold"
 SIMULATIONS = [("psr", corner) for corner in CORNERS] + [("loop", LOOP_CORNER), ("load_step", "tt"), ("startup", "tt")]
 
@@ -62,6 +64,12 @@ def _simulate(bench, corner, runs):
     return subprocess.run(command(bench, corner, runs), capture_output=True, text=True)
 
 
+def _figures_printed(bench, corner, output):
+    """signoff sim also exits 1 when a row misses; the run itself is whole if it printed its figures."""
+    lines = [line.split(": ", 1) for line in output if line.startswith(f"{bench} {corner}")]
+    return bool(lines) and all(len(parts) == 2 and re.match(r"\w+=\S", parts[1]) for parts in lines)
+
+
 def simulate(runs):
     if not GDS.is_file():
         raise PlotError(f"{GDS} is missing, so the extracted core cannot be simulated (run make layout)")
@@ -74,11 +82,11 @@ def simulate(runs):
     for (bench, corner), result in zip(SIMULATIONS, results):
         line = " ".join(command(bench, corner, runs))
         output = (result.stdout + result.stderr).strip().splitlines()
-        if result.returncode != 0:
+        if result.returncode == 0 or (result.returncode == 1 and _figures_printed(bench, corner, output)):
+            print(f"{line}: {output[-1] if output else 'done'}")
+        else:
             tail = " | ".join(output[-3:]) or "no output"
             failures.append(f"{line} exited with {result.returncode}: {tail}")
-        else:
-            print(f"{line}: {output[-1] if output else 'done'}")
     if failures:
         raise PlotError("simulation failed\n" + "\n".join(failures))
 

@@ -53,6 +53,16 @@ def fake_signoff(line, **options):
     return plots.subprocess.CompletedProcess(line, 1 if failed else 0, "", "ngspice failed" if failed else "")
 
 
+@pytest.mark.parametrize("output, whole", [
+    (["psr ff_hot_1v6: psr_fast_db=-18.7, psr_lp_db=-18.0", "row psr_fast, missed: -18.7 dB"], True),
+    (["psr ff_hot_1v6: ngspice: Error: could not find a valid modelname"], False),
+    (["psr ff_hot_1v6: psr_fast_db=-18.7", "psr ff_hot_1v6 vdd=1.6: no line 'name = number' was printed"], False),
+    (["row psr_fast, missed: -18.7 dB"], False),
+])
+def test_missed_row_is_not_a_failed_run(output, whole):
+    assert plots._figures_printed("psr", "ff_hot_1v6", output) is whole
+
+
 def test_failed_simulation_stops_the_plots(tmp_path, monkeypatch):
     gds = tmp_path / "boaquell_core.gds"
     gds.write_bytes(b"")

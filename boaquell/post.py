@@ -69,15 +69,22 @@ def function():
 
 # accuracy
 
+# the ramp's 1 s at a step of at most 5 ms
+ACCURACY_MIN_POINTS = 200
+
+
 def accuracy():
     deviations, gate_full_load = [], None
     for name, full_load in (("accuracy_fast.raw", 20e-3), ("accuracy_lp.raw", 2e-3)):
-        plot = raw.plot(_folder() / name, "dc transfer")
+        # The load is ramped slowly in a transient run, so each time point is a DC operating point.
+        plot = raw.plot(_folder() / name, "transient")
         vout, conductance = plot.get("v(vout)"), plot.get("v(gload)")
+        if len(vout) < ACCURACY_MIN_POINTS:
+            raise ValueError(f"{name}: {len(vout)} points, fewer than the {ACCURACY_MIN_POINTS} that the load ramp should give")
         # The load is a conductance sized for its current at 1.2 V.
         reach = NOMINAL * conductance
         if reach.min() > 1.0001 * 0.1e-3 or reach.max() < 0.9999 * full_load:
-            raise SystemExit(f"{name}: the sweep covers {1e3 * reach.min():.3g} to {1e3 * reach.max():.3g} mA at 1.2 V, not 0.1 mA to full load")
+            raise SystemExit(f"{name}: the load ramp covers {1e3 * reach.min():.3g} to {1e3 * reach.max():.3g} mA at 1.2 V, not 0.1 mA to full load")
         deviations.append(100 * (vout / NOMINAL - 1))
         if name == "accuracy_fast.raw":
             gate_full_load = plot.get("v(xdut.xcore.vg1)")[np.argmax(conductance)]

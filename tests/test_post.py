@@ -191,21 +191,24 @@ def test_function_error_in_each_window(tmp_path, monkeypatch, capsys, window, si
 
 # accuracy
 
-def dc_sweep(conductance, vout, gate):
-    return ("DC transfer characteristic", {
-        "v(v-sweep)": conductance, "v(vout)": vout, "v(xdut.xcore.vg1)": gate, "v(gload)": conductance,
+def load_ramp(conductance, vout, gate, plotname="Transient Analysis"):
+    # The bench ramps the load over 1 s; time runs with the conductance in either order of the ramp
+    return (plotname, {
+        "time": np.linspace(0, 1, len(conductance)), "v(vout)": vout, "v(xdut.xcore.vg1)": gate,
+        "v(gload)": conductance,
     })
 
 
-def accuracy_run(fast_start=83.33e-6, fast_stop=16.667e-3, lp_stop=1.6667e-3, descending=False):
-    points = 200
+def accuracy_run(fast_start=83.33e-6, fast_stop=16.667e-3, lp_stop=1.6667e-3, descending=False, points=208,
+                 plotname="Transient Analysis"):
     fast = [np.linspace(fast_start, fast_stop, points), np.linspace(1.21, 1.19, points),
             np.linspace(1.45, 1.10, points)]
     if descending:
         fast = [column[::-1] for column in fast]
     lp = [np.linspace(83.33e-6, lp_stop, points), np.linspace(1.215, 1.200, points),
           np.linspace(1.50, 0.95, points)]
-    return {"accuracy_fast.raw": dc_sweep(*fast), "accuracy_lp.raw": dc_sweep(*lp)}
+    return {"accuracy_fast.raw": load_ramp(*fast, plotname=plotname),
+            "accuracy_lp.raw": load_ramp(*lp, plotname=plotname)}
 
 
 @pytest.mark.parametrize("descending", [False, True])
@@ -224,8 +227,10 @@ def test_accuracy_figures(tmp_path, monkeypatch, capsys, descending):
     {"fast_stop": 10e-3},
     {"lp_stop": 1.0e-3},
     {"fast_start": 0.5e-3},
-], ids=["fast_short", "lp_short", "fast_late_start"])
-def test_accuracy_partial_sweep_fails(tmp_path, monkeypatch, capsys, sweep):
+    {"points": 20},
+    {"plotname": "DC transfer characteristic"},
+], ids=["fast_short", "lp_short", "fast_late_start", "few_points", "dc_sweep"])
+def test_accuracy_partial_or_other_run_fails(tmp_path, monkeypatch, capsys, sweep):
     write_run(tmp_path, accuracy_run(**sweep))
     assert run_failing("accuracy", tmp_path, monkeypatch, capsys) == {}
 

@@ -64,8 +64,9 @@ xreset_ss VREF_EA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.1
 * enhancer bias, one pair VSG and 0.1 V below VIN
 * A diode at the pair's current density sets the level, so the enhancer tail keeps 70 to
 * 80 mV at every corner and its drains can reach PD. VREF_PSR is not quiet at 1 MHz. Cin's
-* ripple current returns through its 12.8 pF, which carries about a quarter of VIN's ripple,
-* so the high-pass is Cin, Rin and this capacitor in series. Its size sets the injection's
+* ripple current returns through its 12.8 pF, which carries about a third of VIN's ripple
+* (0.30 to 0.33 at 1 MHz, fast range, 20 mA, at tt, ss_cold and ff_hot_1v6), so the
+* high-pass is Cin, Rin and this capacitor in series. Its size sets the injection's
 * lead together with Rin.
 xpsr_d psr_a psr_a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=100

@@ -322,11 +322,15 @@ covered yet.
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
      - Partly mended. R1 of 12 squares, Rin of 13 squares and 12.8 pF on
-       VREF_PSR bring ss_hot within both rows. At ff_hot_1v6 both rows still
-       miss, because the null current rises by half from 1.95 to 1.6 V as the
-       pass device's gm/gds falls to 9, and the enhancer's gain is fixed.
-       Three attempts with a constant-gm enhancer are in the note on supply
-       rejection at low VIN, and the rows are in the pending list.
+       VREF_PSR take ss_hot to -24.2 and -19.9 dB with the core extracted:
+       psr_fast is met there and psr_lp misses by 0.1 dB. At ff_hot_1v6 both
+       rows still miss (-18.8 and -17.7 dB), because the null current rises
+       by half from 1.95 to 1.6 V as the pass device's gm/gds falls to 9, and
+       the enhancer's gain is fixed. The crossings miss at five of seven
+       points, and R1 of 12 squares costs pm_fast 6.7 degrees at 1.95 V and
+       -40 C with the passives high (39.0 degrees). Five attempts are in the
+       note on supply rejection at low VIN with heat, and the rows are in the
+       pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
      - Above 3 to 5 MHz the enhancer makes PSR worse than without it, and
@@ -334,15 +338,21 @@ covered yet.
        ss_cold).
      - minor
      - Measured, not mended. The psr bench prints the highest PSR from
-       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). It stays within
-       a fraction of a dB of 0 dB in the fast range.
+       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). With the core
+       extracted it reads +1.6 dB at ss_cold, +0.2 dB at ss_hot and +0.1 dB
+       at tt in the fast range, and -2.2 dB or lower in the low-power range;
+       at the crossings up to +2.2 dB (ss, 1.95 V, -40 C, passives high). It
+       stands in the pending list.
      - ``psr`` at every corner and in the crossings run.
    * - 21
      - The accuracy bench's DC sweep fell back to gmin stepping at nearly
        every point and took 6.7 minutes a run with the core extracted, so CI
        took about an hour.
      - serious
-     - See the note on the accuracy bench's run time.
+     - Mended. The bench ramps the load over 1 s in a transient run, which
+       agrees with the old sweep within 0.01 mV in the three runs compared,
+       and runs in 18 s instead of 127 s with the core extracted.
+       See the note on the accuracy bench's run time.
      - The time of CI, given in the README.
    * - 22
      - Comments said what runs contradict: a 6 uA enhancer tail (it runs in

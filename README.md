@@ -19,38 +19,43 @@ The circuits are hand-written SPICE subcircuits in `design/`, one block a file, 
 
 ## Results
 
-Every figure below is the worst over the three corners of `signoff/corners.toml` (tt at 1.8 V and 27 C, ss_cold at 1.6 V and -40 C, ff_hot at 1.95 V and 105 C), from `signoff sim signoff/boaquell.toml BENCH` on the committed netlists. The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit c8cbc3e (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function, worst settled error of VOUT | at most 3 % | 1.67 % | ss_cold | extracted core | met |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB (-16.0 dB without the enhancer) | ff_hot | extracted core | met |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -20.4 dB (-13.5 dB without the enhancer) | ff_hot | extracted core | met |
-| psr_fast_stretch | at most -32 dB | -26.0 dB | tt | extracted core | missed (stretch) |
-| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +0.96 %, -0.78 % | ff_hot | extracted core | met |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | +2.56 %, -2.60 % | ff_hot | extracted core | met |
-| gate_floor, pass gate at 20 mA | at least 0.8 V | 0.834 V | ss_cold | extracted core | met |
-| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 55.9 deg | ss_cold | extracted core | met |
-| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 57.1 deg | tt | extracted core | met |
-| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 140 mV | tt | extracted core | met |
-| iq_fast, no load, typical | at most 100 uA | 73.8 uA | tt | extracted core | met |
-| iq_lp, no load, typical | at most 25 uA | 24.0 uA | tt | extracted core | met |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 87 us | ss_cold | extracted core | met |
-| startup_peak | at most 1.26 V | 1.210 V | ff_hot | extracted core | met |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.75 dB | ss_cold | model against extracted core | met |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.23 dB | tt | model against extracted core | met |
+| function_tt, function, worst settled error of VOUT | at most 3 % | 2.02 % | ss_hot | extracted core | met |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -18.8 dB (-12.9 dB without the enhancer) | ff_hot_1v6 | extracted core | **missed**, pending |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -17.7 dB (-11.8 dB without the enhancer) | ff_hot_1v6 | extracted core | **missed** at ff_hot_1v6 and ss_hot (-19.9 dB), pending |
+| psr_fast_stretch, tt only | at most -32 dB | -26.9 dB | tt | extracted core | missed (stretch) |
+| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.78 % | ss_hot, ff_hot | extracted core | met |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.59 %, -2.63 % | ff_hot | extracted core | met |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.834 V | ss_cold | extracted core | met |
+| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 49.5 deg | ss_cold | extracted core | met |
+| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 59.2 deg | tt | extracted core | met |
+| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 174 mV | ss_hot | extracted core | met |
+| iq_fast, no load, tt | at most 100 uA | 73.8 uA | tt | extracted core | met |
+| iq_lp, no load, tt | at most 25 uA | 24.0 uA | tt | extracted core | met |
+| startup_time, EN to within 3 %, 1 mA | at most 200 us | 92 us | ss_hot | extracted core | met |
+| startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | met |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | met |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | met |
 
-The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core, which is the larger of the two (24.9 uA on the schematic). The stretch row is listed, with its reason, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+signoff's verdict on that run is SIGNOFF FAIL until the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) are listed in `signoff/pending`; with them listed it is SIGNOFF OPEN, not signed off. The misses, their cause and the four attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
-Other figures that no row bounds, from the same runs:
+The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: at 1.4 MHz both ranges miss the 1 MHz limits at every corner (worst -16.4 dB fast and -14.2 dB low power, at ff_hot_1v6), and at 0.7 MHz the fast range misses at ff_hot_1v6 (-20.5 dB).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Output with EN low, 1 mA or no load (startup, vout_disabled_v) | 0.07 mV | below 0.01 mV | 38 mV |
-| Quiescent current at no load, fast and low-power range (iq) | 73.8, 24.0 uA | 56.8, 23.5 uA | 6.8, 0.94 mA |
-| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 306 mV | 229 mV | 140 mV |
-| Peak deviation when RANGE changes at 2 mA (function) | 92 mV | 77 mV | 49 mV |
-| Lowest DC loop gain, fast and low-power range (loop) | 54.4, 56.2 dB | 53.0, 56.9 dB | 41.3, 26.3 dB |
+Other figures that no row bounds, from the same run (the quiescent current at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner):
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot |
+|---|---|---|---|---|---|
+| Output with EN low, 1 mA or no load (startup, vout_disabled_v) | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV |
+| Quiescent current at no load, fast and low-power range (iq) | 73.8, 24.0 uA | 56.8, 23.5 uA | 6.8, 0.94 mA | 4.9, 0.74 mA | 247, 45 uA |
+| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 299 mV | 222 mV | 138 mV | 160 mV | 313 mV |
+| Peak deviation when RANGE changes at 2 mA (function) | 91 mV | 76 mV | 48 mV | 67 mV | 106 mV |
+| Lowest DC loop gain, fast and low-power range (loop) | 54.4, 56.2 dB | 53.0, 56.9 dB | 41.3, 26.3 dB | 39.8, 29.6 dB | 51.3, 54.6 dB |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | +0.1, -3.3 dB | +1.6, -2.2 dB | -1.2, -4.0 dB | -0.8, -3.4 dB | +0.2, -3.0 dB |
+
+CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; its time is given in the section on commands.
 
 ## Behavioural model
 
@@ -64,12 +69,12 @@ The PDK publishes no electromigration limits, so the VIN and VOUT straps are siz
 
 `signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V). `signoff/boaquell.toml` gives the core its layout key, so every regulator bench simulates the extracted core.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| VB to pass gate bandwidth, extracted | 7.05 MHz | 8.01 MHz | 6.20 MHz | at least 5 MHz |
-| Area | 295.4 x 50.4 um, 14,887 um² | | | goal below 15,000 um² |
+| Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Limit |
+|---|---|---|---|---|---|---|
+| VB to pass gate bandwidth, extracted | 7.05 MHz | 8.01 MHz | 6.20 MHz | 5.86 MHz | 6.09 MHz | at least 5 MHz |
+| Area | 295.4 x 50.4 um, 14,887 um² | | | | | goal below 15,000 um² |
 
-These figures are from `signoff run signoff/core.toml` on the redrawn core. The crossings of the specification's ranges that the three corners miss are recorded in `doc/crossings.md`.
+These figures are from `signoff run signoff/core.toml` on commit c8cbc3e, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
 
 ## Ports
 
@@ -93,7 +98,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make plots` runs the psr, loop, load_step and startup benches again and draws the datasheet's plots into `doc/plots/`, each naming its runs.
 
-`make crossings` runs the regulator's testbenches once at the four crossings in `crossings/boaquell.toml` (ss at 105 C and 1.6 V, ff at -40 C and 1.95 V, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`.
+`make crossings` runs the regulator's testbenches once at the seven crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`. It takes about 11 minutes on 8 cores.
 
 `make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this.
 

@@ -6,7 +6,7 @@ Boaquell is a 1.2 V linear post-regulator for the core rails of a power-manageme
 
 The pass device is a PMOS (pfet_01v8_lvt, 7 mm at L = 0.4 um) in four equal slices. Each slice has its own PMOS source follower, and the four followers take their input from VB, the output of a symmetrical OTA error amplifier that compares the divided output with VREF. A capacitor Cc from VOUT into the source of the EA's pull-down cascode closes a fast local loop through VB, and R1 with C1 from VB to VIN holds VB still against the supply and sets the dominant pole. In the low-power range only the first slice and its follower run, and half of the EA tail is parked.
 
-Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer high-passes VIN through Cin and Rin and feeds it to a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS and so is quiet at 1 MHz. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror. The current moves VB, and with it the pass gates, by slightly more than VIN, so that the pass device's gm times the extra gate drive cancels the ripple current through its gds. At 1 MHz the enhancer improves the supply rejection by 7 to 13 dB, depending on the range and the corner.
+Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer high-passes VIN through Cin (5 pF) and Rin (13 squares of high-resistance poly) and feeds it to a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz: Cin's ripple current returns through that capacitor, which carries 0.30 to 0.33 of VIN's ripple there, so the high-pass is Cin, Rin and the capacitor in series. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror. The current moves VB, and with it the pass gates, by slightly more than VIN, so that the pass device's gm times the extra gate drive cancels the ripple current through its gds. At 1 MHz the enhancer improves the supply rejection by 6 to 13 dB, depending on the range and the corner. Its gain at 1 MHz is fixed by the pair's current, Rin and the capacitors, while the gate drive that the pass device needs rises as VIN falls, so the improvement is smallest at 1.6 V and 105 C (6 dB at ff_hot_1v6), where both supply-rejection rows miss.
 
 A bleeder sinks a current from VOUT that a replica of the pass device sets from its own leakage, so that the output does not drift up at light load when the pass device leaks at high temperature. While EN is low, the pass gates are pulled to VIN and a switch pulls VOUT to VSS.
 
@@ -30,7 +30,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 ## The two ranges
 
-The figures are the worst over the three corners unless a corner is named. They come from the iq, psr and loop benches, run as in the tables below, and the slice, tail and bleeder settings from the design netlists.
+The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches, run as in the tables below, and the slice, tail and bleeder settings from the design netlists.
 
 | | Fast range | Low-power range |
 |---|---|---|
@@ -39,49 +39,56 @@ The figures are the worst over the three corners unless a corner is named. They 
 | EA tail current | 4 uA | 2 uA |
 | Bleeder sink, a multiple of the replica's leakage | 136 | 16 |
 | Quiescent current at no load, tt | 73.8 uA | 24.0 uA |
-| PSR at 1 MHz, with and without the enhancer | -25.0 dB, -16.0 dB (ff_hot) | -20.4 dB, -13.5 dB (ff_hot) |
-| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 55.9 deg (ss_cold) | 57.1 deg (tt) |
-| Lowest DC loop gain | 41.3 dB (ff_hot) | 26.3 dB (ff_hot) |
+| PSR at 1 MHz, with and without the enhancer | -18.8 dB, -12.9 dB (ff_hot_1v6) | -17.7 dB, -11.8 dB (ff_hot_1v6) |
+| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 49.5 deg (ss_cold) | 59.2 deg (tt) |
+| Lowest DC loop gain | 39.8 dB (ff_hot_1v6) | 26.3 dB (ff_hot) |
 
 ## Specification rows
 
-Every figure is the worst over the corners of the row, from `signoff sim signoff/boaquell.toml BENCH` on the committed netlists with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.95 V, 105 C). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit c8cbc3e, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
 
-| Row | Limit | Worst figure | Corner | Source | Run |
+| Row | Limit | Worst figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 1.67 % | ss_cold | extracted core | function |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB | ff_hot | extracted core | psr |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -20.4 dB | ff_hot | extracted core | psr |
-| psr_fast_stretch, tt only | at most -32 dB | -26.0 dB, missed | tt | extracted core | psr |
-| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +0.96 %, -0.78 % | ff_hot | extracted core | accuracy |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma | within ±3 % | +2.56 %, -2.60 % | ff_hot | extracted core | accuracy |
-| gate_floor, pass gate at 20 mA | at least 0.8 V | 0.834 V | ss_cold | extracted core | accuracy |
-| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 55.9 deg | ss_cold | extracted core | loop |
-| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 57.1 deg | tt | extracted core | loop |
-| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 140 mV | tt | extracted core | load_step |
+| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 2.02 % | ss_hot | extracted core | function |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | **-18.8 dB, missed** | ff_hot_1v6 | extracted core | psr |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | **-17.7 dB, missed** (and -19.9 dB at ss_hot) | ff_hot_1v6 | extracted core | psr |
+| psr_fast_stretch, tt only | at most -32 dB | -26.9 dB, missed | tt | extracted core | psr |
+| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.78 % | ss_hot, ff_hot | extracted core | accuracy |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.59 %, -2.63 % | ff_hot | extracted core | accuracy |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.834 V | ss_cold | extracted core | accuracy |
+| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 49.5 deg | ss_cold | extracted core | loop |
+| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 59.2 deg | tt | extracted core | loop |
+| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 174 mV | ss_hot | extracted core | load_step |
 | iq_fast, no load, tt only | at most 100 uA | 73.8 uA | tt | extracted core | iq |
 | iq_lp, no load, tt only | at most 25 uA | 24.0 uA | tt | extracted core | iq |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 87 us | ss_cold | extracted core | startup |
-| startup_peak | at most 1.26 V | 1.210 V | ff_hot | extracted core | startup |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.75 dB | ss_cold | model against extracted core | model |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.23 dB | tt | model against extracted core | model |
+| startup_time, EN to within 3 %, 1 mA | at most 200 us | 92 us | ss_hot | extracted core | startup |
+| startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | startup |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | model |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | model |
+
+Supply rejection at 1 MHz misses the specification where low VIN meets heat: at ff_hot_1v6 in both ranges and at ss_hot in the low-power range. It also misses at five of the seven crossings of `doc/crossings.md`, where the fast range's phase margin falls to 39.0 degrees at ss, 1.95 V and -40 C with the passives high. The enhancer's current follows the passives and the temperature rather than VIN, and arrives late; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, five attempts and the direction. Until that is mended, a user who needs the specification's rejection at 1.6 V and 105 C does not get it from this design.
 
 ## Other figures
 
 No row bounds these, but a user of the regulator will need them. They come from the same kind of runs.
 
-| Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| PSR at 100 kHz, fast and low-power range | -30.3, -47.1 dB | -32.3, -40.8 dB | -25.9, -36.6 dB | psr |
-| PSR at 2 MHz, fast and low-power range | -17.9, -13.2 dB | -18.5, -14.4 dB | -17.0, -12.0 dB | psr |
-| PSR at 5 MHz, fast and low-power range | -8.6, -4.3 dB | -9.5, -5.1 dB | -7.4, -4.1 dB | psr |
-| Quiescent current at no load, fast range | 73.8 uA | 56.8 uA | 6.8 mA | iq |
-| Quiescent current at no load, low-power range | 24.0 uA | 23.5 uA | 0.94 mA | iq |
-| Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | startup |
-| Overshoot on release, 20 to 1 mA in 1 us | 306 mV | 229 mV | 140 mV | load_step |
-| Peak deviation when RANGE changes at 2 mA | 92 mV | 77 mV | 49 mV | function |
+| Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Run |
+|---|---|---|---|---|---|---|
+| PSR at 100 kHz, fast and low-power range | -27.0, -41.6 dB | -30.0, -32.3 dB | -22.4, -40.6 dB | -21.8, -31.7 dB | -19.8, -28.8 dB | psr |
+| PSR at 0.7 MHz, fast and low-power range | -33.7, -25.8 dB | -30.8, -22.7 dB | -38.4, -25.3 dB | -20.5, -20.7 dB | -28.7, -25.5 dB | psr |
+| PSR at 1.4 MHz, fast and low-power range | -22.2, -17.5 dB | -22.3, -17.0 dB | -22.3, -16.7 dB | -16.4, -14.2 dB | -19.6, -15.1 dB | psr |
+| PSR at 2 MHz, fast and low-power range | -17.9, -13.1 dB | -18.3, -13.4 dB | -17.4, -12.1 dB | -13.3, -10.2 dB | -15.3, -10.5 dB | psr |
+| PSR at 5 MHz, fast and low-power range | -9.0, -4.4 dB | -9.8, -5.0 dB | -7.8, -4.2 dB | -5.4, -3.4 dB | -6.7, -3.2 dB | psr |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +0.1, -3.3 dB | +1.6, -2.2 dB | -1.2, -4.0 dB | -0.8, -3.4 dB | +0.2, -3.0 dB | psr |
+| Quiescent current at no load, fast range | 73.8 uA | 56.8 uA | 6.8 mA | 4.9 mA | 247 uA | iq |
+| Quiescent current at no load, low-power range | 24.0 uA | 23.5 uA | 0.94 mA | 0.74 mA | 45 uA | iq |
+| Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV | startup |
+| Overshoot on release, 20 to 1 mA in 1 us | 299 mV | 222 mV | 138 mV | 160 mV | 313 mV | load_step |
+| Peak deviation when RANGE changes at 2 mA | 91 mV | 76 mV | 48 mV | 67 mV | 106 mV | function |
 
-The quiescent current at ff_hot is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. Above 1 MHz the supply rejection falls quickly, and at 5 MHz the low-power range passes more than half of the ripple.
+The psr, startup, load_step and function figures are from the same signoff run, and the quiescent current from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit. At 1.6 V and 105 C the fast range rejects less at 100 kHz than at 1 MHz (-19.8 dB at ss_hot, -21.8 dB at ff_hot_1v6); the cause has not been traced yet. In the fast range the rejection rises just above 0 dB between 10 and 100 MHz at ss_cold, ss_hot and tt, so some ripple there is passed with a little gain.
+
+The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. Above 1 MHz the supply rejection falls quickly, and at 5 MHz the low-power range passes more than half of the ripple.
 
 ## Behavioural model
 
@@ -91,23 +98,25 @@ The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model
 
 | Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
 |---|---|---|---|---|
-| tt | -26.6 / -25.9 dB | 0.62 dB | -22.2 / -22.0 dB | 0.23 dB |
-| ss_cold | -27.4 / -25.6 dB | 1.75 dB | -22.7 / -22.9 dB | 0.18 dB |
-| ff_hot | -25.5 / -25.0 dB | 0.46 dB | -20.2 / -20.3 dB | 0.13 dB |
+| tt | -27.5 / -26.9 dB | 0.58 dB | -21.6 / -21.4 dB | 0.18 dB |
+| ss_cold | -26.6 / -26.2 dB | 0.39 dB | -19.5 / -19.9 dB | 0.43 dB |
+| ff_hot | -28.7 / -28.0 dB | 0.73 dB | -20.8 / -20.8 dB | 0.09 dB |
+| ff_hot_1v6 | -19.2 / -18.8 dB | 0.42 dB | -17.5 / -17.7 dB | 0.20 dB |
+| ss_hot | -25.5 / -24.2 dB | 1.33 dB | -19.9 / -19.6 dB | 0.29 dB |
 
-These figures are from `signoff sim signoff/boaquell.toml model --corner CORNER`, a run each, with the worse of the two loads in each column.
+These figures are from the model bench in the same signoff run on commit c8cbc3e, a run at each corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.3 dB.
 
 The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area
 
-The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml`. The other blocks are not drawn yet. Their MIM capacitors add 82,675 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 20,113 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml`. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
 
 ## Plots
 
 Each plot is drawn by `make plots` (`boaquell/plots.py`) from the runs that its caption names.
 
-![Supply rejection in both ranges, with and without the enhancer, at the three corners](plots/psr.png)
+![Supply rejection in both ranges, with and without the enhancer, at the five corners](plots/psr.png)
 
 ![Loop gain and phase of the worst case for phase margin](plots/loop.png)
 

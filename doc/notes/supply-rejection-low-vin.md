@@ -17,7 +17,7 @@ These figures were taken with a variant of attempt 1 below (pair 37.5/6 um, R1 o
 
 ## What was tried
 
-Each figure is from signoff sim on a copy of the project (schematic core, worse of the two loads), fast and low-power range.
+Each figure is from signoff sim on a copy of the project (schematic core unless the row says otherwise, worse of the two loads), fast and low-power range.
 
 | Attempt | psr_fast / psr_lp (dB): tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot | Why it was not kept |
 |---|---|---|
@@ -25,6 +25,9 @@ Each figure is from signoff sim on a copy of the project (schematic core, worse 
 | 2. Attempt 1 with the pair back at 50/8 um | -24.4/-21.6 at tt, -24.1/-19.8 at ff_hot | psr_lp misses at ff_hot, and the offset spread at ff_hot stays at 2.8 % |
 | 3. Attempt 1 with the tail from the IBIAS mirror, still saturated | -27.7/-24.4, -29.0/-22.5, -26.4/-20.9, -18.8/-18.1, -24.5/-22.4 | the output reads -2.27 % at ff_hot before any mismatch |
 | 4. The first enhancer with only the AC path changed: R1 of 12 squares, Rin of 13 squares, 12.8 pF on VREF_PSR | -28.9/-23.1, -28.0/-21.4, -29.4/-22.0, -18.7/-18.0, -24.8/-21.1 | kept |
+| 5. Attempt 4 with R1 back at 10 or 11 squares, for the phase margin that the crossings at 1.95 V and -40 C with the passives high lack (core extracted) | R1 of 10: -25.6/-20.7, -24.7/-19.5, -26.9/-20.3, -18.4/-17.1, -22.5/-18.5; R1 of 11: -26.2/-21.2, -25.5/-19.8, -27.4/-20.6, -18.6/-17.4, -23.4/-19.2 | pm_fast at ss, 1.95 V, -40 C with the passives high reads 45.7 degrees with R1 of 10 and 42.4 with 11, against 39.0 with 12, but psr_lp at ss_cold misses with either, and every figure is 0.4 to 1.7 dB worse |
+
+With the core extracted, attempt 4 reads -26.9/-21.7, -26.3/-20.1, -28.0/-21.0, -18.8/-17.7 and -24.2/-19.9 dB at the five corners (signoff sim psr at the five corners on commit c8cbc3e), so psr_lp misses at ss_hot by 0.1 dB as well. The crossings run on the same commit misses at five of seven crossings, worst -19.5/-16.6 dB at ss, 1.95 V, -40 C with the passives high (*Crossings*).
 
 Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in attempts 1 and 4 left ff_hot_1v6 between -16 and -20.6 dB in the fast range. A larger gain that helps there takes tt and ff_hot over the limit. In attempt 1, R1 of 13 squares gained another 1 to 2 dB but left 40 degrees of margin at ss_cold with 20 mA.
 
@@ -32,4 +35,32 @@ Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in
 
 Attempt 4 is kept, because it changes nothing at DC, so the accuracy and mismatch rows and the quiescent current stay as they were. R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection. It costs 6 degrees of margin at ss_cold (49.5 degrees, core extracted). The shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter.
 
-psr_fast and psr_lp still miss at ff_hot_1v6, and they stay in the pending list. What the design needs there is a feed-forward gain that follows the pass device's gds/gm as VIN falls, for example a bias that sees VIN - VOUT, or a pass device with more intrinsic gain at 0.4 V of VSD. Attempt 1's constant-gm bias is the way to make the rest of the gain a resistor ratio, once the offset that its pair adds in the low-power range is dealt with.
+psr_fast and psr_lp still miss at ff_hot_1v6, psr_lp at ss_hot, and both at five crossings; they stay in the pending list, as does the phase margin at the two crossings at 1.95 V and -40 C with the passives high.
+
+## The enhancer's current against the null current
+
+After attempt 5 we compared, at 1 MHz, the current that the enhancer puts into PD with the current that would null VOUT's ripple there. Both come from the psr bench's run folders (schematic core, fast range, 20 mA into the current sink) on a scratch copy: one AC run as the bench has it gives VOUT with the enhancer (H_on) and with Cin on a quiet supply (H_off); a second run with VIN quiet and 1 A of AC current into PD of the quiet-Cin copy gives the transfer from PD to VOUT (H_i). The null current is -H_off / H_i and the enhancer's current is (H_on - H_off) / H_i, both per volt of VIN ripple, with their phase against VIN.
+
+| Corner | Null current | Enhancer's current | Ratio | psr_fast |
+|---|---|---|---|---|
+| tt | 5.35 uA at -110 deg | 5.54 uA at -121 deg | 1.04 at -12 deg | -28.9 dB |
+| tt, passives high | 5.74 uA at -114 deg | 6.92 uA at -125 deg | 1.21 at -11 deg | -26.0 dB |
+| tt, passives low | 4.94 uA at -105 deg | 4.22 uA at -117 deg | 0.86 at -13 deg | -27.3 dB |
+| ss_cold | 7.80 uA at -110 deg | 8.13 uA at -120 deg | 1.04 at -10 deg | -28.0 dB |
+| ss, 1.95 V, -40 C, passives high | 5.12 uA at -112 deg | 8.49 uA at -120 deg | 1.66 at -8 deg | -20.2 dB |
+| ff, 1.95 V, -40 C, passives low | 4.55 uA at -100 deg | 5.05 uA at -114 deg | 1.11 at -14 deg | -27.5 dB |
+| ff_hot | 4.08 uA at -111 deg | 3.77 uA at -124 deg | 0.93 at -13 deg | -29.4 dB |
+| ff_hot_1v6 | 6.46 uA at -104 deg | 3.64 uA at -124 deg | 0.56 at -20 deg | -18.7 dB |
+| ss_hot | 7.20 uA at -117 deg | 5.99 uA at -129 deg | 0.83 at -12 deg | -24.8 dB |
+
+In the low-power range the ratio's phase is 14 to 25 degrees late. Three things stand out:
+
+- The enhancer's current spreads by 2.3 times over the corners, the null current by 1.9 times, and the two do not move together. The enhancer's current follows the passives (6.92 against 4.22 uA at tt, high against low) and the temperature (5.05 uA at ff and -40 C against 3.77 uA at ff and 105 C), neither of which moves the null current much. The null current follows VIN (6.46 uA at ff_hot_1v6 against 4.08 uA at ff_hot) and the process, and the enhancer's current does not follow VIN at all.
+- The enhancer's current arrives 8 to 20 degrees late in the fast range and 14 to 25 degrees late in the low-power range. With the magnitude exact, 20 degrees alone would leave a third of the ripple.
+- The bleeder is not the cause. With the replica fed from a quiet copy of VIN, psr_fast at ff_hot_1v6 read -17.4 dB instead of -18.8 dB (core extracted): the replica's leakage follows VIN the other way from the pass device's gds and helps a little.
+
+A shorter or longer Rin moves every corner's ratio together: with 10 squares ss at 1.95 V, -40 C with the passives high reached -26.0 dB but ff_hot_1v6 fell to -17.4 dB, and with 16 squares ff_hot_1v6 rose only to -19.6 dB, held back by its phase, while tt fell to -23.9 dB (schematic core).
+
+## Direction for the next attempt
+
+The enhancer needs three things that no value of the present parts gives. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.

@@ -304,8 +304,9 @@ Review of the drawn core
 These findings came from the drawn core, the model and the datasheet, run at
 the three corners of that time and at crossings of the specification's
 ranges. The numbering follows *Design review of the architecture*. Findings
-16 to 20, 23 and 24 concern the model and the output in motion, and are not
-covered yet.
+16 to 20, 23 and 24 concern the model, the output in motion, the bleeder's
+current when hot and the loop that a sink at VOUT adds, and are not covered
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -449,9 +450,14 @@ and not kept (see the note on supply rejection at low VIN).
 Not yet covered
 ---------------
 
-psr_fast and psr_lp miss at ff_hot_1v6 (finding 14). They stand in the
-pending list with their best figures and the attempts in the note on supply
-rejection at low VIN.
+psr_fast and psr_lp miss at ff_hot_1v6, psr_lp also at ss_hot, and both at
+five of the seven crossings, where pm_fast also falls to 39.0 degrees (finding
+14). They stand in the pending list with their best figures, and the five
+attempts and the null-current runs are in the note on supply rejection at low
+VIN with heat. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
+output on load release, at start-up under full load and after RANGE changes;
+the bleeder's current when hot; the loop that a sink at VOUT adds) have no fix
+or test here yet.
 
 The bleeder of finding 3 sinks far more than twice the pass device's off
 current at ff_hot. With no load the iq bench reads 6.8 mA in the fast range

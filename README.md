@@ -40,7 +40,7 @@ Every figure below is the worst over the five corners of `signoff/corners.toml` 
 | model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | met |
 | model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | met |
 
-signoff's verdict on that run is SIGNOFF FAIL until the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) are listed in `signoff/pending`; with them listed it is SIGNOFF OPEN, not signed off. The misses, their cause and the four attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+With the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) listed in `signoff/pending`, signoff's verdict on the regulator is SIGNOFF OPEN: not signed off. The misses, their cause and the four attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
 The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: at 1.4 MHz both ranges miss the 1 MHz limits at every corner (worst -16.4 dB fast and -14.2 dB low power, at ff_hot_1v6), and at 0.7 MHz the fast range misses at ff_hot_1v6 (-20.5 dB).
 
@@ -55,7 +55,7 @@ Other figures that no row bounds, from the same run (the quiescent current at th
 | Lowest DC loop gain, fast and low-power range (loop) | 54.4, 56.2 dB | 53.0, 56.9 dB | 41.3, 26.3 dB | 39.8, 29.6 dB | 51.3, 54.6 dB |
 | Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | +0.1, -3.3 dB | +1.6, -2.2 dB | -1.2, -4.0 dB | -0.8, -3.4 dB | +0.2, -3.0 dB |
 
-CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; its time is given in the section on commands.
+CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; its time is given under Commands.
 
 ## Behavioural model
 
@@ -100,7 +100,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make crossings` runs the regulator's testbenches once at the seven crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`. It takes about 11 minutes on 8 cores.
 
-`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this.
+`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. On a clean clone of commit 6e2c311 with an empty HOME, on 8 cores, it took 11 minutes 57 s of wall time and 66 minutes of user CPU time (`time`), and ended SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. signoff's report gives 560 s for the regulator's rows and 93 s for its planted faults; of the benches, taken from the run folders' file times, the model bench used about 18 minutes of CPU, load_step 16, startup 10, function 6, accuracy (106 runs) 6, loop 4, iq 1 and psr 1. On 2 cores the same 66 minutes of CPU would take at least 33 minutes; that is an estimate, not a run.
 
 ## Sign-off
 

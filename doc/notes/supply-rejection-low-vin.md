@@ -61,6 +61,22 @@ In the low-power range the ratio's phase is 14 to 25 degrees late. Three things 
 
 A shorter or longer Rin moves every corner's ratio together: with 10 squares ss at 1.95 V, -40 C with the passives high reached -26.0 dB but ff_hot_1v6 fell to -17.4 dB, and with 16 squares ff_hot_1v6 rose only to -19.6 dB, held back by its phase, while tt fell to -23.9 dB (schematic core).
 
+## Attempt 6: a capacitor from VIN into the EA's left diode
+
+The null-current table suggests what a fixed injection could do. VOUT's ripple at 1 MHz is linear in the injected currents, so from three AC runs at each corner (the regulator with the enhancer, with Cin on a quiet supply, and with a test current into PD) the ripple can be worked out for the enhancer's current scaled by a and an added current into PD of any fixed size and phase. Over all twelve corners (the five locked and the seven crossings, schematic core, fast and low-power range, worse of the two loads) the best such pair gives -25.5 dB fast and -27.4 dB low power at worst (a of 0.35 and 0.20, about 4 uA per volt at -100 to -105 degrees), against -18.7 and -17.4 dB now; with the added current held at -90 degrees, as a capacitor would give it, -24.5 and -26.3 dB. A current into INJ_L leaves PD through the left mirror with its sign turned, so a capacitor from VFF to INJ_L gives a current of the right phase, with no DC current and no change to the offset, and its size is a MIM capacitor's, like C1's.
+
+We built it on scratch copies with the capacitor (Cff) in the enhancer beside a smaller Cin, and swept Cin, Cff and Rin (psr bench, schematic core, seven corners: tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot and the crossings ss at 1.95 V, -40 C and ff at 1.95 V, -40 C, both with the passives high):
+
+| Cin, Cff (um square), Rin (squares) | Worst psr_fast / psr_lp, seven corners | Where |
+|---|---|---|
+| 50, none, 13 (the design) | -18.7 / -17.4 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
+| 30, 18, 13 | -21.4 / -20.8 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
+| 25, 20, 13 | -21.9 / -21.7 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
+| 25, 22, 13 | -20.8 / -19.0 dB | ss at 1.95 V, -40 C, for both; at the five locked corners -24.4 / -25.3 dB |
+| 20, 19, 20 | -21.8 / -21.8 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
+
+Twenty-six variants were run; the best stay near -22 dB at worst, because ff_hot_1v6 wants more injection and ss at 1.95 V, -40 C with the passives high wants less, and a MIM capacitor, like the enhancer, gives more with the passives high. With Cin of 25, Cff of 20 and Rin of 13 the other five crossings read -22.8 to -40.0 dB fast and -23.1 to -33.4 dB low power. The capacitor loads INJ_L, whose pole is part of the EA's left path, and the loop bench read pm_fast 47.9 degrees at tt, 43.3 at ss_cold and 32.3 at ss, 1.95 V, -40 C with the passives high (schematic core), 5 to 7 degrees below the design, and the highest PSR from 10 kHz to 100 MHz rose to +3.8 dB. It was not kept: it trades a locked row that is met (pm_fast at ss_cold) for rows that miss, and the margin that R1 of 10 squares would give back (about 7 degrees) would cost the supply rejection again. A feed-forward current that reaches PD through a node outside the loop, with its own bias, would keep most of the gain; the low-power current budget (24.0 of 25 uA at tt) leaves under 1 uA for that bias.
+
 ## Direction for the next attempt
 
-The enhancer needs three things that no value of the present parts gives. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.
+The enhancer needs three things that no value of the present parts gives, and attempt 6 shows that even a fixed injection of the right phase leaves about -22 dB at the extremes of the range, so the VIN dependence is what remains. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.

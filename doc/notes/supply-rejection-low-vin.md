@@ -79,4 +79,4 @@ Twenty-six variants were run; the best stay near -22 dB at worst, because ff_hot
 
 ## Direction for the next attempt
 
-The enhancer needs three things that no value of the present parts gives, and attempt 6 shows that even a fixed injection of the right phase leaves about -22 dB at the extremes of the range, so the VIN dependence is what remains. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.
+The enhancer needs three things that no value of the present parts gives. A fixed injection of the right phase reaches -24.5 to -25.5 dB at worst in the worked-out sums of attempt 6 and about -22 dB as built, so what remains is mostly the VIN dependence. The same sums with an ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, give -27.2 and -27.0 dB at worst over the twelve corners: cancelling the gds current where it enters VOUT is the cleanest route, but a transconductance of 16 mS costs about half a milliampere in weak inversion, so it would have to be biased from the load current (zero at no load, where the quiescent current is judged). Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.

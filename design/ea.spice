@@ -42,7 +42,8 @@ xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * makes up the loop gain that it takes from the supply rejection.
 * R1 is 12 squares, not 10, so the current that VB draws through R1-C1 at 1 MHz lags a
 * little more and meets the enhancer's, which arrives late. It costs about 6 degrees of
-* margin at ss_cold with 20 mA.
+* margin at ss_cold with 20 mA, and leaves 39 degrees at ss, 1.95 V, -40 C with the
+* passives high, 20 mA into a current sink and 100 pF, below the 45 that the loop needs.
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=12
 xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=85 l=85

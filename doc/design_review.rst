@@ -326,8 +326,9 @@ yet.
        VREF_PSR take ss_hot to -24.2 and -19.9 dB with the core extracted:
        psr_fast is met there and psr_lp misses by 0.1 dB. At ff_hot_1v6 both
        rows still miss (-18.8 and -17.7 dB), because the null current rises
-       by half from 1.95 to 1.6 V as the pass device's gm/gds falls to 9, and
-       the enhancer's gain is fixed. The crossings miss at five of seven
+       by half from 1.95 to 1.6 V as the pass device's gm/gds falls to 9,
+       while the enhancer's current follows the passives and the temperature
+       instead and arrives 8 to 25 degrees late. The crossings miss at five of seven
        points, and R1 of 12 squares costs pm_fast 6.7 degrees at 1.95 V and
        -40 C with the passives high (39.0 degrees). Six attempts are in the
        note on supply rejection at low VIN with heat, and the rows are in the

@@ -330,7 +330,7 @@ yet.
        while the enhancer's current follows the passives and the temperature
        instead and arrives 8 to 25 degrees late. The crossings miss at five of seven
        points, and R1 of 12 squares costs pm_fast 6.7 degrees at 1.95 V and
-       -40 C with the passives high (39.0 degrees). Six attempts are in the
+       -40 C with the passives high (39.0 degrees). Seven attempts are in the
        note on supply rejection at low VIN with heat, and the rows are in the
        pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
@@ -453,7 +453,7 @@ Not yet covered
 
 psr_fast and psr_lp miss at ff_hot_1v6, psr_lp also at ss_hot, and both at
 five of the seven crossings, where pm_fast also falls to 39.0 degrees (finding
-14). They stand in the pending list with their best figures, and the six
+14). They stand in the pending list with their best figures, and the seven
 attempts and the null-current runs are in the note on supply rejection at low
 VIN with heat. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
 output on load release, at start-up under full load and after RANGE changes;

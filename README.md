@@ -40,7 +40,7 @@ Every figure below is the worst over the five corners of `signoff/corners.toml` 
 | model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | met |
 | model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | met |
 
-With the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) listed in `signoff/pending`, signoff's verdict on the regulator is SIGNOFF OPEN: not signed off. The misses, their cause and the six attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+With the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) listed in `signoff/pending`, signoff's verdict on the regulator is SIGNOFF OPEN: not signed off. The misses, their cause and the seven attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
 The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: at 1.4 MHz both ranges miss the 1 MHz limits at every corner (worst -16.4 dB fast and -14.2 dB low power, at ff_hot_1v6), and at 0.7 MHz the fast range misses at ff_hot_1v6 (-20.5 dB).
 

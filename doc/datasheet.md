@@ -66,7 +66,7 @@ Every figure is the worst over the corners of the row, from `signoff run signoff
 | model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | model |
 | model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | model |
 
-Supply rejection at 1 MHz misses the specification where low VIN meets heat: at ff_hot_1v6 in both ranges and at ss_hot in the low-power range. It also misses at five of the seven crossings of `doc/crossings.md`, where the fast range's phase margin falls to 39.0 degrees at ss, 1.95 V and -40 C with the passives high. The enhancer's current follows the passives and the temperature rather than VIN, and arrives late; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, six attempts and the direction. Until that is mended, a user who needs the specification's rejection at 1.6 V and 105 C does not get it from this design.
+Supply rejection at 1 MHz misses the specification where low VIN meets heat: at ff_hot_1v6 in both ranges and at ss_hot in the low-power range. It also misses at five of the seven crossings of `doc/crossings.md`, where the fast range's phase margin falls to 39.0 degrees at ss, 1.95 V and -40 C with the passives high. The enhancer's current follows the passives and the temperature rather than VIN, and arrives late; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, seven attempts and the direction. Until that is mended, a user who needs the specification's rejection at 1.6 V and 105 C does not get it from this design.
 
 ## Other figures
 

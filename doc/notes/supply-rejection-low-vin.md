@@ -75,8 +75,14 @@ We built it on scratch copies with the capacitor (Cff) in the enhancer beside a 
 | 25, 22, 13 | -20.8 / -19.0 dB | ss at 1.95 V, -40 C, for both; at the five locked corners -24.4 / -25.3 dB |
 | 20, 19, 20 | -21.8 / -21.8 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
 
-Twenty-six variants were run; the best stay near -22 dB at worst, because ff_hot_1v6 wants more injection and ss at 1.95 V, -40 C with the passives high wants less, and a MIM capacitor, like the enhancer, gives more with the passives high. With Cin of 25, Cff of 20 and Rin of 13 the other five crossings read -22.8 to -40.0 dB fast and -23.1 to -33.4 dB low power. The capacitor loads INJ_L, whose pole is part of the EA's left path, and the loop bench read pm_fast 47.9 degrees at tt, 43.3 at ss_cold and 32.3 at ss, 1.95 V, -40 C with the passives high (schematic core), 5 to 7 degrees below the design, and the highest PSR from 10 kHz to 100 MHz rose to +3.8 dB. It was not kept: it trades a locked row that is met (pm_fast at ss_cold) for rows that miss, and the margin that R1 of 10 squares would give back (about 7 degrees) would cost the supply rejection again. A feed-forward current that reaches PD through a node outside the loop, with its own bias, would keep most of the gain; the low-power current budget (24.0 of 25 uA at tt) leaves under 1 uA for that bias.
+Twenty-six variants were run; the best stay near -22 dB at worst, because ff_hot_1v6 wants more injection and ss at 1.95 V, -40 C with the passives high wants less, and a MIM capacitor, like the enhancer, gives more with the passives high. With Cin of 25, Cff of 20 and Rin of 13 the other five crossings read -22.8 to -40.0 dB fast and -23.1 to -33.4 dB low power. The capacitor loads INJ_L, whose pole is part of the EA's left path, but it costs little margin: the loop bench read pm_fast 47.9 degrees at tt, 43.3 at ss_cold, 32.3 at ss, 1.95 V, -40 C and 34.8 at ff, 1.95 V, -40 C, both with the passives high, against 48.1, 43.7, 32.9 and 35.3 degrees for the design on the same schematic core. (The schematic core reads the fast range's margin 5 to 6 degrees lower than the extracted one: 49.5 degrees at ss_cold and 39.0 at ss, 1.95 V, -40 C with the core extracted.) The highest PSR from 10 kHz to 100 MHz rose from +1.6 to +3.8 dB in the fast range. Attempt 6 was not built into the design in this round: it still misses psr_fast at ff_hot_1v6 (-21.9 dB), it makes the ripple above 10 MHz worse, and landing it needs a review of the changed enhancer, a redrawn core and the model's check, for which there was no time once attempt 7 had shown a route that also lowers that peak.
+
+## Attempt 7: a sink at VOUT in phase with VIN's ripple (prototype)
+
+Following the worked-out sums below, we tried on a scratch copy an NMOS (200/0.15 um) from VOUT to VSS whose gate takes VIN's ripple through 5 pF and its DC bias through 1 Mohm from a 2/0.15 um diode fed by an ideal current, 4 uA in the fast range and 0.25 uA in the low-power range (a mirror ratio of 100, so about 0.4 mA and 25 uA in the NMOS if the two drains sat alike; the NMOS current was not read), with Cin cut to 20 um square. This is a prototype for the supply rejection at full load only: its bias does not follow the load, so it would sink the same current at no load and over-cancel there. Over the same seven corners (schematic core) it read -23.6 dB fast and -22.2 dB low power at worst (ss_hot in both), -25.4 and -24.4 dB at ff_hot_1v6, and over the other five crossings -22.4 and -19.6 dB at worst (ss, 1.6 V, 105 C with the passives low); the highest PSR from 10 kHz to 100 MHz fell to -7.1 dB. Twelve variants of the two currents and Cin were run; 4 uA and 0.25 uA with Cin of 20 um was the best. The loop bench read the same margins as without it (32.9 degrees at ss, 1.95 V, -40 C, schematic core).
 
 ## Direction for the next attempt
 
-The enhancer needs three things that no value of the present parts gives. A fixed injection of the right phase reaches -24.5 to -25.5 dB at worst in the worked-out sums of attempt 6 and about -22 dB as built, so what remains is mostly the VIN dependence. The same sums with an ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, give -27.2 and -27.0 dB at worst over the twelve corners: cancelling the gds current where it enters VOUT is the cleanest route, but a transconductance of 16 mS costs about half a milliampere in weak inversion, so it would have to be biased from the load current (zero at no load, where the quiescent current is judged). Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home. These are changes of the enhancer's bias and of the compensation, and are left for a design with its own review.
+The worked-out sums say where the error is. A fixed injection at PD of the right phase reaches -24.5 to -25.5 dB at worst over the twelve corners, and about -22 dB as built in attempt 6, so what a fixed PD injection cannot reach is the VIN dependence. An ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, gives -27.2 and -27.0 dB at worst: cancelling the gds current where it enters VOUT is the cleanest route, and it follows VIN because the pass device's gds does. With the sink's gm falling as 1/T, as in weak inversion on a fixed current ratio, the sums give -24.1 and -23.8 dB, and as the square root of 1/T -26.3 and -28.2 dB. A transconductance of 16 mS costs about half a milliampere, so it has to be biased from the load current (zero at no load, where the quiescent current is judged). Attempt 7 shows the idea holds on transistors at full load. What it needs before it can be built: a bias that follows the pass device's current (a small replica of a pass slice driven from VG1, which is not yet a port of the core), a gain per range, a temperature law for its gm, the psr bench's copy without the enhancer wired to the quiet supply on its input as well, the model's new element, a review of the changed plan, and the rows for load steps, start-up and RANGE changes run with it.
+
+If the enhancer alone is to carry the rejection, it needs three things that no value of its present parts gives. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home.

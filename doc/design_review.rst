@@ -448,6 +448,102 @@ and not kept (see the note on supply rejection at low VIN).
        every corner and costs 6 degrees of margin at ss_cold.
      - psr_fast, psr_lp and pm_fast at every corner.
 
+Review of the output-side sink
+------------------------------
+
+The plan for attempt 7 of the note on supply rejection at low VIN with heat (a
+sink from VOUT to VSS that takes VIN's ripple through a capacitor and its bias
+from a replica of pass slice 1, beside an enhancer with Cin of 0.8 pF) was read
+against the specification by a reviewer with no part in it. The reviewer
+modelled the sink beside the four pass slices alone, with VOUT held at 1.2 V
+and the pass gate following VIN, over tt, ss and ff, -40, 27 and 105 C and
+1.6, 1.8 and 1.95 V, with 40 mismatch seeds. The error amplifier, buffer and
+enhancer were not in those runs. The plan has not been built into the design,
+so every finding below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The plan's text gives the sink 0.7 mA at tt and 20 mA; its sizes give
+       about 2 mA (the replica carries 28.8 uA into a 60 to 1 mirror), which
+       alone would cancel twice the pass device's gds.
+     - serious
+     - Confirmed. The scratch copy reads 1.6 mA and 29 mS there; the note now
+       gives those figures. The text came from an earlier variant.
+     - The sink's operating point.
+   * - S2
+     - The sink's gm falls by 14 % from 1.95 to 1.6 V while the pass
+       device's gds rises by 37 %, because the replica's VSD shrinks with VIN.
+       Over the whole range the ratio spans 0.70 to 1.39, and ff at 1.95 V and
+       -40 C would read about -19 to -24 dB fast.
+     - serious
+     - Open. A replica with its drain held at VOUT would follow the pass
+       device's VSD. The crossings run on the scratch copy read -20.8 dB at
+       ff, 1.95 V, -40 C with the passives high.
+     - psr at the five corners and the crossings.
+   * - S3
+     - ss_hot reads -24.2 dB fast on the schematic, 0.2 dB inside the limit,
+       and the extracted core may move it.
+     - serious
+     - Open. No extracted run was made.
+     - psr with the core extracted.
+   * - S4
+     - Mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power)
+       at one sigma, mostly from the lvt replica, which could take ss_hot to
+       about -21.7 dB fast and -19 dB low power at three sigma.
+     - serious
+     - Open. The replica and the mirror need area, or the PSR rows need
+       mismatch samples.
+     - A psr run with mismatch samples.
+   * - S5
+     - At 0.1 mA the sink over-cancels by 2 to 3 times, so PSR there is 1 to
+       7 dB worse than without it.
+     - minor
+     - Open. No row bounds PSR at light load.
+     - A psr run at 0.1 mA.
+   * - S6
+     - The replica closes a new path from VG1 to VOUT. It opposes the pass
+       device with a ratio of 0.06 to 0.43, cuts DC loop gain by up to 4.9 dB
+       and adds a doublet near 28 kHz with a 5.7 us tail.
+     - minor
+     - Open. The loop bench on the scratch copy read 46.2 degrees at
+       ss_cold and gave no crossover at ff, 1.95 V, -40 C with the passives
+       high, which was not resolved.
+     - loop at every corner and in the crossings.
+   * - S7
+     - A switch in the sink's source would cost 33 to 43 % of its gm.
+     - minor
+     - The scratch copy has it in the drain, where it works as a cascode.
+     - The netlist.
+   * - S8
+     - A RANGE change kicks the sink's gate by 21 mV, for 10 to 20 mV at the
+       output.
+     - minor
+     - Open. The function bench on the scratch copy read the RANGE-change
+       peaks within 2 mV of the design's.
+     - function.
+   * - S9
+     - The sink has no enable of its own and draws 112 uA with EN low at ff,
+       105 C, 1.95 V if VG1 is not parked at VIN.
+     - minor
+     - VG1 is parked at VIN while EN is low, so the replica is off. The
+       leakage figure stands as a hazard for the drawn block.
+     - startup with EN low.
+   * - S10
+     - The model has no element for the sink, and with PSR the difference of
+       two nearly equal currents a 10 % error in either moves the model's PSR
+       by 2 to 3 dB.
+     - serious
+     - Open. The model bench was not run with the sink.
+     - model_fast and model_lp.
+
 Not yet covered
 ---------------
 

@@ -81,8 +81,20 @@ Twenty-six variants were run; the best stay near -22 dB at worst, because ff_hot
 
 Following the worked-out sums below, we tried on a scratch copy an NMOS (200/0.15 um) from VOUT to VSS whose gate takes VIN's ripple through 5 pF and its DC bias through 1 Mohm from a 2/0.15 um diode fed by an ideal current, 4 uA in the fast range and 0.25 uA in the low-power range (a mirror ratio of 100, so about 0.4 mA and 25 uA in the NMOS if the two drains sat alike; the NMOS current was not read), with Cin cut to 20 um square. This is a prototype for the supply rejection at full load only: its bias does not follow the load, so it would sink the same current at no load and over-cancel there. Over the same seven corners (schematic core) it read -23.6 dB fast and -22.2 dB low power at worst (ss_hot in both), -25.4 and -24.4 dB at ff_hot_1v6, and over the other five crossings -22.4 and -19.6 dB at worst (ss, 1.6 V, 105 C with the passives low); the highest PSR from 10 kHz to 100 MHz fell to -7.1 dB. Twelve variants of the two currents and Cin were run; 4 uA and 0.25 uA with Cin of 20 um was the best. The loop bench read the same margins as without it (32.9 degrees at ss, 1.95 V, -40 C, schematic core).
 
+We then gave the sink a bias that follows the load, on another scratch copy (schematic core only, since the core has no VG1 port yet). A replica of pass slice 1 (pfet_01v8_lvt 7/0.4 um, gate at VG1, source at VIN) feeds a 10/0.15 um NMOS diode, whose level reaches the sink's gate through 1 Mohm while 5 pF from VIN brings the ripple. The sink is 50/0.15 um in both ranges and another 550/0.15 um in the fast range, switched in series by ON2. At tt and 20 mA the replica carries 28 uA and the sink 1.6 mA, 8 % of the load, with a gm of 29 mS, more than twice the pass device's gds (12.4 mS), and at no load almost nothing. So the sink over-cancels the gds current on its own and the smaller enhancer makes up the difference; how the two combine across corners was not taken apart. Cin was 20 um square. Over the twelve corners (psr bench, worse of the two loads) it read:
+
+| Corners | psr_fast | psr_lp | Highest PSR, fast |
+|---|---|---|---|
+| tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot | -30.7, -24.9, -25.0, -25.1, -24.2 dB | -35.7, -28.2, -31.4, -31.9, -24.5 dB | -8.5 to -15.7 dB |
+| ss 1.95 V -40 C high, ff -40 C low, ff -40 C high | -28.1, -23.3, -20.8 dB | -39.1, -36.7, -26.8 dB | -4.9 to -11.3 dB |
+| ff 1.6 V 105 C high, tt high, tt low, ss 1.6 V 105 C low | -26.8, -28.5, -33.3, -22.9 dB | -42.2, -45.2, -29.7, -21.2 dB | -10.3 to -17.4 dB |
+
+So on the schematic both rows are met at all five locked corners, and three crossings still miss in the fast range. The other benches, on the schematic, at the corners named: pm_fast 50.9, 46.2, 59.1, 67.5 and 62.5 degrees at tt, ss_cold, ff_hot, ff_hot_1v6 and ss_hot, and 34.6 at ss, 1.95 V, -40 C with the passives high (48.1, 43.7 and 32.9 degrees without the sink at tt, ss_cold and that crossing); iq_fast 84.3 uA and iq_lp 24.5 uA at tt (73.8 and 24.0 without it); undershoot 130, 165 and 93 mV and overshoot on release 171, 236 and 117 mV at tt, ss_hot and ff_hot (138, 174 and 98 mV, and 298, 312 and 137 mV, without it); function within 1.81 % and the peaks at a RANGE change within 2 mV of the design's; start-up 58 to 91 us with a peak of 1.211 V. At ff, 1.95 V, -40 C with the passives high the loop bench gave no crossover: its AC solution there is noise above 10 MHz in every case, while the same circuit's operating point and a short AC sweep from it look normal. That was not resolved. The model bench, the extracted core (which needs VG1 as a port), the psr bench's copy without the enhancer, the Cin fault and the accuracy and mismatch rows were not run with the sink.
+
+Before any of this was built into the design, the plan for the load-following sink was read against the specification by a reviewer with no part in it (see *Review of the output-side sink* in the design review). The reviewer modelled the sink beside the pass device alone, with VOUT held, and found that the plan's text gave the sink 0.7 mA where its sizes give about 2 mA, that the sink's gm falls by 14 % from 1.95 to 1.6 V while the pass device's gds rises by 37 % (the replica's VSD shrinks with VIN), that mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power) at one sigma, and that at 0.1 mA it over-cancels by 2 to 3 times.
+
 ## Direction for the next attempt
 
-The worked-out sums say where the error is. A fixed injection at PD of the right phase reaches -24.5 to -25.5 dB at worst over the twelve corners, and about -22 dB as built in attempt 6, so what a fixed PD injection cannot reach is the VIN dependence. An ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, gives -27.2 and -27.0 dB at worst: cancelling the gds current where it enters VOUT is the cleanest route, and it follows VIN because the pass device's gds does. With the sink's gm falling as 1/T, as in weak inversion on a fixed current ratio, the sums give -24.1 and -23.8 dB, and as the square root of 1/T -26.3 and -28.2 dB. A transconductance of 16 mS costs about half a milliampere, so it has to be biased from the load current (zero at no load, where the quiescent current is judged). Attempt 7 shows the idea holds on transistors at full load. What it needs before it can be built: a bias that follows the pass device's current (a small replica of a pass slice driven from VG1, which is not yet a port of the core), a gain per range, a temperature law for its gm, the psr bench's copy without the enhancer wired to the quiet supply on its input as well, the model's new element, a review of the changed plan, and the rows for load steps, start-up and RANGE changes run with it.
+The worked-out sums say where the error is. A fixed injection at PD of the right phase reaches -24.5 to -25.5 dB at worst over the twelve corners, and about -22 dB as built in attempt 6, so what a fixed PD injection cannot reach is the VIN dependence. An ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, gives -27.2 and -27.0 dB at worst: cancelling the gds current where it enters VOUT is the cleanest route, and it follows VIN because the pass device's gds does. With the sink's gm falling as 1/T, as in weak inversion on a fixed current ratio, the sums give -24.1 and -23.8 dB, and as the square root of 1/T -26.3 and -28.2 dB. A transconductance of 16 mS costs about half a milliampere, so it has to be biased from the load current (zero at no load, where the quiescent current is judged). Attempt 7 shows the idea holds on transistors, with a bias that follows the load through a replica of pass slice 1. What it needs before it can be built: a replica whose VSD follows the pass device's (its drain held at VOUT), so the sink's gm rises as VIN falls, VG1 as a port of the drawn core, the loop bench's failure at ff, 1.95 V, -40 C with the passives high understood, a temperature law for the sink's gm, the psr bench's copy without the enhancer wired to the quiet supply on the sink's input as well, the model's new element, a planted fault for the new path, and every row run with the core extracted.
 
 If the enhancer alone is to carry the rejection, it needs three things that no value of its present parts gives. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home.

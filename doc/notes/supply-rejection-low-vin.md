@@ -89,7 +89,7 @@ We then gave the sink a bias that follows the load, on another scratch copy (sch
 | ss 1.95 V -40 C high, ff -40 C low, ff -40 C high | -28.1, -23.3, -20.8 dB | -39.1, -36.7, -26.8 dB | -4.9 to -11.3 dB |
 | ff 1.6 V 105 C high, tt high, tt low, ss 1.6 V 105 C low | -26.8, -28.5, -33.3, -22.9 dB | -42.2, -45.2, -29.7, -21.2 dB | -10.3 to -17.4 dB |
 
-So on the schematic both rows are met at all five locked corners, and three crossings still miss in the fast range. The other benches, on the schematic, at the corners named: pm_fast 50.9, 46.2, 59.1, 67.5 and 62.5 degrees at tt, ss_cold, ff_hot, ff_hot_1v6 and ss_hot, and 34.6 at ss, 1.95 V, -40 C with the passives high (48.1, 43.7 and 32.9 degrees without the sink at tt, ss_cold and that crossing); iq_fast 84.3 uA and iq_lp 24.5 uA at tt (73.8 and 24.0 without it); undershoot 130, 165 and 93 mV and overshoot on release 171, 236 and 117 mV at tt, ss_hot and ff_hot (138, 174 and 98 mV, and 298, 312 and 137 mV, without it); function within 1.81 % and the peaks at a RANGE change within 2 mV of the design's; start-up 58 to 91 us with a peak of 1.211 V. At ff, 1.95 V, -40 C with the passives high the loop bench gave no crossover: its AC solution there is noise above 10 MHz in every case, while the same circuit's operating point and a short AC sweep from it look normal. That was not resolved. The model bench, the extracted core (which needs VG1 as a port), the psr bench's copy without the enhancer, the Cin fault and the accuracy and mismatch rows were not run with the sink.
+So on the schematic both rows are met at all five locked corners, and three crossings still miss in the fast range. The other benches, on the schematic, at the corners named: pm_fast 50.9, 46.2, 59.1, 67.5 and 62.5 degrees at tt, ss_cold, ff_hot, ff_hot_1v6 and ss_hot, and 34.6 at ss, 1.95 V, -40 C with the passives high (48.1, 43.7 and 32.9 degrees without the sink at tt, ss_cold and that crossing); iq_fast 84.3 uA and iq_lp 24.5 uA at tt (73.8 and 24.0 without it); undershoot 130, 165 and 93 mV and overshoot on release 171, 236 and 117 mV at tt, ss_hot and ff_hot (138, 174 and 98 mV, and 298, 312 and 137 mV, without it); function within 1.81 % and the peaks at a RANGE change within 2 mV of the design's; start-up 58 to 91 us with a peak of 1.211 V. At ff, 1.95 V, -40 C with the passives high the loop bench gave no crossover: its AC solution there is noise above 10 MHz in every case, while the same circuit's operating point and a short AC sweep from it look normal. That was not resolved. The model bench, the extracted core, the psr bench's copy without the enhancer, the Cin fault and the accuracy and mismatch rows were not run with the sink. A scratch redraw of the core with VG1 brought out as a port and Cin of 20 um square passed the core's sign-off (DRC, LVS, extraction and the VB-to-gate bandwidth, 5.86 MHz at worst) at 13,102 um², and with Cin that small and no sink psr_fast reads -18.7 dB at tt, so the two changes only make sense together.
 
 Before any of this was built into the design, the plan for the load-following sink was read against the specification by a reviewer with no part in it (see *Review of the output-side sink* in the design review). The reviewer modelled the sink beside the pass device alone, with VOUT held, and found that the plan's text gave the sink 0.7 mA where its sizes give about 2 mA, that the sink's gm falls by 14 % from 1.95 to 1.6 V while the pass device's gds rises by 37 % (the replica's VSD shrinks with VIN), that mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power) at one sigma, and that at 0.1 mA it over-cancels by 2 to 3 times.
 

@@ -1,7 +1,7 @@
 * Boaquell accuracy: VOUT over the load from 0.1 mA to full load in both ranges
 * The load is ramped over 1 s in a transient run, a million times slower than the loop settles, so
-* each point is a DC operating point. A DC sweep gives the same curve (within 0.01 mV at tt, 1.8 V,
-* schematic core) but falls back to gmin stepping at nearly every point and takes 70 times longer.
+* each point is a DC operating point. A DC sweep gives the same curve but falls back to gmin
+* stepping at nearly every point and takes 7 to 70 times longer (note on the bench's run time).
 .include ../design/boaquell.spice
 
 * supply and inputs

@@ -6,7 +6,7 @@ Boaquell is a 1.2 V linear post-regulator for the core rails of a power-manageme
 
 The pass device is a PMOS (pfet_01v8_lvt, 7 mm at L = 0.4 um) in four equal slices. Each slice has its own PMOS source follower, and the four followers take their input from VB, the output of a symmetrical OTA error amplifier that compares the divided output with VREF. A capacitor Cc from VOUT into the source of the EA's pull-down cascode closes a fast local loop through VB, and R1 with C1 from VB to VIN holds VB still against the supply and sets the dominant pole. In the low-power range only the first slice and its follower run, and half of the EA tail is parked.
 
-Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer high-passes VIN through Cin (5 pF) and Rin (13 squares of high-resistance poly) and feeds it to a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz: Cin's ripple current returns through that capacitor, which carries 0.30 to 0.33 of VIN's ripple there, so the high-pass is Cin, Rin and the capacitor in series. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror. The current moves VB, and with it the pass gates, by slightly more than VIN, so that the pass device's gm times the extra gate drive cancels the ripple current through its gds. At 1 MHz the enhancer improves the supply rejection by 6 to 13 dB, depending on the range and the corner. Its gain at 1 MHz is fixed by the pair's current, Rin and the capacitors, while the gate drive that the pass device needs rises as VIN falls, so the improvement is smallest at 1.6 V and 105 C (6 dB at ff_hot_1v6), where both supply-rejection rows miss.
+Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer high-passes VIN through Cin (5 pF) and Rin (13 squares of high-resistance poly) and feeds it to a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz: Cin's ripple current returns through that capacitor, which carries 0.30 to 0.33 of VIN's ripple there (a single-point AC run at 1 MHz of the psr bench's deck on commit c8cbc3e, fast range, 20 mA, at tt, ss_cold and ff_hot_1v6, core extracted), so the high-pass is Cin, Rin and the capacitor in series. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror. The current moves VB, and with it the pass gates, by slightly more than VIN, so that the pass device's gm times the extra gate drive cancels the ripple current through its gds. At 1 MHz the enhancer improves the supply rejection by 6 to 13 dB, depending on the range and the corner (psr bench with and without the enhancer, in the signoff run on commit c8cbc3e). Its gain at 1 MHz is fixed by the pair's current, Rin and the capacitors, while the gate drive that the pass device needs rises as VIN falls, so the improvement is smallest at 1.6 V and 105 C (6 dB at ff_hot_1v6), where both supply-rejection rows miss.
 
 A bleeder sinks a current from VOUT that a replica of the pass device sets from its own leakage, so that the output does not drift up at light load when the pass device leaks at high temperature. While EN is low, the pass gates are pulled to VIN and a switch pulls VOUT to VSS.
 
@@ -110,7 +110,7 @@ The model has been compared with the transistors on the supply rejection at 1 MH
 
 ## Area
 
-The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml`. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml` on commit c8cbc3e. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
 
 ## Plots
 

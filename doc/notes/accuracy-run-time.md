@@ -8,7 +8,7 @@ The log of each run says "Starting dynamic gmin stepping" at every point of both
 
 ## Fix
 
-The bench now ramps the load conductance over 1 s in a transient run (`tran 5m 1 0 5m`, at least 200 points in each range). The loop settles in microseconds, so each time point is a DC operating point. On the same netlists the ramp and the old sweep agree:
+The bench now ramps the load conductance over 1 s in a transient run (`tran 5m 1 0 5m`, at least 200 points in each range). The loop settles in microseconds, so each time point is a DC operating point. On the netlists of commit fd21bbc (the old sweep from that commit's bench, the ramp from the new one) the two agree:
 
 | Run | Old sweep, max / min of VOUT | Ramp, max / min | Largest difference over the curve |
 |---|---|---|---|

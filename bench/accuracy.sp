@@ -26,11 +26,11 @@ xdut vin 0 vout vref ibias en range boaquell
 set filetype=binary
 * fast range, 0.1 mA to 20 mA; a step of at most 5 ms gives at least 200 points
 tran 5m 1 0 5m
-write accuracy_fast.raw v(vout) v(xdut.xcore.vg1) v(gload)
+write accuracy_fast.raw v(vout) v(xdut.vg1) v(gload)
 * low-power range, 0.1 mA to 2 mA
 alter vrange dc=0
 alter @vgload[pwl] = [ 0 83.33u 1 1.6667m ]
 tran 5m 1 0 5m
-write accuracy_lp.raw v(vout) v(xdut.xcore.vg1) v(gload)
+write accuracy_lp.raw v(vout) v(xdut.vg1) v(gload)
 .endc
 .end

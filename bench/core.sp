@@ -31,7 +31,7 @@ rload vout 0 60
 vvb vb_source 0 dc 0.6 ac 1
 rvb vb_source vb 1k
 
-xdut vin 0 vout vb vin vref_psr inj_l pd pb on1 on2 boaquell_core
+xdut vin 0 vout vb vin vref_psr inj_l pd pb on1 on2 vg1 boaquell_core
 
 .control
 * VB for 20 mA
@@ -40,7 +40,7 @@ meas dc vb_set when v(vout) = 1.2
 alter vvb dc = $&vb_set
 
 ac dec 40 10k 1g
-let g1 = db(v(xdut.vg1) / v(vb))
+let g1 = db(v(vg1) / v(vb))
 let g2 = db(v(xdut.vg2) / v(vb))
 let g3 = db(v(xdut.vg3) / v(vb))
 let g4 = db(v(xdut.vg4) / v(vb))
@@ -58,7 +58,7 @@ echo "vg_bw_mhz = $&slowest"
 * operating point check
 op
 let load_ma = v(vout) / 60 * 1e3
-let gate_v = v(xdut.vg1)
+let gate_v = v(vg1)
 let vb_v = v(vb)
 echo "load_ma = $&load_ma"
 echo "gate_v = $&gate_v"

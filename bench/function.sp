@@ -25,6 +25,6 @@ xdut vin 0 vout vref ibias en range boaquell
 .control
 set filetype=binary
 run
-write function.raw v(vout) v(en) v(range) v(gload) v(xdut.on2) v(xdut.xcore.vg1) v(xdut.xcore.vg2)
+write function.raw v(vout) v(en) v(range) v(gload) v(xdut.on2) v(xdut.vg1) v(xdut.xcore.vg2)
 .endc
 .end

@@ -277,7 +277,7 @@ alter vinn dc = $&found
 op
 let inn = v(fb_ea)
 let vb_op = v(vb)
-let vg_op = v(xopen.xcore.vg1)
+let vg_op = v(xopen.vg1)
 let pass_current = i(vout)
 let ibias_v = v(ibias)
 echo "inn = $&inn"
@@ -290,7 +290,7 @@ set vb_hold = $&vb_op
 * EA and buffer
 alter vinn acmag = 1
 ac dec 10 10 10meg
-write ea_{mode}.raw v(vb) v(xopen.xcore.vg1) v(fb_ea) i(vout) i(vinn)
+write ea_{mode}.raw v(vb) v(xopen.vg1) v(fb_ea) i(vout) i(vinn)
 alter vinn acmag = 0
 alter iinj acmag = 1
 ac lin 3 0.9meg 1.1meg
@@ -302,7 +302,7 @@ alter vvb dc = $vb_hold
 alter rvb = 1m
 alter vout acmag = 1
 ac lin 3 0.9meg 1.1meg
-write cc_{mode}.raw i(vvb) v(vout) v(xopen.xcore.vg1) i(vout)
+write cc_{mode}.raw i(vvb) v(vout) v(xopen.vg1) i(vout)
 alter vout acmag = 0
 alter vff acmag = 1
 ac lin 3 0.9meg 1.1meg
@@ -310,7 +310,7 @@ write enhancer_{mode}.raw i(vvb) v(vff)
 alter vff acmag = 0
 alter vin acmag = 1
 ac lin 3 0.9meg 1.1meg
-write supply_{mode}.raw i(vvb) v(vin) v(xopen.xcore.vg1) i(vout)
+write supply_{mode}.raw i(vvb) v(vin) v(xopen.vg1) i(vout)
 .endc
 .end
 """
@@ -339,7 +339,7 @@ def open_loop_responses(folder, mode):
     ea_gain, ea_pole = one_pole_fit(freq, vb / plot.get("v(fb_ea)"), EA_FIT_HIGH)
     found = {"ea_gain": ea_gain, "ea_pole": ea_pole,
              "ea_at_psr": _at(freq, vb / plot.get("v(fb_ea)")),
-             "vb_to_vg": _at(freq, plot.get("v(xopen.xcore.vg1)") / vb),
+             "vb_to_vg": _at(freq, plot.get("v(xopen.vg1)") / vb),
              "vb_to_vout": _at(freq, plot.get("i(vout)") / vb),
              "ea_input": -_at(freq, plot.get("i(vinn)") / plot.get("v(fb_ea)"))}
 
@@ -349,13 +349,13 @@ def open_loop_responses(folder, mode):
     found["vb_self"] = 1 / _at(freq, plot.get("v(vb)"))
     freq, plot = _ac(folder, f"cc_{mode}.raw")
     found["cc_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vout)"))
-    found["vout_to_vg"] = _at(freq, plot.get("v(xopen.xcore.vg1)") / plot.get("v(vout)"))
+    found["vout_to_vg"] = _at(freq, plot.get("v(xopen.vg1)") / plot.get("v(vout)"))
     found["vout_self"] = -_at(freq, plot.get("i(vout)") / plot.get("v(vout)"))
     freq, plot = _ac(folder, f"enhancer_{mode}.raw")
     found["enhancer_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vff)"))
     freq, plot = _ac(folder, f"supply_{mode}.raw")
     found["vin_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vin)"))
-    found["vin_to_vg"] = _at(freq, plot.get("v(xopen.xcore.vg1)") / plot.get("v(vin)"))
+    found["vin_to_vg"] = _at(freq, plot.get("v(xopen.vg1)") / plot.get("v(vin)"))
     found["vin_to_vout"] = _at(freq, plot.get("i(vout)") / plot.get("v(vin)"))
     return found
 

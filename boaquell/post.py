@@ -87,7 +87,7 @@ def accuracy():
             raise SystemExit(f"{name}: the load ramp covers {1e3 * reach.min():.3g} to {1e3 * reach.max():.3g} mA at 1.2 V, not 0.1 mA to full load")
         deviations.append(100 * (vout / NOMINAL - 1))
         if name == "accuracy_fast.raw":
-            gate_full_load = plot.get("v(xdut.xcore.vg1)")[np.argmax(conductance)]
+            gate_full_load = plot.get("v(xdut.vg1)")[np.argmax(conductance)]
     deviations = np.concatenate(deviations)
     _print("vout_dev_max_pct", deviations.max())
     _print("vout_dev_min_pct", deviations.min())

@@ -3,7 +3,7 @@
 .include pass.spice
 .include enhancer.spice
 
-.subckt boaquell_core VIN VSS VOUT VB VFF VREF_PSR INJ_L PD PB ON1 ON2
+.subckt boaquell_core VIN VSS VOUT VB VFF VREF_PSR INJ_L PD PB ON1 ON2 VG1
 
 * slice 1 runs in both ranges, slices 2 to 4 in the fast range only
 xbuf1 VIN VSS VB VG1 PB ON1 boaquell_buffer

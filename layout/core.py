@@ -17,7 +17,7 @@ SIZES = {
     "ref": dict(w=55, l=8, nf=2),
     "rin": dict(w=0.35, l=13),
     "degen": dict(w=0.35, l=5),
-    "cin": dict(w=50, l=50),
+    "cin": dict(w=20, l=20),
 }
 SLICES = 4
 
@@ -31,6 +31,7 @@ TIE_REACH = 15000
 
 # geometry from here on is in nm, the database unit
 ROW_A = -2500     # top of the pull-ups, under the pass array's lower well tie
+VG_LINE = ROW_A - 470
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -282,6 +283,7 @@ def build(drawing, slices=SLICES, enhancer=True):
     for name in ("VB", "PB", "ON1", "ON2", "VSS"):
         hline(drawing, "met2", 0, pb_right if name == "PB" else right, level[name], 500)
         drawing.label("met2", name, 500, level[name])
+    drawing.label("met2", "VG1", 500, VG_LINE)
 
 
 def tail_device(drawing, x0, right, level):
@@ -368,8 +370,9 @@ def enhancer_block(drawing, e0, top, level, t_drain):
     rin_x = e0 + 30000
     vref_x, vhp_x = rin_x - 9800, rin_x + 9800
 
-    # Cin overlaps the pair's right dummy by about 3 um to save width. Only ETAIL and es_hp
-    # run under its VHP plate there, and both follow VHP through the hp device.
+    # Cin reaches about 3 um under the pair's right dummy to save width. Only ETAIL (the lower
+    # well tie) and es_hp (the dummy's gate bar) run under its VHP plate there, and both follow
+    # VHP through the hp device.
     cin_x = e0 + 49000
     assert cin_x - 200 > max(nets["PD"]) + 1500, "Cin over a drain of the pair"
 
@@ -425,6 +428,7 @@ def enhancer_block(drawing, e0, top, level, t_drain):
 
     # Cin from the bus floor up, its bottom plate reached by a met3 tab
     cin_y = level["VSS"] - 50
+    assert cin_y < rin_right[1] - 1000 and rin_right[1] + 1000 < cin_y + nm(cin["l"]), "Rin's tab misses Cin"
     drawing.mim(cin_x, cin_y, cin["w"], cin["l"])
     drawing.rect("met3", vhp_x, rin_right[1] - 1000, cin_x, rin_right[1] + 1000)
     drawing.label("met4", "VFF", cin_x + nm(cin["w"]) // 2, cin_y + nm(cin["l"]) // 2)
@@ -445,7 +449,6 @@ def sparse_cuts(drawing, layer, box, pitch):
 def buffer_slice(drawing, index, sx, pass_bar, level):
     """Pull-up, park, follower and switch of one slice, under its pass slice starting at sx."""
     pull, park, follow, switch = (SIZES[key] for key in ("pull", "park", "follow", "switch"))
-    vg_line = ROW_A - 470
 
     # pull-up and park in the VIN well, sources up to the array's lower well tie
     strips, _, (pull_bar,) = drawing.mos(sx + 1000, ROW_A - nm(pull["w"]) // pull["nf"], pull["w"], pull["l"],
@@ -454,10 +457,11 @@ def buffer_slice(drawing, index, sx, pass_bar, level):
     park_strips, _, (park_bar,) = drawing.mos(park_x, ROW_A - nm(park["w"]) // park["nf"], park["w"], park["l"],
                                               park["nf"])
     for x in strips[1::2] + park_strips[1:]:
-        via1(drawing, x, vg_line)
+        via1(drawing, x, VG_LINE)
     for x in strips[::2] + park_strips[:1]:
         drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
-    hline(drawing, "met2", strips[0], park_strips[-1], vg_line, 260)
+    # slice 1's line runs on to the left edge as the VG1 pin
+    hline(drawing, "met2", 0 if index == 0 else strips[0], park_strips[-1], VG_LINE, 260)
 
     # follower in its own well on VG, with its tie reached by the source strips
     follow_finger = nm(follow["w"]) // follow["nf"]
@@ -490,7 +494,7 @@ def buffer_slice(drawing, index, sx, pass_bar, level):
     on_x, vss_x, pb_x = centre(n_bar)[0], ptap_x + 800, centre(pull_bar)[0]
     bar_y, park_gate, vss_y = centre(pass_bar)[1], centre(park_bar), follow_top - 1000
     links = [
-        (vg_x, [bar_y, vg_line, tie + 205]),
+        (vg_x, [bar_y, VG_LINE, tie + 205]),
         (fd_x, [fd_line, fd_stub]),
         (vb_x, [centre(f_bar)[1], level["VB"]]),
         (on_x, [park_gate[1], centre(n_bar)[1], level["ON1" if index == 0 else "ON2"]]),

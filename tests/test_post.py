@@ -194,7 +194,7 @@ def test_function_error_in_each_window(tmp_path, monkeypatch, capsys, window, si
 def load_ramp(conductance, vout, gate, plotname="Transient Analysis"):
     # The bench ramps the load over 1 s; time runs with the conductance in either order of the ramp
     return (plotname, {
-        "time": np.linspace(0, 1, len(conductance)), "v(vout)": vout, "v(xdut.xcore.vg1)": gate,
+        "time": np.linspace(0, 1, len(conductance)), "v(vout)": vout, "v(xdut.vg1)": gate,
         "v(gload)": conductance,
     })
 

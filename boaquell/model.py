@@ -409,7 +409,11 @@ def block_parameters(found, passes, constants):
     vg_vss = gate_self - buf_gm - vg_vin - s * cgd
 
     # output node, what VIN and VOUT drive beyond the pass device, Cout, the divider and Cc
-    gm, gds = passes["pass_gm"], passes["pass_gds"]
+    # The gm that reaches VOUT from the gate is taken from the opened loop's VB to VOUT response,
+    # because the schematic slices differ from the drawn core by a few tenths of a percent, and
+    # with the gate following VIN that difference moves the predicted PSR by several dB.
+    gm = -(found["vb_to_vout"] / follow).real
+    gds = passes["pass_gds"]
     gate = found["vin_to_vg"]
     vout_vin = found["vin_to_vout"] - gm * (1 - gate) - gds - s * cgd * gate
     cdv = vout_vin.imag / omega
@@ -428,8 +432,9 @@ def block_parameters(found, passes, constants):
                   "vg_g_vss": vg_vss.real, "vg_c_vss": vg_vss.imag / omega,
                   "pass_cgd": cgd, "pass_cdv": cdv, "vout_g_vin": vout_vin.real,
                   "vout_g_vss": vout_vss.real, "vout_c_vss": vout_vss.imag / omega}
-    for name in ("pass_current", "pass_vsg", "pass_vsd", "pass_gm", "pass_gds"):
+    for name in ("pass_current", "pass_vsg", "pass_vsd", "pass_gds"):
         parameters[name] = passes[name]
+    parameters["pass_gm"] = gm
 
     # the EA at 1 MHz as the model has it, against the run
     modelled = ea_gm / (1 + s / (2 * np.pi * ea_inner_pole)) / found["vb_self"]

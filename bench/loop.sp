@@ -10,7 +10,6 @@ xcore VIN VSS VOUT VB_CORE VIN VREF_PSR INJ_L PD PB ON1 ON2 VG1 boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap
-xcancel VIN VSS VIN VOUT VG1 ON2 boaquell_canceller
 cw_vout VOUT VSS 200f
 cw_fb FB VSS 10f
 cw_vb VB_CORE VSS 20f
@@ -42,7 +41,6 @@ xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L PD PB ON1 ON2 VG1 boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap
-xcancel VIN VSS VIN VOUT VG1 ON2 boaquell_canceller
 cw_vout VOUT VSS 200f
 cw_fb FB VSS 10f
 cw_vb VB VSS 20f

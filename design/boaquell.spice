@@ -5,7 +5,6 @@
 .include bleeder.spice
 .include divider.spice
 .include outcap.spice
-.include canceller.spice
 
 .subckt boaquell VIN VSS VOUT VREF IBIAS EN RANGE
 xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
@@ -14,7 +13,6 @@ xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L PD PB ON1 ON2 VG1 boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap
-xcancel VIN VSS VIN VOUT VG1 ON2 boaquell_canceller
 
 * wire loads (estimates)
 cw_vout VOUT VSS 200f

@@ -3,19 +3,20 @@
 .subckt boaquell_canceller VIN VSS VFF VOUT VG1 FAST
 
 * replica of pass slice 1 at 1 to 250, so the sink's bias follows the load
-xreplica bias VG1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xdiode bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica bias VG1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.4 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xdiode bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * VIN's ripple onto the sink gate, about 30 kHz corner
+* The feed capacitor's top plate is the gate, so the plate over the pass array is on VFF.
 xbias_res bias gate VSS sky130_fd_pr__res_high_po w=0.35 l=1080
-xff VFF gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xff gate VFF sky130_fd_pr__cap_mim_m3_2 w=125 l=20
 
 * sink, 1 to 5 in both ranges and another 1 to 55 in the fast range
 * The fast sink's gate lags by about 4 degrees at 1 MHz through xlag, which cancels the
 * quadrature part of the pass device's ripple current in the fast range. The switch sits in
 * the source because its gate is only at VIN and a drain-side switch would not turn on at 1.6 V.
-xsink VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xsink VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 xlag gate gate_fast VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xsink_fast VOUT gate_fast sink_fast VSS sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=10 ad=79.75 as=79.75 pd=552.9 ps=552.9
-xswitch_fast sink_fast FAST VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsink_fast VOUT gate_fast sink_fast VSS sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=25 ad=82.94 as=82.94 pd=579.54 ps=579.54
+xswitch_fast sink_fast FAST VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 .ends boaquell_canceller

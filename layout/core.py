@@ -1,4 +1,4 @@
-"""Draws boaquell_core (pass device, buffer and PSR enhancer) into build/gds/boaquell_core.gds."""
+"""Draws boaquell_core (pass device, buffer, PSR enhancer and canceller) into build/gds/boaquell_core.gds."""
 
 import os
 import sys
@@ -18,7 +18,16 @@ SIZES = {
     "rin": dict(w=0.35, l=13),
     "degen": dict(w=0.35, l=5),
     "cin": dict(w=20, l=20),
+    "replica": dict(w=7, l=0.4, nf=2),
+    "diode": dict(w=10, l=0.15, nf=2),
+    "sink": dict(w=50, l=0.15, nf=2),
+    "sink_fast": dict(w=550, l=0.15, nf=25),
+    "fast_switch": dict(w=40, l=0.15, nf=20),
+    "bias_res": dict(w=0.35, l=1080),
+    "lag": dict(w=0.35, l=60),
+    "feed": dict(w=125, l=20),
 }
+BIAS_ROWS = 7
 SLICES = 4
 
 # Estimated electromigration limits for SKY130 aluminium, since the PDK gives none:
@@ -32,19 +41,24 @@ TIE_REACH = 15000
 # geometry from here on is in nm, the database unit
 ROW_A = -2500     # top of the pull-ups, under the pass array's lower well tie
 VG_LINE = ROW_A - 470
+ROW_LINES = [-21100 - 900 * row for row in range(BIAS_ROWS)]   # canceller's resistor rows, under ON1 down
+VOUT_STRAP = (23300, 25300)   # met4 from the array's VOUT plate to the sinks, above the feed capacitor
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via4": (71, 44), "met5": (72, 20), "capm2": (97, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "polyres": (66, 13),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+    "met5.label": (72, 5),
 }
 
 # cuts: size and space
 CUTS = {
     "licon": (170, 170), "mcon": (170, 190), "via": (150, 170), "via2": (200, 200), "via3": (200, 200),
+    "via4": (800, 800),
 }
 SD = 290          # source or drain strip between gates
 STRIP_M1 = 400    # met1 on a strip, wide enough for two fingers' current
@@ -181,6 +195,14 @@ class Drawing:
                 x, y = x0 + 300 + column * pitch, y0 + 300 + row * pitch
                 self.rect("via3", x, y, x + size, y + size)
 
+    def mim2(self, x0, y0, w, l):
+        """cap_mim_m3_2 with its lower left at (x0, y0); the top plate is met5, the bottom met4."""
+        width, length = nm(w), nm(l)
+        self.rect("capm2", x0, y0, x0 + width, y0 + length)
+        self.rect("met4", x0 - 400, y0 - 400, x0 + width + 400, y0 + length + 400)
+        self.rect("met5", x0 + 80, y0 + 80, x0 + width - 80, y0 + length - 80)
+        self.cuts("via4", x0 + 600, y0 + 600, x0 + width - 600, y0 + length - 600)
+
 
 def main():
     drawing = Drawing("boaquell_core")
@@ -269,19 +291,25 @@ def build(drawing, slices=SLICES, enhancer=True):
         drawing.rect("met1", x - STRIP_M1 // 2, y2, x + STRIP_M1 // 2, top_tie + 370)
 
     # buffer slices under their pass slices, VG labelled on each gate bar for probing
+    park_rights = []
     for s in range(slices):
         bar = bars[1 + s]
         park_right = buffer_slice(drawing, s, strips[1 + s * nf] - SD // 2, bar, level)
+        park_rights.append(park_right)
         drawing.cell.shapes(drawing.index["met1.label"]).insert(
             db.Text(f"VG{s + 1}", db.Trans((bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2)))
-    pb_right = right
+    bus_ends = {name: right for name in ("VB", "PB", "ON1", "ON2", "VSS")}
+    pins = list(bus_ends)
     if enhancer:
-        t_drain, pb_right = tail_device(drawing, park_right + 1000, right, level)
-        enhancer_block(drawing, right + 1130, top_tie + 410, level, t_drain)
+        t_drain, bus_ends["PB"] = tail_device(drawing, park_right + 1000, right, level)
+        cin, well_right = enhancer_block(drawing, right + 1130, top_tie + 410, level, t_drain)
+        bus_ends.update(canceller(drawing, park_rights[0], right, level, vout_plate, cin, well_right))
+        pins.remove("VSS")
     drawing.rect("nwell", -180, level["vin_well"], right + 180, top_tie + 590)
     drawing.tap(0, -1310, right, -900, "n")
-    for name in ("VB", "PB", "ON1", "ON2", "VSS"):
-        hline(drawing, "met2", 0, pb_right if name == "PB" else right, level[name], 500)
+    for name, end in bus_ends.items():
+        hline(drawing, "met2", 0, end, level[name], 500)
+    for name in pins:
         drawing.label("met2", name, 500, level[name])
     drawing.label("met2", "VG1", 500, VG_LINE)
 
@@ -432,6 +460,215 @@ def enhancer_block(drawing, e0, top, level, t_drain):
     drawing.mim(cin_x, cin_y, cin["w"], cin["l"])
     drawing.rect("met3", vhp_x, rin_right[1] - 1000, cin_x, rin_right[1] + 1000)
     drawing.label("met4", "VFF", cin_x + nm(cin["w"]) // 2, cin_y + nm(cin["l"]) // 2)
+    return (cin_x, cin_y, cin_x + nm(cin["w"]), cin_y + nm(cin["l"])), pair_right + 180
+
+
+def canceller(drawing, gap_x, right, level, vout_plate, cin, well_right):
+    """Replica and diode beside slice 1, bias and lag resistors under the buses, sinks right of the
+    enhancer and the feed capacitor over the pass array. Returns the bus ends that it needs."""
+    bias_x = replica_and_diode(drawing, gap_x, level)
+    gate_end, fast_end = resistor_rows(drawing, bias_x)
+
+    # sinks right of the pair, risers beside Cin to the buses and the resistor rows
+    # Risers clear Cin's capm by 1.34 um, which capm.11 asks of unrelated met3.
+    riser_x = cin[2] + 1350
+    vss_x, on2_x, gate_x, fast_x = riser_x + 1000, riser_x + 2550, riser_x + 3550, riser_x + 4550
+    risers = {"VSS": vss_x, "ON2": on2_x, "gate": gate_x, "gate_fast": fast_x}
+    stops = sinks(drawing, well_right + 1100, risers, vout_plate, right)
+    gate_line = level["VSS"] - 1145
+
+    # The VSS riser runs into the sinks' met3 band and the gate riser up to met4, so their tops have no via2.
+    links = [
+        (vss_x, stops["VSS"], [level["VSS"]]),
+        (on2_x, stops["ON2"], [stops["ON2"], level["ON2"]]),
+        (gate_x, stops["met5"] - 600, [stops["gate"], gate_line]),
+        (fast_x, stops["gate_fast"], [stops["gate_fast"], fast_end[1]]),
+    ]
+    for x, top, vias in links:
+        vline(drawing, x, top, min(vias))
+        for y in vias:
+            via2(drawing, x, y)
+
+    # VSS is labelled here, where the sinks' current leaves the core
+    drawing.label("met3", "VSS", vss_x, stops["VSS"])
+
+    # resistor ends to their risers in met2 under the buses
+    via1(drawing, *gate_end)
+    drawing.rect("met2", gate_end[0] - 160, gate_line, gate_end[0] + 160, gate_end[1])
+    hline(drawing, "met2", gate_end[0] - 160, gate_x, gate_line, 320)
+    via1(drawing, *fast_end)
+    hline(drawing, "met2", fast_end[0], fast_x, fast_end[1], 320)
+
+    # feed capacitor over the slices 2 to 4 end of the array, clear of the VOUT strap above it
+    feed = SIZES["feed"]
+    feed_x, feed_y = right - 1000 - nm(feed["w"]), 1500
+    drawing.mim2(feed_x, feed_y, feed["w"], feed["l"])
+    assert feed_y + nm(feed["l"]) + 1340 <= VOUT_STRAP[0], "feed capacitor under the VOUT strap"
+
+    # gate: the top plate runs out on met5 to the gate riser
+    y = stops["met5"]
+    drawing.rect("met5", right - 2000, y - 800, gate_x + 800, y + 800)
+    drawing.rect("met4", gate_x - 800, y - 800, gate_x + 800, y + 800)
+    drawing.cuts("via4", gate_x - 400, y - 400, gate_x + 400, y + 400)
+    drawing.rect("via3", gate_x - 100, y - 700, gate_x + 100, y - 500)
+
+    # VFF: the bottom plate drops past the array's lower tie and runs over the pair to Cin's top plate
+    drawing.rect("met4", right - 2600, -5350, right - 600, feed_y)
+    drawing.rect("met4", right - 2600, -5350, cin[0] + 1200, -3350)
+    return {"ON2": on2_x + 200, "VSS": vss_x + 200}
+
+
+def width(size):
+    return size["nf"] * nm(size["l"]) + (size["nf"] + 1) * SD
+
+
+def sinks(drawing, x0, risers, vout_plate, right):
+    """Sinks and fast switch from x0, with substrate ties between them. Returns where the risers
+    meet each net."""
+    sink, fast, switch = SIZES["sink"], SIZES["sink_fast"], SIZES["fast_switch"]
+
+    # sink at full height, fast sink above its switch
+    ties = [x0]
+    sink_x = x0 + 800
+    ties.append(sink_x + width(sink) + 430)
+    fast_x = ties[1] + 910
+    ties.append(fast_x + width(fast) + 500)
+    top = 24500
+    s_strips, _, (s_bar,) = drawing.mos(sink_x, top - nm(sink["w"]) // sink["nf"], sink["w"], sink["l"],
+                                        sink["nf"], kind="n")
+    f_strips, (f_y1, _), (f_bar,) = drawing.mos(fast_x, top - nm(fast["w"]) // fast["nf"], fast["w"],
+                                                 fast["l"], fast["nf"], kind="n")
+    switch_x = fast_x + (width(fast) - width(switch)) // 2
+    w_strips, (w_y1, w_y2), (w_bar,) = drawing.mos(switch_x, -700, switch["w"], switch["l"], switch["nf"], kind="n")
+    assert w_y2 + 130 + 210 <= f_bar[1] - 20, "switch under the fast sink's gate bar"
+    bottom = min(s_bar[1], w_bar[1])
+
+    # ties, the right one split where the fast sink's gate leaves
+    f_gate_y = centre(f_bar)[1]
+    for x in ties[:2]:
+        drawing.tap(x, -500, x + 410, top, "p")
+    drawing.tap(ties[2], -700, ties[2] + 410, f_gate_y - 680, "p")
+    drawing.tap(ties[2], f_gate_y + 620, ties[2] + 410, top, "p")
+
+    # VSS: sources and ties through via stacks into a met3 band under the devices
+    # The band starts 1.35 um above Cin's capm, as capm.11 asks of unrelated met3.
+    vss_y = -300
+    for x in s_strips[::2] + w_strips[::2] + [x + 205 for x in ties]:
+        via1(drawing, x, vss_y)
+        via2(drawing, x, vss_y)
+    drawing.rect("met3", x0 - 100, -1800, risers["VSS"] + 1000, 150)
+
+    # fast sink's sources to the switch's drains in met2
+    drawing.rect("met2", fast_x - 100, 450, fast_x + width(fast) + 100, 13300)
+    for x in f_strips[::2]:
+        drawing.cuts("via", x - 75, f_y1 + 200, x + 75, 13100)
+    for x in w_strips[1::2]:
+        drawing.cuts("via", x - 75, 550, x + 75, w_y2 - 100)
+
+    # VOUT: drains into met2 and met3 over the upper half, reached from the array by a met4 strap
+    vout = (sink_x - 100, 13700, fast_x + width(fast) + 100, VOUT_STRAP[0] + 1000)
+    for x in s_strips[1::2] + f_strips[1::2]:
+        drawing.cuts("via", x - 75, vout[1] + 100, x + 75, vout[3] - 100)
+    drawing.rect("met2", *vout)
+    drawing.rect("met3", *vout)
+    sparse_cuts(drawing, "via2", vout, 1000)
+    strap_x = right - 20000
+    drawing.rect("met4", strap_x, VOUT_STRAP[0], vout[2], VOUT_STRAP[1])
+    drawing.cuts("via3", strap_x + 100, VOUT_STRAP[0] + 100, right - 100, vout_plate[3] - 60)
+    drawing.cuts("via3", vout[0] + 100, VOUT_STRAP[0] + 100, vout[2] - 100, vout[3] - 60)
+
+    # gates out to the risers: the sink's below the band, the fast sink's past the right tie
+    s_gate = centre(s_bar)
+    via1(drawing, *s_gate)
+    gate_y = bottom - 700
+    drawing.rect("met2", s_gate[0] - 160, gate_y, s_gate[0] + 160, s_gate[1])
+    hline(drawing, "met2", s_gate[0] - 160, risers["gate"], gate_y, 260)
+    w_gate = centre(w_bar)
+    via1(drawing, *w_gate)
+    hline(drawing, "met2", w_gate[0], risers["ON2"], w_gate[1], 320)
+    fast_via = ties[2] + 710
+    drawing.rect("met1", f_bar[2], f_bar[1], fast_via + 160, f_bar[3])
+    via1(drawing, fast_via, f_gate_y)
+    hline(drawing, "met2", fast_via, risers["gate_fast"], f_gate_y, 320)
+    return {"VSS": -825, "ON2": w_gate[1], "gate": gate_y, "gate_fast": f_gate_y, "met5": 9300}
+
+
+def replica_and_diode(drawing, gap_x, level):
+    """Replica in the VIN well right of slice 1's park, its diode under it. Returns the bias line's x."""
+    replica, diode = SIZES["replica"], SIZES["diode"]
+
+    # replica, gate on VG1 and sources up to the array's lower tie
+    x0 = gap_x + 1500
+    finger = nm(replica["w"]) // replica["nf"]
+    strips, _, (bar,) = drawing.mos(x0, ROW_A - finger, replica["w"], replica["l"], replica["nf"], lvt=True)
+    for x in strips[::2]:
+        drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
+    gate, gate_x = centre(bar), x0 - 600
+    via1(drawing, *gate)
+    hline(drawing, "met2", gate_x - 130, gate[0], gate[1], 320)
+    drawing.rect("met2", gate_x - 130, gate[1], gate_x + 130, VG_LINE)
+    hline(drawing, "met2", gap_x - 500, gate_x + 130, VG_LINE, 260)
+
+    # diode with its drain strip on the bias line, which runs down in met1 to the resistor rows
+    bias_x = x0 + 1400
+    drain_y = ROW_A - finger // 2 - 550
+    via1(drawing, strips[1], drain_y)
+    hline(drawing, "met2", strips[1], bias_x, drain_y, 320)
+    d_finger = nm(diode["w"]) // diode["nf"]
+    d_x, d_top = bias_x - SD // 2 - nm(diode["l"]) - SD, level["follow_top"] - 360
+    d_strips, (d_y1, _), (d_bar,) = drawing.mos(d_x, d_top - d_finger, diode["w"], diode["l"], diode["nf"], kind="n")
+    assert d_strips[1] == bias_x
+    drawing.rect("met1", bias_x - 130, d_bar[1], bias_x + 130, d_y1)
+    drawing.rect("met1", bias_x - 140, ROW_LINES[0] - 140, bias_x + 140, d_bar[1])
+    middle = d_top - d_finger // 2
+    vline(drawing, bias_x, drain_y, middle)
+    for y in (drain_y, middle):
+        via2(drawing, bias_x, y)
+    via1(drawing, bias_x, middle)
+
+    # substrate tie beside the diode, joined to its sources above and to the VSS bus
+    tie_x = d_strips[-1] + SD // 2 + 500
+    drawing.tap(tie_x, d_top - d_finger, tie_x + 410, d_top, "p")
+    for x in d_strips[::2]:
+        drawing.rect("met1", x - 130, d_top, x + 130, d_top + 700)
+    drawing.rect("met1", d_strips[0] - 130, d_top + 400, tie_x + 370, d_top + 700)
+    drawing.rect("met1", tie_x + 40, d_top - 200, tie_x + 370, d_top + 700)
+    vss_x = tie_x + 205
+    vline(drawing, vss_x, middle, level["VSS"])
+    for y in (middle, level["VSS"]):
+        via2(drawing, vss_x, y)
+    via1(drawing, vss_x, middle)
+    return bias_x
+
+
+def resistor_rows(drawing, bias_x):
+    """The bias resistor as rows in series under the buses, from bias_x on the top row, with the lag
+    resistor at the end of the last row. Returns the gate and gate_fast heads' centres.
+
+    LVS merges the pieces in series back into one resistor of the schematic's l."""
+    res, lag = SIZES["bias_res"], SIZES["lag"]
+    total = nm(res["l"])
+    row_l = (total // BIAS_ROWS + 9) // 10 * 10
+    last_l = total - (BIAS_ROWS - 1) * row_l
+    x_start = bias_x - 1080
+    heads = []
+    for row, y in enumerate(ROW_LINES):
+        body = row_l if row < BIAS_ROWS - 1 else last_l
+        heads.append(drawing.resistor(x_start + body // 2 + 2080, y, res["w"], body / 1000, horizontal=True))
+
+    # rows joined at alternate ends, so the chain snakes down
+    for row in range(BIAS_ROWS - 1):
+        upper, lower = heads[row][1 - row % 2], heads[row + 1][1 - row % 2]
+        drawing.rect("met1", upper[0], lower[1], upper[2], upper[3])
+
+    # lag resistor on the last row, 0.6 um past the bias resistor's end
+    last = heads[-1][1]
+    lag_x = last[2] + 25 + 600
+    lag_heads = drawing.resistor(lag_x + nm(lag["l"]) // 2 + 2080, ROW_LINES[-1], lag["w"], lag["l"], horizontal=True)
+    drawing.rect("met1", last[0], last[1], lag_heads[0][2], last[3])
+    for layer in ("rpm", "psdm"):
+        drawing.rect(layer, lag_x - 600, ROW_LINES[-1] - 635, lag_x, ROW_LINES[-1] + 635)
+    return centre(last), centre(lag_heads[1])
 
 
 def centre(box):

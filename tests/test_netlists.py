@@ -14,7 +14,7 @@ COPIES = {
     "boaquell_enhancer_off": {
         "file": ROOT / "bench" / "psr.sp",
         "extra_ports": ["vin_quiet"],
-        "changes": {"xcore": {4: "vin_quiet"}, "xcancel": {2: "vin_quiet"}},
+        "changes": {"xcore": {4: "vin_quiet"}},
     },
     "boaquell_break_vb": {
         "file": ROOT / "bench" / "loop.sp",

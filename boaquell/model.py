@@ -306,7 +306,7 @@ write cc_{mode}.raw i(vvb) v(vout) v(xopen.vg1) i(vout)
 alter vout acmag = 0
 alter vff acmag = 1
 ac lin 3 0.9meg 1.1meg
-write enhancer_{mode}.raw i(vvb) v(vff)
+write enhancer_{mode}.raw i(vvb) v(vff) i(vout)
 alter vff acmag = 0
 alter vin acmag = 1
 ac lin 3 0.9meg 1.1meg
@@ -353,10 +353,13 @@ def open_loop_responses(folder, mode):
     found["vout_self"] = -_at(freq, plot.get("i(vout)") / plot.get("v(vout)"))
     freq, plot = _ac(folder, f"enhancer_{mode}.raw")
     found["enhancer_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vff)"))
+    feed_to_vout = _at(freq, plot.get("i(vout)") / plot.get("v(vff)"))
     freq, plot = _ac(folder, f"supply_{mode}.raw")
     found["vin_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vin)"))
     found["vin_to_vg"] = _at(freq, plot.get("v(xopen.vg1)") / plot.get("v(vin)"))
-    found["vin_to_vout"] = _at(freq, plot.get("i(vout)") / plot.get("v(vin)"))
+    # The canceller's sink takes its ripple from the core's feed pin, which the top ties to VIN,
+    # so its current counts as VIN's.
+    found["vin_to_vout"] = _at(freq, plot.get("i(vout)") / plot.get("v(vin)")) + feed_to_vout
     return found
 
 

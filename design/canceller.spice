@@ -7,7 +7,7 @@ xreplica bias VG1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.4 nf=2 ad=1.015 as
 xdiode bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * VIN's ripple onto the sink gate, about 30 kHz corner
-* The feed capacitor's top plate is the gate, so the plate over the pass array is on VFF.
+* xff's top plate is the gate, so its bottom plate takes the coupling to the pass array under it.
 xbias_res bias gate VSS sky130_fd_pr__res_high_po w=0.35 l=1080
 xff gate VFF sky130_fd_pr__cap_mim_m3_2 w=125 l=20
 

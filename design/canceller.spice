@@ -3,8 +3,8 @@
 .subckt boaquell_canceller VIN VSS VFF VOUT VG1 FAST
 
 * replica of pass slice 1 at 1 to 250, so the sink's bias follows the load
-xreplica bias VG1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.4 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-xdiode bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xreplica bias VG1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=0.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdiode bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VIN's ripple onto the sink gate, about 30 kHz corner
 * xff's top plate is the gate, so its bottom plate takes the coupling to the pass array under it.

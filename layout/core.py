@@ -18,8 +18,8 @@ SIZES = {
     "rin": dict(w=0.35, l=13),
     "degen": dict(w=0.35, l=5),
     "cin": dict(w=20, l=20),
-    "replica": dict(w=7, l=0.4, nf=2),
-    "diode": dict(w=10, l=0.15, nf=2),
+    "replica": dict(w=7, l=0.4, nf=1),
+    "diode": dict(w=10, l=0.15, nf=1),
     "sink": dict(w=50, l=0.15, nf=2),
     "sink_fast": dict(w=550, l=0.15, nf=25),
     "fast_switch": dict(w=40, l=0.15, nf=20),
@@ -594,39 +594,44 @@ def sinks(drawing, x0, risers, vout_plate, right):
 
 
 def replica_and_diode(drawing, gap_x, level):
-    """Replica in the VIN well right of slice 1's park, its diode under it. Returns the bias line's x."""
+    """Replica in the VIN well right of slice 1's park, its diode beside it under the well. Returns the
+    bias line's x."""
     replica, diode = SIZES["replica"], SIZES["diode"]
 
-    # replica, gate on VG1 and sources up to the array's lower tie
+    # replica in a tongue of the VIN well, since its finger is deeper than the pull-ups
     x0 = gap_x + 1500
     finger = nm(replica["w"]) // replica["nf"]
-    strips, _, (bar,) = drawing.mos(x0, ROW_A - finger, replica["w"], replica["l"], replica["nf"], lvt=True)
+    strips, (y1, _), (bar,) = drawing.mos(x0, ROW_A - finger, replica["w"], replica["l"], replica["nf"], lvt=True)
+    drawing.rect("nwell", x0 - 180, y1 - 180, x0 + width(replica) + 180, level["vin_well"])
     for x in strips[::2]:
         drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
+
+    # gate up to VG1's line
     gate, gate_x = centre(bar), x0 - 600
     via1(drawing, *gate)
     hline(drawing, "met2", gate_x - 130, gate[0], gate[1], 320)
     drawing.rect("met2", gate_x - 130, gate[1], gate_x + 130, VG_LINE)
     hline(drawing, "met2", gap_x - 500, gate_x + 130, VG_LINE, 260)
 
-    # diode with its drain strip on the bias line, which runs down in met1 to the resistor rows
-    bias_x = x0 + 1400
-    drain_y = ROW_A - finger // 2 - 550
+    # diode clear of the tongue, low enough that its gate bar clears the resistor rows' rpm
+    d_finger = nm(diode["w"]) // diode["nf"]
+    d_x, d_top = x0 + width(replica) + 180 + 440, -9300
+    d_strips, (d_y1, _), (d_bar,) = drawing.mos(d_x, d_top - d_finger, diode["w"], diode["l"], diode["nf"], kind="n")
+    assert d_bar[1] - 20 - 200 >= ROW_LINES[0] + 635, "diode's gate bar on the resistor rows"
+
+    # bias: replica drain to the diode's drain and gate, then down in met1 to the first row
+    bias_x = d_strips[1]
+    drain_y, middle = y1 + 1000, d_top - d_finger // 2
     via1(drawing, strips[1], drain_y)
     hline(drawing, "met2", strips[1], bias_x, drain_y, 320)
-    d_finger = nm(diode["w"]) // diode["nf"]
-    d_x, d_top = bias_x - SD // 2 - nm(diode["l"]) - SD, level["follow_top"] - 360
-    d_strips, (d_y1, _), (d_bar,) = drawing.mos(d_x, d_top - d_finger, diode["w"], diode["l"], diode["nf"], kind="n")
-    assert d_strips[1] == bias_x
-    drawing.rect("met1", bias_x - 130, d_bar[1], bias_x + 130, d_y1)
-    drawing.rect("met1", bias_x - 140, ROW_LINES[0] - 140, bias_x + 140, d_bar[1])
-    middle = d_top - d_finger // 2
     vline(drawing, bias_x, drain_y, middle)
     for y in (drain_y, middle):
         via2(drawing, bias_x, y)
     via1(drawing, bias_x, middle)
+    drawing.rect("met1", bias_x - 130, d_bar[1], bias_x + 130, d_y1)
+    drawing.rect("met1", bias_x - 140, ROW_LINES[0] - 140, bias_x + 140, d_bar[1])
 
-    # substrate tie beside the diode, joined to its sources above and to the VSS bus
+    # substrate tie beside the diode, joined to its source above and to the VSS bus
     tie_x = d_strips[-1] + SD // 2 + 500
     drawing.tap(tie_x, d_top - d_finger, tie_x + 410, d_top, "p")
     for x in d_strips[::2]:

@@ -110,7 +110,7 @@ The model has been compared with the transistors on the supply rejection at 1 MH
 
 ## Area
 
-The drawn core (pass device, followers and enhancer) is 295.4 by 50.4 um, 14,887 um², from `signoff run signoff/core.toml` on commit c8cbc3e. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers, enhancer and canceller) is 271.3 by 53.2 um, 14,419 um², from `signoff run signoff/core.toml` on commit 6d03046. The canceller's feed capacitor (2,500 um²) lies over the pass array. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
 
 ## Plots
 

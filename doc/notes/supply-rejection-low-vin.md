@@ -33,9 +33,7 @@ Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in
 
 ## Fix
 
-Attempt 4 is kept, because it changes nothing at DC, so the accuracy and mismatch rows and the quiescent current stay as they were. R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection. It costs 6 degrees of margin at ss_cold (49.5 degrees, core extracted). The shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter.
-
-psr_fast and psr_lp still miss at ff_hot_1v6, psr_lp at ss_hot, and both at five crossings; they stay in the pending list, as does the phase margin at the two crossings at 1.95 V and -40 C with the passives high.
+The design keeps attempt 4's enhancer and adds the canceller of attempt 8 below: a sink at VOUT that takes VIN's ripple through a capacitor and its bias from a replica of pass slice 1, with the enhancer's Cin cut to 20 um square. Attempt 4 changes nothing at DC, so the accuracy and mismatch rows stay as they were: R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection, and the shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter. With the core extracted both rows are met at all five corners, psr_fast at -25.4 dB or better and psr_lp at -25.7 dB or better (signoff run on commit 1b4b60d). The design's own goal of -27 dB in the fast range is still missed at four corners, and the crossings miss psr_fast at two points; both stand in the pending list.
 
 ## The enhancer's current against the null current
 
@@ -93,8 +91,40 @@ So on the schematic both rows are met at all five locked corners, and three cros
 
 Before any of this was built into the design, the plan for the load-following sink was read against the specification by a reviewer with no part in it (see *Review of the output-side sink* in the design review). The reviewer modelled the sink beside the pass device alone, with VOUT held, and found that the plan's text gave the sink 0.7 mA where its sizes give about 2 mA, that the sink's gm falls by 14 % from 1.95 to 1.6 V while the pass device's gds rises by 37 % (the replica's VSD shrinks with VIN), that mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power) at one sigma, and that at 0.1 mA it over-cancels by 2 to 3 times.
 
+## Attempt 8: the canceller, built
+
+Attempt 7's load-following sink went into the design as its own block (design/canceller.spice, a schematic, not drawn), with VG1 brought out of the drawn core as a port and Cin cut to 20 um square in the core and its layout. Against the prototype, its 1 Mohm and 5 pF are now the kit's high-resistance poly (0.35 by 1080 um) and a 50 um square MIM capacitor, and the fast sink's gate is fed from the small sink's gate through another 0.35 by 60 um of poly (about 55 kohm). That resistor and the sink's gate capacitance make the fast sink lag by a few degrees at 1 MHz. We found the lag by working out, at each corner, the sink admittance that would null VOUT's ripple on top of the present one: from the psr bench's decks with an extra AC-only transconductance from VIN's ripple into VOUT, VOUT is linear in it, so two AC runs give the null. In the fast range the null wanted 2 to 4 mS more sink at -90 degrees at every locked corner (a current that lags VIN's ripple), and it wanted nothing of the kind in the low-power range, so only the fast sink has the resistor. Resistors of 8, 13, 20, 60 and 90 um were tried the same way, on the prototype's decks with its ideal 1 Mohm and 5 pF; 60 um took the quadrature part below 2 mS at every locked corner, and 90 um went past the null at tt and ss_cold.
+
+The reviewer's S2 said the sink's gm should follow VIN through a replica whose VSD follows the pass device's. We tried that with an ideal replica whose drain was held at VOUT by a controlled source (analysis only, on the prototype's decks at the five locked corners, extracted core): the null moved by 1.2 to 1.8 mS at every corner alike and the spread across corners did not shrink, so the replica's VSD is not what sets the spread. The switch in series with the fast sink stays in its source, since ON2 is only at VIN and a switch at VOUT's side would have about 0.4 V of gate drive at 1.6 V.
+
+With the core extracted (signoff run on commit 1b4b60d):
+
+| Corner | psr_fast | psr_lp | Highest PSR, fast | pm_fast | Overshoot on release |
+|---|---|---|---|---|---|
+| tt | -34.2 dB | -38.1 dB | -3.2 dB | 62.0 deg | 169 mV (299 mV before) |
+| ss_cold | -25.4 dB | -29.6 dB | -1.2 dB | 56.9 deg | 131 mV |
+| ff_hot | -26.6 dB | -30.7 dB | -5.3 dB | 68.6 deg | 118 mV (138 mV before) |
+| ff_hot_1v6 | -26.3 dB | -32.5 dB | -3.9 dB | 74.7 deg | 135 mV |
+| ss_hot | -26.7 dB | -25.7 dB | -2.3 dB | 71.2 deg | 233 mV (313 mV before) |
+
+Every row of the specification is met at all five corners. The PSR at 0.7 and 1.4 MHz is within the specification's limits everywhere (worst -24.9 dB fast at 1.4 MHz, ss_cold) and psr_fast_stretch reads -34.2 dB. The quiescent current rose to 84.2 uA in the fast range and 24.5 uA in the low-power range (73.8 and 24.0 uA before); the canceller adds that at no load. At 20 mA in the fast range the replica carries 29 to 38 uA and the sink 1.5 to 2.1 mA, so the regulator draws 7 to 11 % more than its load there. The model's agreement at 1 MHz fell to 3.3 dB in the low-power range at ss_cold on the first run, because with the ripple this small a 0.35 % difference between the schematic slices' gm and the drawn core's moved the prediction by that much. The model now takes the pass device's gm from the opened loop's VB to VOUT response, and reads 2.5 dB at worst (tt, low-power range).
+
+What is left is the spread of the null, which the sink does not follow. The sink's own transadmittance at 1 MHz, read as the null's change when the feed capacitor is tied to VSS, is 13 to 18 mS in the fast range at the five corners, while the sink that would null the ripple with the enhancer as it is spans 12 mS (ff_hot, 1.95 V) to 26 mS (ss_cold, 1.6 V) there. At ff, 1.95 V, -40 C with the passives high the null wants 14.5 mS less than the sink gives, because the enhancer gives more there.
+
+| Corner, fast range, 20 mA into the sink | Null admittance still wanted | psr_fast |
+|---|---|---|
+| tt | -2.5 mS | -34.2 dB |
+| ss_cold (1.6 V, -40 C) | +8.7 mS | -25.4 dB |
+| ff_hot (1.95 V, 105 C) | -5.3 mS | -26.6 dB |
+| ff_hot_1v6 (1.6 V, 105 C) | +5.3 mS | -26.3 dB |
+| ss_hot (1.6 V, 105 C) | +4.5 mS | -26.7 dB |
+| ss, 1.95 V, -40 C, passives high | -6.5 mS | -28.4 dB |
+| ss, 1.6 V, 105 C, passives low | +6.0 mS | -24.1 dB |
+| ff, 1.95 V, -40 C, passives low | -10.5 mS | -23.2 dB |
+| ff, 1.95 V, -40 C, passives high | -14.5 mS | -20.7 dB |
+
+(In-phase part only; the quadrature part is below 2 mS at the five corners and below 3.6 mS at the crossings. Locked corners from the signoff run on commit 1b4b60d, crossings from signoff sim of the psr bench on commit 6cb2166, whose circuits are the same.)
+
 ## Direction for the next attempt
 
-The worked-out sums say where the error is. A fixed injection at PD of the right phase reaches -24.5 to -25.5 dB at worst over the twelve corners, and about -22 dB as built in attempt 6, so what a fixed PD injection cannot reach is the VIN dependence. An ideal sink at VOUT in phase with VIN's ripple, of about the pass device's gds (15.8 mS in the fast range, 2.3 mS in the low-power range), beside a third of the enhancer's current, gives -27.2 and -27.0 dB at worst: cancelling the gds current where it enters VOUT is the cleanest route, and it follows VIN because the pass device's gds does. With the sink's gm falling as 1/T, as in weak inversion on a fixed current ratio, the sums give -24.1 and -23.8 dB, and as the square root of 1/T -26.3 and -28.2 dB. A transconductance of 16 mS costs about half a milliampere, so it has to be biased from the load current (zero at no load, where the quiescent current is judged). Attempt 7 shows the idea holds on transistors, with a bias that follows the load through a replica of pass slice 1. What it needs before it can be built: a replica whose VSD follows the pass device's (its drain held at VOUT), so the sink's gm rises as VIN falls, VG1 as a port of the drawn core, the loop bench's failure at ff, 1.95 V, -40 C with the passives high understood, a temperature law for the sink's gm, the psr bench's copy without the enhancer wired to the quiet supply on the sink's input as well, the model's new element, a planted fault for the new path, and every row run with the core extracted.
-
-If the enhancer alone is to carry the rejection, it needs three things that no value of its present parts gives. Its current must not follow the passives or the temperature: the gain at 1 MHz is about gm of the pair times Rin times jw times the series of Cin and the VREF_PSR capacitor, divided by (1 + jw Rin Cs), and gm of a weak-inversion pair on a fixed current falls as the temperature rises while Rin and the capacitors follow the passives. A constant-gm bias drawn from the same poly as Rin makes gm Rin a ratio, and VB turns the current into a voltage on C1, a MIM like Cin, so the capacitances become a ratio too (attempt 1 went this way, and its pair's DC current in the EA's mirrors is what must still be dealt with). Its current must also rise by about half as VIN falls from 1.95 to 1.6 V, as the null current does, for example from a bias that sees VIN - VOUT or a replica of the pass device at the same VSD. And it needs about 12 degrees more lead, which R1 buys only with the loop's phase margin; in the enhancer's own path a faster PD pole or a smaller Rin Cs with more gm would give it. R1 in series with C1 puts a zero (1 + jw R1 C1) into VB's impedance: with R1 C1 equal to Rin Cs, from the same poly and MIM, the high-pass's pole would cancel at every corner, but the loop's zero would then need another home.
+The null wants about 30 mS per volt more sink as VIN falls, more at -40 C than at 105 C, and less with the passives high, where the enhancer's MIM and poly give more. A sink whose bias follows the load alone cannot do that. A bias current that falls as VIN - VOUT grows (for example a degenerated PMOS from VIN with its gate at VOUT, subtracting from the replica's current) would follow VIN, but it would flow at no load too and cost the low-power range its last 0.5 uA of quiescent current, so it must be gated with the range and made to scale with the load. The passives' part belongs in the enhancer: its gain is still a product of a poly resistor and MIM capacitors, and a constant-gm pair biased from the same poly as Rin (attempt 1) would make it a ratio.

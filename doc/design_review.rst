@@ -322,7 +322,7 @@ yet.
        read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
-     - Partly mended. R1 of 12 squares, Rin of 13 squares and 12.8 pF on
+     - Partly mended. R1 of 12 squares, Rin 13 um long and 12.8 pF on
        VREF_PSR take ss_hot to -24.2 and -19.9 dB with the core extracted:
        psr_fast is met there and psr_lp misses by 0.1 dB. At ff_hot_1v6 both
        rows still miss (-18.8 and -17.7 dB), because the null current rises

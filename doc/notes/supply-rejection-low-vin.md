@@ -17,14 +17,16 @@ These figures were taken with a variant of attempt 1 below (pair 37.5/6 um, R1 o
 
 ## What was tried
 
+Rin is given as its length at w = 0.35 um (13 um is about 37 squares), R1 in squares of its 1 um width.
+
 Each figure is from signoff sim on a copy of the project (schematic core unless the row says otherwise, worse of the two loads), fast and low-power range.
 
 | Attempt | psr_fast / psr_lp (dB): tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot | Why it was not kept |
 |---|---|---|
-| 1. Enhancer tail fed from a constant-gm reference with a start-up path, VREF_PSR 0.2 V lower so the tail saturates, pair 25/4 um, R1 of 11 squares, Rin of 19.5 squares | -27.6/-24.5, -25.8/-27.3, -26.6/-21.4, -19.4/-19.2, -24.0/-22.4 | the output's offset between the ranges grew to +1.5 and -1.9 % at ff_hot, and 30 mismatch samples there read +3.10 and -3.81 % at three sigma |
+| 1. Enhancer tail fed from a constant-gm reference with a start-up path, VREF_PSR 0.2 V lower so the tail saturates, pair 25/4 um, R1 of 11 squares, Rin 19.5 um long | -27.6/-24.5, -25.8/-27.3, -26.6/-21.4, -19.4/-19.2, -24.0/-22.4 | the output's offset between the ranges grew to +1.5 and -1.9 % at ff_hot, and 30 mismatch samples there read +3.10 and -3.81 % at three sigma |
 | 2. Attempt 1 with the pair back at 50/8 um | -24.4/-21.6 at tt, -24.1/-19.8 at ff_hot | psr_lp misses at ff_hot, and the offset spread at ff_hot stays at 2.8 % |
 | 3. Attempt 1 with the tail from the IBIAS mirror, still saturated | -27.7/-24.4, -29.0/-22.5, -26.4/-20.9, -18.8/-18.1, -24.5/-22.4 | the output reads -2.27 % at ff_hot before any mismatch |
-| 4. The first enhancer with only the AC path changed: R1 of 12 squares, Rin of 13 squares, 12.8 pF on VREF_PSR | -28.9/-23.1, -28.0/-21.4, -29.4/-22.0, -18.7/-18.0, -24.8/-21.1 | kept |
+| 4. The first enhancer with only the AC path changed: R1 of 12 squares, Rin 13 um long, 12.8 pF on VREF_PSR | -28.9/-23.1, -28.0/-21.4, -29.4/-22.0, -18.7/-18.0, -24.8/-21.1 | kept |
 | 5. Attempt 4 with R1 back at 10 or 11 squares, for the phase margin that the crossings at 1.95 V and -40 C with the passives high lack (core extracted) | R1 of 10: -25.6/-20.7, -24.7/-19.5, -26.9/-20.3, -18.4/-17.1, -22.5/-18.5; R1 of 11: -26.2/-21.2, -25.5/-19.8, -27.4/-20.6, -18.6/-17.4, -23.4/-19.2 | pm_fast at ss, 1.95 V, -40 C with the passives high reads 45.7 degrees with R1 of 10 and 42.4 with 11, against 39.0 with 12, but psr_lp at ss_cold misses with either, and every figure is 0.4 to 1.7 dB worse |
 
 With the core extracted, attempt 4 reads -26.9/-21.7, -26.3/-20.1, -28.0/-21.0, -18.8/-17.7 and -24.2/-19.9 dB at the five corners (signoff sim psr at the five corners on commit c8cbc3e), so psr_lp misses at ss_hot by 0.1 dB as well. The crossings run on the same commit misses at five of seven crossings, worst -19.5/-16.6 dB at ss, 1.95 V, -40 C with the passives high (*Crossings*).
@@ -57,7 +59,7 @@ In the low-power range the ratio's phase is 14 to 25 degrees late. Three things 
 - The enhancer's current arrives 8 to 20 degrees late in the fast range and 14 to 25 degrees late in the low-power range. With the magnitude exact, 20 degrees alone would leave a third of the ripple.
 - The bleeder is not the cause. With the replica fed from a quiet copy of VIN, psr_fast at ff_hot_1v6 read -17.4 dB instead of -18.8 dB (core extracted): the replica's leakage follows VIN the other way from the pass device's gds and helps a little.
 
-A shorter or longer Rin moves every corner's ratio together: with 10 squares ss at 1.95 V, -40 C with the passives high reached -26.0 dB but ff_hot_1v6 fell to -17.4 dB, and with 16 squares ff_hot_1v6 rose only to -19.6 dB, held back by its phase, while tt fell to -23.9 dB (schematic core).
+A shorter or longer Rin moves every corner's ratio together: 10 um long, ss at 1.95 V, -40 C with the passives high reached -26.0 dB but ff_hot_1v6 fell to -17.4 dB, and 16 um long, ff_hot_1v6 rose only to -19.6 dB, held back by its phase, while tt fell to -23.9 dB (schematic core).
 
 ## Attempt 6: a capacitor from VIN into the EA's left diode
 
@@ -65,7 +67,7 @@ The null-current table suggests what a fixed injection could do. VOUT's ripple a
 
 We built it on scratch copies with the capacitor (Cff) in the enhancer beside a smaller Cin, and swept Cin, Cff and Rin (psr bench, schematic core, seven corners: tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot and the crossings ss at 1.95 V, -40 C and ff at 1.95 V, -40 C, both with the passives high):
 
-| Cin, Cff (um square), Rin (squares) | Worst psr_fast / psr_lp, seven corners | Where |
+| Cin, Cff (um square), Rin (um long) | Worst psr_fast / psr_lp, seven corners | Where |
 |---|---|---|
 | 50, none, 13 (the design) | -18.7 / -17.4 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |
 | 30, 18, 13 | -21.4 / -20.8 dB | ff_hot_1v6 / ss at 1.95 V, -40 C |

@@ -25,6 +25,6 @@ xff gate VFF sky130_fd_pr__cap_mim_m3_2 w=125 l=20
 * not turn on at 1.6 V.
 xsink VOUT gate VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 xlag gate gate_fast VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xsink_fast VOUT gate_fast sink_fast VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=25 ad=90.48 as=90.48 pd=631.5 ps=631.5
+xsink_fast VOUT gate_fast sink_fast VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
 xswitch_fast sink_fast FAST VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 .ends boaquell_canceller

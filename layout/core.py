@@ -21,13 +21,16 @@ SIZES = {
     "replica": dict(w=7, l=0.4, nf=1),
     "diode": dict(w=10, l=0.15, nf=1),
     "sink": dict(w=50, l=0.15, nf=2),
-    "sink_fast": dict(w=550, l=0.15, nf=25),
+    "sink_fast": dict(w=600, l=0.15, nf=30),
     "fast_switch": dict(w=40, l=0.15, nf=20),
     "bias_res": dict(w=0.35, l=1080),
+    "knee": dict(w=0.35, l=173),
+    "knee_switch": dict(w=1, l=0.15, nf=1),
     "lag": dict(w=0.35, l=60),
     "feed": dict(w=125, l=20),
 }
 BIAS_ROWS = 7
+KNEE_ROWS = 5
 SLICES = 4
 
 # Estimated electromigration limits for SKY130 aluminium, since the PDK gives none:
@@ -464,10 +467,11 @@ def enhancer_block(drawing, e0, top, level, t_drain):
 
 
 def canceller(drawing, gap_x, right, level, vout_plate, cin, well_right):
-    """Replica and diode beside slice 1, bias and lag resistors under the buses, sinks right of the
-    enhancer and the feed capacitor over the pass array. Returns the bus ends that it needs."""
+    """Replica and diode beside slice 1, bias, knee and lag resistors under the buses, sinks right of
+    the enhancer and the feed capacitor over the pass array. Returns the bus ends that it needs."""
     bias_x = replica_and_diode(drawing, gap_x, level)
-    gate_end, fast_end = resistor_rows(drawing, bias_x)
+    gate_end, fast_end, bias_head = resistor_rows(drawing, bias_x)
+    knee(drawing, bias_head, level)
 
     # sinks right of the pair, risers beside Cin to the buses and the resistor rows
     # Risers clear Cin's capm by 1.34 um, which capm.11 asks of unrelated met3.
@@ -648,7 +652,8 @@ def replica_and_diode(drawing, gap_x, level):
 
 def resistor_rows(drawing, bias_x):
     """The bias resistor as rows in series under the buses, from bias_x on the top row, with the lag
-    resistor at the end of the last row. Returns the gate and gate_fast heads' centres.
+    resistor at the end of the last row. Returns the gate and gate_fast heads' centres and the bias
+    head's met1 box.
 
     LVS merges the pieces in series back into one resistor of the schematic's l."""
     res, lag = SIZES["bias_res"], SIZES["lag"]
@@ -673,7 +678,58 @@ def resistor_rows(drawing, bias_x):
     drawing.rect("met1", last[0], last[1], lag_heads[0][2], last[3])
     for layer in ("rpm", "psdm"):
         drawing.rect(layer, lag_x - 600, ROW_LINES[-1] - 635, lag_x, ROW_LINES[-1] + 635)
-    return centre(last), centre(lag_heads[1])
+    return centre(last), centre(lag_heads[1]), heads[0][0]
+
+
+def knee(drawing, bias_head, level):
+    """The knee resistor in rows left of the bias resistor, from its bias head, and the knee switch in
+    the corner that the knee's short last row leaves free."""
+    res, switch = SIZES["knee"], SIZES["knee_switch"]
+    assert KNEE_ROWS % 2 == 1, "the knee must end on the left, beside its switch"
+    # The last row is 2 um shorter than the others, so the switch fits in the corner beside it.
+    total = nm(res["l"])
+    row_l = (total + 2000) // KNEE_ROWS // 10 * 10
+    last_l = total - (KNEE_ROWS - 1) * row_l
+
+    # rows ending 0.6 um before the bias head, snaking down from it
+    end = bias_head[0] - 25 - 600
+    heads = []
+    for row in range(KNEE_ROWS):
+        body = row_l if row < KNEE_ROWS - 1 else last_l
+        heads.append(drawing.resistor(end - 2080 - body // 2, ROW_LINES[row], res["w"], body / 1000,
+                                      horizontal=True))
+    assert heads[0][0][0] - 25 - 200 >= 0, "knee rows past the core's left edge"
+    drawing.rect("met1", heads[0][1][0], heads[0][1][1], bias_head[2], heads[0][1][3])
+    for row in range(KNEE_ROWS - 1):
+        upper, lower = heads[row][row % 2], heads[row + 1][row % 2]
+        drawing.rect("met1", upper[0], lower[1], upper[2], upper[3])
+    for layer in ("rpm", "psdm"):
+        drawing.rect(layer, end, ROW_LINES[KNEE_ROWS - 1] - 635, end + 600, ROW_LINES[0] + 635)
+
+    # switch and its substrate tie under the row above the last
+    free = heads[-1][0]
+    x0, above = 1000, ROW_LINES[KNEE_ROWS - 2] - 635
+    y0 = above - 465 - nm(switch["w"]) // switch["nf"]
+    strips, (y1, y2), (bar,) = drawing.mos(x0, y0, switch["w"], switch["l"], switch["nf"], kind="n")
+    assert y2 + 130 + 200 <= above, "knee switch on the rows' rpm"
+    assert x0 + width(switch) + 125 + 200 <= free[0] - 25 - 200, "knee switch on the last row's rpm"
+    tie_x = x0 - 800
+    drawing.tap(tie_x, y1, tie_x + 410, y2, "p")
+    drawing.rect("met1", tie_x + 40, y1 + 300, strips[0] + 130, y1 + 700)
+
+    # drain to the last row's free head
+    drawing.rect("met1", strips[1] - 130, y2, strips[1] + 130, free[3])
+    drawing.rect("met1", strips[1] - 130, free[1], free[0], free[3])
+
+    # VSS up to its bus in met2, the gate across it in met3 to ON2
+    vss_x = tie_x + 205
+    via1(drawing, vss_x, y1 + 500)
+    drawing.rect("met2", vss_x - 160, y1 + 500, vss_x + 160, level["VSS"])
+    gate = centre(bar)
+    via1(drawing, *gate)
+    vline(drawing, gate[0], gate[1], level["ON2"])
+    for y in (gate[1], level["ON2"]):
+        via2(drawing, gate[0], y)
 
 
 def centre(box):

@@ -322,29 +322,25 @@ yet.
        read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
-     - Partly mended. R1 of 12 squares, Rin 13 um long and 12.8 pF on
-       VREF_PSR take ss_hot to -24.2 and -19.9 dB with the core extracted:
-       psr_fast is met there and psr_lp misses by 0.1 dB. At ff_hot_1v6 both
-       rows still miss (-18.8 and -17.7 dB), because the null current rises
-       by half from 1.95 to 1.6 V as the pass device's gm/gds falls to 9,
-       while the enhancer's current follows the passives and the temperature
-       instead and arrives 8 to 25 degrees late. The crossings miss at five of seven
-       points, and R1 of 12 squares costs pm_fast 6.7 degrees at 1.95 V and
-       -40 C with the passives high (39.0 degrees). Seven attempts are in the
-       note on supply rejection at low VIN with heat, and the rows are in the
-       pending list.
+     - Mended at the five corners. Attempt 4 of the note on supply rejection
+       at low VIN with heat (R1 of 12 squares, Rin 13 um long, 12.8 pF on
+       VREF_PSR) was not enough: with the core extracted ff_hot_1v6 still read
+       -18.8 and -17.7 dB. The canceller of attempt 8, a sink at VOUT that
+       takes VIN's ripple through a MIM capacitor and its bias from a replica
+       of pass slice 1, drawn in the core, brings the worst figures to
+       @@PSR_FAST_WORST@@ fast and @@PSR_LP_WORST@@ low power. The design's
+       goal of -27 dB fast is still missed at four corners, and the crossings
+       miss psr_fast at @@X_MISSES@@; both are in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
      - Above 3 to 5 MHz the enhancer makes PSR worse than without it, and
        with a sink load the ripple is amplified (+0.8 dB at 28 MHz at
        ss_cold).
      - minor
-     - Measured, not mended. The psr bench prints the highest PSR from
-       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). With the core
-       extracted it reads +1.6 dB at ss_cold, +0.2 dB at ss_hot and +0.1 dB
-       at tt in the fast range, and -2.2 dB or lower in the low-power range;
-       at the crossings up to +2.2 dB (ss, 1.95 V, -40 C, passives high). It
-       stands in the pending list.
+     - Mended with the canceller. The psr bench prints the highest PSR from
+       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). It read up to
+       +1.6 dB at ss_cold in the fast range before the canceller and reads
+       @@PEAK_FAST@@ at worst now, and @@X_PEAK_FAST@@ over the crossings.
      - ``psr`` at every corner and in the crossings run.
    * - 21
      - The accuracy bench's DC sweep fell back to gmin stepping at nearly
@@ -458,8 +454,10 @@ against the specification by a reviewer with no part in it. The reviewer
 modelled the sink beside the four pass slices alone, with VOUT held at 1.2 V
 and the pass gate following VIN, over tt, ss and ff, -40, 27 and 105 C and
 1.6, 1.8 and 1.95 V, with 40 mismatch seeds. The error amplifier, buffer and
-enhancer were not in those runs. The plan has not been built into the design,
-so every finding below is open.
+enhancer were not in those runs. The sink was then built as the canceller
+(attempt 8 of that note), and the last column gives where each finding
+stands with it. Figures there come from the signoff run on commit @@RUN@@
+unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -475,86 +473,202 @@ so every finding below is open.
        about 2 mA (the replica carries 28.8 uA into a 60 to 1 mirror), which
        alone would cancel twice the pass device's gds.
      - serious
-     - Confirmed. The scratch copy reads 1.6 mA and 29 mS there; the note now
-       gives those figures. The text came from an earlier variant.
-     - The sink's operating point.
+     - Confirmed. The prototype read 1.6 mA and 29 mS there; the text came
+       from an earlier variant. As built, the sink carries @@SINK_MA@@ at
+       20 mA over the five corners.
+     - The canceller's operating point.
    * - S2
      - The sink's gm falls by 14 % from 1.95 to 1.6 V while the pass
        device's gds rises by 37 %, because the replica's VSD shrinks with VIN.
        Over the whole range the ratio spans 0.70 to 1.39, and ff at 1.95 V and
        -40 C would read about -19 to -24 dB fast.
      - serious
-     - Open. A replica with its drain held at VOUT would follow the pass
-       device's VSD. The crossings run on the scratch copy read -20.8 dB at
-       ff, 1.95 V, -40 C with the passives high.
-     - psr at the five corners and the crossings.
+     - Confirmed in part, not mended. A replica whose drain was held at VOUT
+       by a controlled source (an analysis run, not a design) moved the null
+       by the same 1.2 to 1.8 mS at every locked corner and did not narrow its
+       spread, so the replica's VSD is not what sets it. The crossings run
+       reads @@X_FF_COLD@@ at ff, 1.95 V, -40 C with the passives low and
+       @@X_FF_COLD_PH@@ with them high.
+     - psr at the five corners and in the crossings run; pending list.
    * - S3
      - ss_hot reads -24.2 dB fast on the schematic, 0.2 dB inside the limit,
        and the extracted core may move it.
      - serious
-     - Open. No extracted run was made.
-     - psr with the core extracted.
+     - Mended. With the canceller drawn in the core and extracted, ss_hot
+       reads @@SS_HOT_FAST@@ fast and @@SS_HOT_LP@@ low power.
+     - psr_fast and psr_lp.
    * - S4
      - Mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power)
        at one sigma, mostly from the lvt replica, which could take ss_hot to
        about -21.7 dB fast and -19 dB low power at three sigma.
      - serious
-     - Open. The replica and the mirror need area, or the PSR rows need
-       mismatch samples.
-     - A psr run with mismatch samples.
+     - Measured, not mended; see C2 below.
+     - Scratch runs with mismatch; pending list.
    * - S5
      - At 0.1 mA the sink over-cancels by 2 to 3 times, so PSR there is 1 to
        7 dB worse than without it.
      - minor
-     - Open. No row bounds PSR at light load.
-     - A psr run at 0.1 mA.
+     - Confirmed, and worse than estimated. Without a knee the fast range read
+       -9.2 dB at 0.1 mA at tt against -23.0 dB with the canceller's feed on
+       VSS. A 160 kohm resistor beside the diode, switched on in the fast range,
+       now keeps the sink nearly off up to about a tenth of full load. At ff_hot
+       the pass device carries the bleeder's milliamperes even at 0.1 mA, and the
+       fast range still reads @@LIGHT_FF_HOT@@ there.
+     - A scratch sweep of the psr deck from 0.1 to 20 mA; no row.
    * - S6
      - The replica closes a new path from VG1 to VOUT. It opposes the pass
        device with a ratio of 0.06 to 0.43, cuts DC loop gain by up to 4.9 dB
        and adds a doublet near 28 kHz with a 5.7 us tail.
      - minor
-     - Open. The loop bench on the scratch copy read 46.2 degrees at
-       ss_cold and gave no crossover at ff, 1.95 V, -40 C with the passives
-       high, which was not resolved.
+     - Measured. pm_fast reads @@PM_FAST@@ at worst over the five corners and
+       @@X_PM_FAST@@ over the crossings, where the loop bench now finds a
+       crossover in every case.
      - loop at every corner and in the crossings.
    * - S7
      - A switch in the sink's source would cost 33 to 43 % of its gm.
      - minor
-     - The scratch copy has it in the drain, where it works as a cascode.
+     - The switch is in the source, in the prototype as in the design, because
+       its gate is only at VIN and a drain-side switch would have about 0.4 V of
+       gate drive at 1.6 V. An earlier version of this table said the scratch
+       copy had it in the drain; it did not. Its cost is in every figure above.
      - The netlist.
    * - S8
      - A RANGE change kicks the sink's gate by 21 mV, for 10 to 20 mV at the
        output.
      - minor
-     - Open. The function bench on the scratch copy read the RANGE-change
-       peaks within 2 mV of the design's.
+     - Measured. The function bench reads the peaks at a RANGE change within
+       @@RANGE_PEAK_DELTA@@ of the design's before the canceller.
      - function.
    * - S9
      - The sink has no enable of its own and draws 112 uA with EN low at ff,
        105 C, 1.95 V if VG1 is not parked at VIN.
      - minor
      - VG1 is parked at VIN while EN is low, so the replica is off. The
-       leakage figure stands as a hazard for the drawn block.
+       startup bench reads @@EN_LOW@@ at the output with EN low at ff_hot, as
+       before the canceller.
      - startup with EN low.
    * - S10
      - The model has no element for the sink, and with PSR the difference of
        two nearly equal currents a 10 % error in either moves the model's PSR
        by 2 to 3 dB.
      - serious
-     - Open. The model bench was not run with the sink.
+     - Confirmed in part. The model takes the canceller's current into its
+       output node's residual conductance to VIN, so it has no named element
+       for it. With the ripple this small, a 0.35 % difference between the
+       schematic slices' gm and the drawn core's moved model_lp to 3.3 dB at
+       ss_cold; the model now takes the pass device's gm from the opened loop's
+       VB to VOUT response and reads @@MODEL_WORST@@ at worst.
      - model_fast and model_lp.
+
+Review of the canceller as built
+--------------------------------
+
+Before the canceller was drawn, its plan as it then stood (the kit's
+resistors and MIM capacitor, the lag resistor, the schematic's figures with
+the core extracted) was read against the specification alone by a second
+reviewer with no part in it. The reviewer built decks of the canceller beside
+the four pass slices with VOUT held and the gates driven from VIN, and left out
+the EA, followers, enhancer, divider and bleeder, so every PSR figure in the
+failing cases is the reviewer's estimate from ripple currents. The plan had
+no knee and a 550 um fast sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The canceller does not follow VIN and is stronger when cold: its
+       transadmittance stays near 17 mS from 1.6 to 1.95 V at tt while gds
+       falls from 16.6 to 12.0 mS, and rises to 26 mS at ff and -40 C. At ff,
+       -40 C, 1.95 V the estimate is -19 to -21 dB fast.
+     - serious
+     - Confirmed, not mended. The crossings run reads @@X_FF_COLD_PH@@ at ff,
+       1.95 V, -40 C with the passives high. The null wants about 30 mS per
+       volt more sink as VIN falls (note on supply rejection at low VIN with
+       heat, attempt 8), and a bias that follows VIN - VOUT would cost the
+       low-power range's quiescent current unless gated and scaled with the
+       load.
+     - The crossings run; pending list.
+   * - C2
+     - Mismatch: the canceller's current spreads by 3.0 % (fast) and 7.4 %
+       (low power) at one sigma, so ss_hot in the low-power range could reach
+       about -20.5 dB at three sigma.
+     - serious
+     - Measured, not mended. Thirty mismatch samples of the psr deck at
+       ss_cold (scratch AC runs with the kit's mismatch switch, seeds 1 to 30,
+       before the knee) read psr_fast from @@MC_SS_COLD_FAST@@; at ss_hot the
+       low-power range read @@MC_SS_HOT_LP@@. A replica and diode four times
+       larger halved the low-power spread but left the fast one as it was, so
+       the fast spread comes from elsewhere in the loop; it was not traced.
+     - Scratch runs; pending list.
+   * - C3
+     - The canceller stays a schematic while the PSR rows are called
+       extracted, although it now does most of the cancellation, and its gain
+       rests on the coupling at its gate node.
+     - serious
+     - Mended. The canceller is drawn in the core: its feed capacitor is a
+       met4 and met5 MIM of the same area over the pass array, with the gate
+       on its top plate, and every regulator bench simulates it extracted.
+     - signoff/core.toml (DRC, LVS, extraction) and every psr figure.
+   * - C4
+     - The specification describes one enhancer whose current is injected at
+       the buffer input and asks that every other block be kept plain; the
+       model's parameter list has no canceller term.
+     - serious
+     - Open as a question of reading. The enhancer still injects at the
+       buffer input as the specification says. We treat the canceller as a
+       second feed-forward path of the same enhancer, fed from the same VFF
+       pin and drawn in the same cell, and not as a change to another block.
+       Whether the specification allows that path is for its owners to
+       decide; it stands in the pending list. The model takes the canceller's
+       current through its output node's residual (see S10).
+     - Pending list.
+   * - C5
+     - The lag is 8.9 to 13.0 degrees, not "a few degrees", and the pass
+       device's own quadrature current is only 0.002 of gds, so the lag can
+       only be cancelling a phase error elsewhere.
+     - minor
+     - Confirmed. The comment now gives about 10 degrees and says that the
+       lag cancels the quadrature part that the enhancer's late injection
+       leaves. It rests on the sink's gate capacitance and a poly resistor, so
+       it moves with the process; a lag from a MIM and a resistor was not
+       tried.
+     - psr at every corner.
+   * - C6
+     - At a change from the low-power to the fast range at 2 mA the large
+       sink's gate is still at the low-power level, so its current jumps from
+       0.10 to 0.82 to 1.04 mA and settles with a time constant of 5.6 us.
+     - minor
+     - Measured on the regulator: the function bench reads the peaks at a
+       RANGE change within @@RANGE_PEAK_DELTA@@ of the design's before the
+       canceller, and the knee, now switched on with the fast range, takes
+       part of the replica's current at that edge.
+     - function.
+   * - C7
+     - The sink adds 1.4 to 2.0 mA to the pass current at 20 mA and uses
+       7 mV of the gate's margin above 0.8 V at ss, -40 C, 1.6 V.
+     - minor
+     - Measured. gate_floor reads @@GATE_FLOOR@@ at ss_cold (0.834 V before
+       the canceller); the accuracy bench's 20 mA includes the sink.
+     - gate_floor.
 
 Not yet covered
 ---------------
 
-psr_fast and psr_lp miss at ff_hot_1v6, psr_lp also at ss_hot, and both at
-five of the seven crossings, where pm_fast also falls to 39.0 degrees (finding
-14). They stand in the pending list with their best figures, and the seven
-attempts and the null-current runs are in the note on supply rejection at low
-VIN with heat. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
+psr_fast misses at @@X_MISSES@@ of the crossings, and the design's goal of -27 dB
+fast at every corner is met only at @@GOAL_MET@@. Mismatch takes psr_fast at
+ss_cold over its limit in @@MC_OVER@@ of 30 samples (C2). Whether the
+canceller is allowed as part of the enhancer (C4) is open. These stand in the
+pending list. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
 output on load release, at start-up under full load and after RANGE changes;
-the bleeder's current when hot; the loop that a sink at VOUT adds) have no fix
-or test here yet.
+the bleeder's current when hot; the loop that a sink at VOUT adds) have no
+fix or test of their own here yet, although S6 and the load_step figures
+touch 18 and 24.
 
 The bleeder of finding 3 sinks far more than twice the pass device's off
 current at ff_hot. With no load the iq bench reads 6.8 mA in the fast range

@@ -12,7 +12,8 @@ Boaquell is a capacitor-less 1.2 V post-regulator for the core rails of a power-
                                   loads cascoded   │  └────────────┘            │
                       VREF_EA ──▶ pull-down X ◀─ Cc ◀───────────────────────────┤
                             FB ◀── divider 2 x 600 kohm + Cff ◀─────────────────┤
- VREF, IBIAS, EN, RANGE ─▶ bias and control                          100 pF ────┴─
+ VREF, IBIAS, EN, RANGE ─▶ bias and control                          100 pF ────┤
+ VIN ─▶ MIM ─▶ canceller: sink at VOUT, biased by a replica of slice 1 ◀────────┘
 ```
 
 The circuits are hand-written SPICE subcircuits in `design/`, one block a file, simulated with ngspice on the SKY130 models. `design/boaquell.spice` only wires the blocks. The testbenches in `bench/` are plain ngspice decks, and the Python package `boaquell/` reads their raw files and computes the figures. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`.

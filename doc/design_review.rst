@@ -328,9 +328,9 @@ yet.
        -18.8 and -17.7 dB. The canceller of attempt 8, a sink at VOUT that
        takes VIN's ripple through a MIM capacitor and its bias from a replica
        of pass slice 1, drawn in the core, brings the worst figures to
-       @@PSR_FAST_WORST@@ fast and @@PSR_LP_WORST@@ low power. The design's
+       -24.3 dB (ss_cold) fast and -25.4 dB (ss_hot) low power. The design's
        goal of -27 dB fast is still missed at four corners, and the crossings
-       miss psr_fast at @@X_MISSES@@; both are in the pending list.
+       miss psr_fast at two of seven crossings; both are in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
      - Above 3 to 5 MHz the enhancer makes PSR worse than without it, and
@@ -340,7 +340,7 @@ yet.
      - Mended with the canceller. The psr bench prints the highest PSR from
        10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). It read up to
        +1.6 dB at ss_cold in the fast range before the canceller and reads
-       @@PEAK_FAST@@ at worst now, and @@X_PEAK_FAST@@ over the crossings.
+       -1.0 dB (ss_cold) at worst now, and -0.7 dB (ss, 1.95 V, -40 C) over the crossings.
      - ``psr`` at every corner and in the crossings run.
    * - 21
      - The accuracy bench's DC sweep fell back to gmin stepping at nearly
@@ -456,7 +456,7 @@ and the pass gate following VIN, over tt, ss and ff, -40, 27 and 105 C and
 1.6, 1.8 and 1.95 V, with 40 mismatch seeds. The error amplifier, buffer and
 enhancer were not in those runs. The sink was then built as the canceller
 (attempt 8 of that note), and the last column gives where each finding
-stands with it. Figures there come from the signoff run on commit @@RUN@@
+stands with it. Figures there come from the signoff run on commit 35486b4
 unless another run is named.
 
 .. list-table::
@@ -474,7 +474,7 @@ unless another run is named.
        alone would cancel twice the pass device's gds.
      - serious
      - Confirmed. The prototype read 1.6 mA and 29 mS there; the text came
-       from an earlier variant. As built, the sink carries @@SINK_MA@@ at
+       from an earlier variant. As built, the sink carries 1.3 to 2.1 mA at 20 mA over the five corners (operating point of the psr deck on commit 35486b4) at
        20 mA over the five corners.
      - The canceller's operating point.
    * - S2
@@ -487,15 +487,15 @@ unless another run is named.
        by a controlled source (an analysis run, not a design) moved the null
        by the same 1.2 to 1.8 mS at every locked corner and did not narrow its
        spread, so the replica's VSD is not what sets it. The crossings run
-       reads @@X_FF_COLD@@ at ff, 1.95 V, -40 C with the passives low and
-       @@X_FF_COLD_PH@@ with them high.
+       reads -26.6 dB at ff, 1.95 V, -40 C with the passives low and
+       -22.9 dB with them high.
      - psr at the five corners and in the crossings run; pending list.
    * - S3
      - ss_hot reads -24.2 dB fast on the schematic, 0.2 dB inside the limit,
        and the extracted core may move it.
      - serious
      - Mended. With the canceller drawn in the core and extracted, ss_hot
-       reads @@SS_HOT_FAST@@ fast and @@SS_HOT_LP@@ low power.
+       reads -25.2 dB fast and -25.4 dB low power.
      - psr_fast and psr_lp.
    * - S4
      - Mismatch spreads the sink's gm by 4.8 % (fast) and 9.1 % (low power)
@@ -513,15 +513,15 @@ unless another run is named.
        VSS. A 160 kohm resistor beside the diode, switched on in the fast range,
        now keeps the sink nearly off up to about a tenth of full load. At ff_hot
        the pass device carries the bleeder's milliamperes even at 0.1 mA, and the
-       fast range still reads @@LIGHT_FF_HOT@@ there.
+       fast range still reads -16.1 dB at 0.1 mA against -25.2 dB with the feed on VSS (scratch sweep of the psr deck on commit 35486b4) there.
      - A scratch sweep of the psr deck from 0.1 to 20 mA; no row.
    * - S6
      - The replica closes a new path from VG1 to VOUT. It opposes the pass
        device with a ratio of 0.06 to 0.43, cuts DC loop gain by up to 4.9 dB
        and adds a doublet near 28 kHz with a 5.7 us tail.
      - minor
-     - Measured. pm_fast reads @@PM_FAST@@ at worst over the five corners and
-       @@X_PM_FAST@@ over the crossings, where the loop bench now finds a
+     - Measured. pm_fast reads 56.8 degrees (ss_cold) at worst over the five corners and
+       45.9 degrees (ss, 1.95 V, -40 C) over the crossings, where the loop bench now finds a
        crossover in every case.
      - loop at every corner and in the crossings.
    * - S7
@@ -537,14 +537,14 @@ unless another run is named.
        output.
      - minor
      - Measured. The function bench reads the peaks at a RANGE change within
-       @@RANGE_PEAK_DELTA@@ of the design's before the canceller.
+       1 mV of the design's before the canceller.
      - function.
    * - S9
      - The sink has no enable of its own and draws 112 uA with EN low at ff,
        105 C, 1.95 V if VG1 is not parked at VIN.
      - minor
      - VG1 is parked at VIN while EN is low, so the replica is off. The
-       startup bench reads @@EN_LOW@@ at the output with EN low at ff_hot, as
+       startup bench reads 38 mV at the output with EN low at ff_hot, as
        before the canceller.
      - startup with EN low.
    * - S10
@@ -557,7 +557,7 @@ unless another run is named.
        for it. With the ripple this small, a 0.35 % difference between the
        schematic slices' gm and the drawn core's moved model_lp to 3.3 dB at
        ss_cold; the model now takes the pass device's gm from the opened loop's
-       VB to VOUT response and reads @@MODEL_WORST@@ at worst.
+       VB to VOUT response and reads 2.2 dB (tt, low-power range) at worst.
      - model_fast and model_lp.
 
 Review of the canceller as built
@@ -587,7 +587,7 @@ no knee and a 550 um fast sink.
        falls from 16.6 to 12.0 mS, and rises to 26 mS at ff and -40 C. At ff,
        -40 C, 1.95 V the estimate is -19 to -21 dB fast.
      - serious
-     - Confirmed, not mended. The crossings run reads @@X_FF_COLD_PH@@ at ff,
+     - Confirmed, not mended. The crossings run reads -22.9 dB at ff,
        1.95 V, -40 C with the passives high. The null wants about 30 mS per
        volt more sink as VIN falls (note on supply rejection at low VIN with
        heat, attempt 8), and a bias that follows VIN - VOUT would cost the
@@ -599,12 +599,15 @@ no knee and a 550 um fast sink.
        (low power) at one sigma, so ss_hot in the low-power range could reach
        about -20.5 dB at three sigma.
      - serious
-     - Measured, not mended. Thirty mismatch samples of the psr deck at
-       ss_cold (scratch AC runs with the kit's mismatch switch, seeds 1 to 30,
-       before the knee) read psr_fast from @@MC_SS_COLD_FAST@@; at ss_hot the
-       low-power range read @@MC_SS_HOT_LP@@. A replica and diode four times
-       larger halved the low-power spread but left the fast one as it was, so
-       the fast spread comes from elsewhere in the loop; it was not traced.
+     - Measured, not mended. Thirty mismatch samples of the psr deck on
+       commit 35486b4 (scratch AC runs with the kit's mismatch switch, seeds 1
+       to 30, core extracted) take psr_fast over -24 dB in 13 of 30 at ss_cold
+       (mean -24.3 dB, one sigma 1.2 dB, worst -21.7 dB) and in 2 of 30 at
+       ss_hot (worst -23.1 dB). No sample takes psr_lp over -20 dB (worst
+       -25.9 dB at ss_cold, -23.0 dB at ss_hot). On an earlier variant a
+       replica and diode four times larger halved the low-power spread but
+       left the fast one as it was, so the fast spread comes from elsewhere in
+       the loop; it was not traced.
      - Scratch runs; pending list.
    * - C3
      - The canceller stays a schematic while the PSR rows are called
@@ -645,7 +648,7 @@ no knee and a 550 um fast sink.
        0.10 to 0.82 to 1.04 mA and settles with a time constant of 5.6 us.
      - minor
      - Measured on the regulator: the function bench reads the peaks at a
-       RANGE change within @@RANGE_PEAK_DELTA@@ of the design's before the
+       RANGE change within 1 mV of the design's before the
        canceller, and the knee, now switched on with the fast range, takes
        part of the replica's current at that edge.
      - function.
@@ -653,16 +656,16 @@ no knee and a 550 um fast sink.
      - The sink adds 1.4 to 2.0 mA to the pass current at 20 mA and uses
        7 mV of the gate's margin above 0.8 V at ss, -40 C, 1.6 V.
      - minor
-     - Measured. gate_floor reads @@GATE_FLOOR@@ at ss_cold (0.834 V before
+     - Measured. gate_floor reads 0.827 V at ss_cold (0.834 V before
        the canceller); the accuracy bench's 20 mA includes the sink.
      - gate_floor.
 
 Not yet covered
 ---------------
 
-psr_fast misses at @@X_MISSES@@ of the crossings, and the design's goal of -27 dB
-fast at every corner is met only at @@GOAL_MET@@. Mismatch takes psr_fast at
-ss_cold over its limit in @@MC_OVER@@ of 30 samples (C2). Whether the
+psr_fast misses at two of seven crossings of the crossings, and the design's goal of -27 dB
+fast at every corner is met only at tt. Mismatch takes psr_fast at
+ss_cold over its limit in 13 of 30 samples (C2). Whether the
 canceller is allowed as part of the enhancer (C4) is open. These stand in the
 pending list. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
 output on load release, at start-up under full load and after RANGE changes;

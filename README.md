@@ -20,41 +20,41 @@ The circuits are hand-written SPICE subcircuits in `design/`, one block a file, 
 
 ## Results
 
-Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit c8cbc3e (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit 35486b4 (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer, enhancer and canceller) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function, worst settled error of VOUT | at most 3 % | 2.02 % | ss_hot | extracted core | met |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -18.8 dB (-12.9 dB without the enhancer) | ff_hot_1v6 | extracted core | **missed**, pending |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -17.7 dB (-11.8 dB without the enhancer) | ff_hot_1v6 | extracted core | **missed** at ff_hot_1v6 and ss_hot (-19.9 dB), pending |
-| psr_fast_stretch, tt only | at most -32 dB | -26.9 dB | tt | extracted core | missed (stretch) |
-| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.78 % | ss_hot, ff_hot | extracted core | met |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.59 %, -2.63 % | ff_hot | extracted core | met |
-| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.834 V | ss_cold | extracted core | met |
-| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 49.5 deg | ss_cold | extracted core | met |
-| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 59.2 deg | tt | extracted core | met |
-| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 174 mV | ss_hot | extracted core | met |
-| iq_fast, no load, tt | at most 100 uA | 73.8 uA | tt | extracted core | met |
-| iq_lp, no load, tt | at most 25 uA | 24.0 uA | tt | extracted core | met |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 92 us | ss_hot | extracted core | met |
+| function_tt, function, worst settled error of VOUT | at most 3 % | 1.80 % | ss_hot | extracted core | met |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -24.3 dB (-13.3 dB without the enhancer) | ss_cold | extracted core | met |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -25.4 dB (-12.0 dB without the enhancer) | ss_hot | extracted core | met |
+| psr_fast_stretch, tt only | at most -32 dB | -38.0 dB | tt | extracted core | met (stretch) |
+| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.79 % | ss_hot at 1.95 V, ff_hot at 1.95 V | extracted core | met |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.50 %, -2.56 % | ff_hot | extracted core | met |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.827 V | ss_cold | extracted core | met |
+| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 56.8 deg | ss_cold | extracted core | met |
+| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 59.9 deg | tt | extracted core | met |
+| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 173 mV | ss_hot | extracted core | met |
+| iq_fast, no load, tt | at most 100 uA | 73.9 uA | tt | extracted core | met |
+| iq_lp, no load, tt | at most 25 uA | 24.5 uA | tt | extracted core | met |
+| startup_time, EN to within 3 %, 1 mA | at most 200 us | 91 us | ss_hot | extracted core | met |
 | startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | met |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | met |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | met |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.20 dB | ss_cold | model against extracted core | met |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 2.19 dB | tt | model against extracted core | met |
 
-With the two supply-rejection rows and the Cin fault (which cannot show a catch while psr_fast already fails) listed in `signoff/pending`, signoff's verdict on the regulator is SIGNOFF OPEN: not signed off. The misses, their cause and the seven attempts at them are in the note on supply rejection at low VIN with heat in `doc/notes/`. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The stretch rows and the other open items are listed, with their reasons, in `signoff/pending`, which `make test` prints. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+Every row is met, and signoff's verdict on the regulator is SIGNOFF PASS. psr_fast keeps only 0.3 dB at ss_cold, and the design's own goal of -27 dB fast is met only at tt. Thirty mismatch samples of the psr deck take psr_fast at ss_cold over its limit in 13 of 30, the crossings in `doc/crossings.md` miss psr_fast at two of seven points, and the fast range rejects less at light load at ff_hot (-16.1 dB at 0.1 mA). These open items, with the specification's question about where the enhancer may inject, are listed with their reasons in `signoff/pending`, which `make test` prints; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs and the eight attempts. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
-The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: at 1.4 MHz both ranges miss the 1 MHz limits at every corner (worst -16.4 dB fast and -14.2 dB low power, at ff_hot_1v6), and at 0.7 MHz the fast range misses at ff_hot_1v6 (-20.5 dB).
+The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: every figure is within the 1 MHz limits except the fast range at 1.4 MHz at ss_cold (-23.7 dB).
 
-Other figures that no row bounds, from the same run (the quiescent current at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner):
+Other figures that no row bounds, from the same run (the quiescent current at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit):
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot |
 |---|---|---|---|---|---|
 | Output with EN low, 1 mA or no load (startup, vout_disabled_v) | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV |
-| Quiescent current at no load, fast and low-power range (iq) | 73.8, 24.0 uA | 56.8, 23.5 uA | 6.8, 0.94 mA | 4.9, 0.74 mA | 247, 45 uA |
-| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 299 mV | 222 mV | 138 mV | 160 mV | 313 mV |
-| Peak deviation when RANGE changes at 2 mA (function) | 91 mV | 76 mV | 48 mV | 67 mV | 106 mV |
-| Lowest DC loop gain, fast and low-power range (loop) | 54.4, 56.2 dB | 53.0, 56.9 dB | 41.3, 26.3 dB | 39.8, 29.6 dB | 51.3, 54.6 dB |
-| Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | +0.1, -3.3 dB | +1.6, -2.2 dB | -1.2, -4.0 dB | -0.8, -3.4 dB | +0.2, -3.0 dB |
+| Quiescent current at no load, fast and low-power range (iq) | 73.9, 24.5 uA | 56.8, 23.6 uA | 7.6, 0.99 mA | 5.6, 0.78 mA | 247, 47 uA |
+| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 172 mV | 134 mV | 118 mV | 135 mV | 237 mV |
+| Peak deviation when RANGE changes at 2 mA (function) | 91 mV | 76 mV | 47 mV | 66 mV | 106 mV |
+| Lowest DC loop gain, fast and low-power range (loop) | 53.9, 55.9 dB | 52.0, 56.5 dB | 41.4, 27.0 dB | 40.0, 30.4 dB | 50.9, 54.2 dB |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | -3.0, -12.5 dB | -1.0, -8.8 dB | -5.2, -15.2 dB | -3.8, -14.3 dB | -2.2, -11.4 dB |
 
 CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; its time is given under Commands.
 
@@ -75,7 +75,7 @@ The PDK publishes no electromigration limits, so the VIN and VOUT straps are siz
 | VB to pass gate bandwidth, extracted | 6.96 MHz | 7.91 MHz | 6.11 MHz | 5.77 MHz | 6.01 MHz | at least 5 MHz |
 | Area | 271.3 x 53.2 um, 14,419 um² | | | | | goal below 15,000 um² |
 
-These figures are from `signoff run signoff/core.toml` on commit 6751adb, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
+These figures are from `signoff run signoff/core.toml` on commit 35486b4, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
 
 ## Ports
 

@@ -10,7 +10,7 @@ Without the enhancer, VIN ripple reaches the output through the pass device's gd
 
 At the gate, a high-pass of Cin (a 20 um square MIM capacitor, about 0.8 pF) and Rin (high-resistance poly 0.35 um wide and 13 um long) drives a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz, because Cin's ripple current returns through that capacitor, so the high-pass is Cin, Rin and the capacitor in series. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror and moves the pass gates by slightly more than VIN.
 
-At the output, the canceller sinks from VOUT a current in phase with VIN's ripple, which takes out most of the ripple current that the pass device's gds lets through. Its sink (nfet_01v8, 50/0.15 um in both ranges and another 600/0.15 um in the fast range) takes VIN's ripple on its gate through a 5 pF MIM capacitor, and its DC level through 1 Mohm of poly from a diode that a small replica of pass slice 1 feeds. The sink's current therefore follows the load: about 1.6 mA at 20 mA and 0.1 mA at 2 mA at tt, and almost nothing at no load. A poly resistor in series with the fast sink's gate gives it about 10 degrees of lag at 1 MHz, which takes out the quadrature part of the ripple that the pair's late injection leaves. In the fast range a resistor beside the diode keeps the sink nearly off below about a tenth of full load, where it would otherwise over-cancel.
+At the output, the canceller sinks from VOUT a current in phase with VIN's ripple, which takes out most of the ripple current that the pass device's gds lets through. Its sink (nfet_01v8, 50/0.15 um in both ranges and another 600/0.15 um in the fast range) takes VIN's ripple on its gate through a 5 pF MIM capacitor, and its DC level through 1 Mohm of poly from a diode that a small replica of pass slice 1 feeds. The sink's current therefore follows the load: 1.5 mA at 20 mA and 0.11 mA at 2 mA at tt (1.3 to 2.1 mA at 20 mA over the five corners, operating point of the psr deck on commit 35486b4), and almost nothing at no load. A poly resistor in series with the fast sink's gate gives it about 10 degrees of lag at 1 MHz, which takes out the quadrature part of the ripple that the pair's late injection leaves. In the fast range a resistor beside the diode keeps the sink nearly off below about a tenth of full load, where it would otherwise over-cancel.
 
 A bleeder sinks a current from VOUT that a replica of the pass device sets from its own leakage, so that the output does not drift up at light load when the pass device leaks at high temperature. While EN is low, the pass gates are pulled to VIN and a switch pulls VOUT to VSS.
 
@@ -42,35 +42,36 @@ The figures are the worst over the five corners unless a corner is named. They c
 | Pass slices and followers running | 4 | 1 |
 | EA tail current | 4 uA | 2 uA |
 | Bleeder sink, a multiple of the replica's leakage | 136 | 16 |
-| Quiescent current at no load, tt | 73.8 uA | 24.0 uA |
-| PSR at 1 MHz, with and without the enhancer | -18.8 dB, -12.9 dB (ff_hot_1v6) | -17.7 dB, -11.8 dB (ff_hot_1v6) |
-| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 49.5 deg (ss_cold) | 59.2 deg (tt) |
-| Lowest DC loop gain | 39.8 dB (ff_hot_1v6) | 26.3 dB (ff_hot) |
+| Canceller sink, a multiple of its replica's current | 65, with the knee on | 5 |
+| Quiescent current at no load, tt | 73.9 uA | 24.5 uA |
+| PSR at 1 MHz, with and without the enhancer | -24.3 dB, -13.3 dB (ss_cold) | -25.4 dB, -12.0 dB (ss_hot) |
+| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 56.8 deg (ss_cold) | 59.9 deg (tt) |
+| Lowest DC loop gain | 40.0 dB (ff_hot_1v6) | 27.0 dB (ff_hot) |
 
 ## Specification rows
 
-Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit c8cbc3e, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 35486b4, with the core (pass device, buffer, enhancer and canceller) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Worst figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 2.02 % | ss_hot | extracted core | function |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | **-18.8 dB, missed** | ff_hot_1v6 | extracted core | psr |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | **-17.7 dB, missed** (and -19.9 dB at ss_hot) | ff_hot_1v6 | extracted core | psr |
-| psr_fast_stretch, tt only | at most -32 dB | -26.9 dB, missed | tt | extracted core | psr |
-| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.78 % | ss_hot, ff_hot | extracted core | accuracy |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.59 %, -2.63 % | ff_hot | extracted core | accuracy |
-| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.834 V | ss_cold | extracted core | accuracy |
-| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 49.5 deg | ss_cold | extracted core | loop |
-| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 59.2 deg | tt | extracted core | loop |
-| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 174 mV | ss_hot | extracted core | load_step |
-| iq_fast, no load, tt only | at most 100 uA | 73.8 uA | tt | extracted core | iq |
-| iq_lp, no load, tt only | at most 25 uA | 24.0 uA | tt | extracted core | iq |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 92 us | ss_hot | extracted core | startup |
+| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 1.80 % | ss_hot | extracted core | function |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -24.3 dB | ss_cold | extracted core | psr |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -25.4 dB | ss_hot | extracted core | psr |
+| psr_fast_stretch, tt only | at most -32 dB | -38.0 dB | tt | extracted core | psr |
+| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.79 % | ss_hot, ff_hot | extracted core | accuracy |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.50 %, -2.56 % | ff_hot | extracted core | accuracy |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.827 V | ss_cold | extracted core | accuracy |
+| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 56.8 deg | ss_cold | extracted core | loop |
+| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 59.9 deg | tt | extracted core | loop |
+| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 173 mV | ss_hot | extracted core | load_step |
+| iq_fast, no load, tt only | at most 100 uA | 73.9 uA | tt | extracted core | iq |
+| iq_lp, no load, tt only | at most 25 uA | 24.5 uA | tt | extracted core | iq |
+| startup_time, EN to within 3 %, 1 mA | at most 200 us | 91 us | ss_hot | extracted core | startup |
 | startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | startup |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.33 dB | ss_hot | model against extracted core | model |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_cold | model against extracted core | model |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.20 dB | ss_cold | model against extracted core | model |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 2.19 dB | tt | model against extracted core | model |
 
-Supply rejection at 1 MHz misses the specification where low VIN meets heat: at ff_hot_1v6 in both ranges and at ss_hot in the low-power range. It also misses at five of the seven crossings of `doc/crossings.md`, where the fast range's phase margin falls to 39.0 degrees at ss, 1.95 V and -40 C with the passives high. The enhancer's current follows the passives and the temperature rather than VIN, and arrives late; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, seven attempts and the direction. Until that is mended, a user who needs the specification's rejection at 1.6 V and 105 C does not get it from this design.
+Every row is met at every corner. Supply rejection at 1 MHz has little to spare in the fast range: psr_fast reads -24.3 dB at ss_cold, and thirty mismatch samples of the psr deck there take it over -24 dB in 13 (scratch runs on commit 35486b4, design review C2). The crossings of `doc/crossings.md` miss psr_fast at two of seven points, -22.8 dB at ss, 1.6 V, 105 C with the passives low and -22.9 dB at ff, 1.95 V, -40 C with the passives high. The ripple current that must be cancelled rises as VIN falls, while the canceller's sink follows the load only; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, eight attempts and the direction.
 
 ## Other figures
 
@@ -78,43 +79,44 @@ No row bounds these, but a user of the regulator will need them. They come from 
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Run |
 |---|---|---|---|---|---|---|
-| PSR at 100 kHz, fast and low-power range | -27.0, -41.6 dB | -30.0, -32.3 dB | -22.4, -40.6 dB | -21.8, -31.7 dB | -19.8, -28.8 dB | psr |
-| PSR at 0.7 MHz, fast and low-power range | -33.7, -25.8 dB | -30.8, -22.7 dB | -38.4, -25.3 dB | -20.5, -20.7 dB | -28.7, -25.5 dB | psr |
-| PSR at 1.4 MHz, fast and low-power range | -22.2, -17.5 dB | -22.3, -17.0 dB | -22.3, -16.7 dB | -16.4, -14.2 dB | -19.6, -15.1 dB | psr |
-| PSR at 2 MHz, fast and low-power range | -17.9, -13.1 dB | -18.3, -13.4 dB | -17.4, -12.1 dB | -13.3, -10.2 dB | -15.3, -10.5 dB | psr |
-| PSR at 5 MHz, fast and low-power range | -9.0, -4.4 dB | -9.8, -5.0 dB | -7.8, -4.2 dB | -5.4, -3.4 dB | -6.7, -3.2 dB | psr |
-| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +0.1, -3.3 dB | +1.6, -2.2 dB | -1.2, -4.0 dB | -0.8, -3.4 dB | +0.2, -3.0 dB | psr |
-| Quiescent current at no load, fast range | 73.8 uA | 56.8 uA | 6.8 mA | 4.9 mA | 247 uA | iq |
-| Quiescent current at no load, low-power range | 24.0 uA | 23.5 uA | 0.94 mA | 0.74 mA | 45 uA | iq |
+| PSR at 100 kHz, fast and low-power range | -23.9, -38.6 dB | -26.9, -36.4 dB | -19.4, -32.5 dB | -19.3, -31.2 dB | -17.1, -24.2 dB | psr |
+| PSR at 0.7 MHz, fast and low-power range | -35.1, -37.6 dB | -25.0, -29.5 dB | -25.4, -32.7 dB | -26.0, -33.4 dB | -24.2, -26.1 dB | psr |
+| PSR at 1.4 MHz, fast and low-power range | -32.1, -35.0 dB | -23.7, -29.1 dB | -25.5, -29.2 dB | -24.6, -29.6 dB | -24.7, -24.5 dB | psr |
+| PSR at 2 MHz, fast and low-power range | -26.1, -30.5 dB | -22.6, -28.6 dB | -23.1, -26.3 dB | -21.2, -27.1 dB | -22.1, -22.8 dB | psr |
+| PSR at 5 MHz, fast and low-power range | -14.6, -16.6 dB | -14.9, -15.6 dB | -13.6, -17.4 dB | -10.8, -17.1 dB | -11.5, -13.4 dB | psr |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | -3.0, -12.5 dB | -1.0, -8.8 dB | -5.2, -15.2 dB | -3.8, -14.3 dB | -2.2, -11.4 dB | psr |
+| PSR at 1 MHz and 0.1 mA, fast and low-power range, resistor load | -23.8, -25.2 dB | -21.0, -29.3 dB | -16.1, -18.6 dB | -18.6, -22.8 dB | -20.2, -38.9 dB | psr deck, scratch |
+| Quiescent current at no load, fast range | 73.9 uA | 56.8 uA | 7.6 mA | 5.6 mA | 247 uA | iq |
+| Quiescent current at no load, low-power range | 24.5 uA | 23.6 uA | 0.99 mA | 0.78 mA | 47.5 uA | iq |
 | Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV | startup |
-| Overshoot on release, 20 to 1 mA in 1 us | 299 mV | 222 mV | 138 mV | 160 mV | 313 mV | load_step |
-| Peak deviation when RANGE changes at 2 mA | 91 mV | 76 mV | 48 mV | 67 mV | 106 mV | function |
+| Overshoot on release, 20 to 1 mA in 1 us | 172 mV | 134 mV | 118 mV | 135 mV | 237 mV | load_step |
+| Peak deviation when RANGE changes at 2 mA | 91 mV | 76 mV | 47 mV | 66 mV | 106 mV | function |
 
-The psr, startup, load_step and function figures are from the same signoff run, and the quiescent current from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit. At 1.6 V and 105 C the fast range rejects less at 100 kHz than at 1 MHz (-19.8 dB at ss_hot, -21.8 dB at ff_hot_1v6); the cause has not been traced yet. In the fast range the rejection rises just above 0 dB between 10 and 100 MHz at ss_cold, ss_hot and tt, so some ripple there is passed with a little gain.
+The psr, startup, load_step and function figures are from the same signoff run, and the quiescent current from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit. The PSR at 0.1 mA comes from scratch runs of the psr bench's deck on the same commit with its resistor load set to 0.1 mA. In the fast range at light load the canceller's knee holds its sink nearly off, but at ff_hot the pass device carries the bleeder's current of several milliamperes even at 0.1 mA, the sink stays on and over-cancels, and the rejection there is 9 dB worse than with the canceller's feed removed (-25.2 dB). Below 2 mA the low-power range rejects more than the fast range at every corner (table). At 1.6 V and 105 C the fast range rejects less at 100 kHz than at 1 MHz (-17.1 dB at ss_hot, -19.3 dB at ff_hot_1v6); the cause has not been traced yet.
 
-The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. Above 1 MHz the supply rejection falls quickly, and at 5 MHz the low-power range passes more than half of the ripple.
+The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. The canceller adds to it there, because its replica follows the pass device's current whatever its cause: 7.6 mA at ff_hot in the fast range, against 6.8 mA before the canceller. Above 1 MHz the supply rejection falls, to -10.8 dB at 5 MHz in the fast range at ff_hot_1v6.
 
 ## Behavioural model
 
-`model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions, the bleeder) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz.
+`model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions, the bleeder, and the canceller's sink at VOUT) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz. The canceller has no element of its own, so its current is part of the output node's conductance to VIN.
 
-The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it, and the quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
+The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it for their gds and gate capacitance, while their gm is taken from the opened loop's VB-to-VOUT response, because the schematic slices and the drawn core differ by a few tenths of a percent and, with the ripple this small, that moves the prediction by a few dB. The quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
 
 | Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
 |---|---|---|---|---|
-| tt | -27.5 / -26.9 dB | 0.58 dB | -21.6 / -21.4 dB | 0.18 dB |
-| ss_cold | -26.6 / -26.2 dB | 0.39 dB | -19.5 / -19.9 dB | 0.43 dB |
-| ff_hot | -28.7 / -28.0 dB | 0.73 dB | -20.8 / -20.8 dB | 0.09 dB |
-| ff_hot_1v6 | -19.2 / -18.8 dB | 0.42 dB | -17.5 / -17.7 dB | 0.20 dB |
-| ss_hot | -25.5 / -24.2 dB | 1.33 dB | -19.9 / -19.6 dB | 0.29 dB |
+| tt | -37.5 / -37.9 dB | 0.46 dB | -39.5 / -37.3 dB | 2.19 dB |
+| ss_cold | -25.5 / -24.3 dB | 1.20 dB | -30.4 / -29.4 dB | 1.06 dB |
+| ff_hot | -26.2 / -26.3 dB | 0.07 dB | -29.3 / -31.0 dB | 1.66 dB |
+| ff_hot_1v6 | -27.2 / -26.2 dB | 0.96 dB | -33.4 / -32.1 dB | 1.26 dB |
+| ss_hot | -26.2 / -25.2 dB | 1.03 dB | -26.6 / -25.7 dB | 0.84 dB |
 
-These figures are from the model bench in the same signoff run on commit c8cbc3e, a run at each corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.3 dB.
+These figures are from the model bench in the same signoff run on commit 35486b4, a run at each corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.3 dB. With the canceller the ripple left at the output is a small difference of large currents, so a small error in any element shows as dB: at tt in the low-power range the model reads 2.2 dB lower than the transistors.
 
 The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area
 
-The drawn core (pass device, followers, enhancer and canceller) is 271.3 by 53.2 um, 14,419 um², from `signoff run signoff/core.toml` on commit 6d03046. The canceller's feed capacitor (2,500 um²) lies over the pass array. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers, enhancer and canceller) is 271.3 by 53.2 um, 14,419 um², from `signoff run signoff/core.toml` on commit 35486b4. The canceller's feed capacitor (2,500 um²) lies over the pass array. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
 
 ## Plots
 

@@ -35,7 +35,7 @@ Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in
 
 ## Fix
 
-The design keeps attempt 4's enhancer and adds the canceller of attempt 8 below: a sink at VOUT that takes VIN's ripple through a capacitor and its bias from a replica of pass slice 1, with the enhancer's Cin cut to 20 um square. Attempt 4 changes nothing at DC, so the accuracy and mismatch rows stay as they were: R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection, and the shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter. With the canceller drawn in the core and extracted, both rows are met at all five corners, psr_fast at @@PSR_FAST_WORST@@ or better and psr_lp at @@PSR_LP_WORST@@ or better (signoff run on commit @@RUN@@). The design's own goal of -27 dB in the fast range is still missed at @@GOAL_MISSED@@, mismatch can take psr_fast over its limit at ss_cold, and the crossings miss psr_fast at @@X_MISSES@@; all stand in the pending list.
+The design keeps attempt 4's enhancer and adds the canceller of attempt 8 below: a sink at VOUT that takes VIN's ripple through a capacitor and its bias from a replica of pass slice 1, with the enhancer's Cin cut to 20 um square. Attempt 4 changes nothing at DC, so the accuracy and mismatch rows stay as they were: R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection, and the shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter. With the canceller drawn in the core and extracted, both rows are met at all five corners, psr_fast at -24.3 dB (ss_cold) or better and psr_lp at -25.4 dB (ss_hot) or better (signoff run on commit 35486b4). The design's own goal of -27 dB in the fast range is still missed at four corners, mismatch can take psr_fast over its limit at ss_cold, and the crossings miss psr_fast at two of seven crossings; all stand in the pending list.
 
 ## The enhancer's current against the null current
 
@@ -113,11 +113,19 @@ Every row of the specification is met at all five corners. The PSR at 0.7 and 1.
 
 Two things then came out of runs that no row makes. First, the sink over-cancelled at light load in the fast range. A sweep of the psr deck's resistor load from 0.1 to 20 mA (scratch runs, core extracted) read -9.2 dB at 0.1 mA at tt against -23.0 dB with the canceller's feed capacitor on VSS, and the canceller made the fast range worse than without it up to about 5 mA. The sink's gm per ampere rises towards weak inversion much faster than the pass device's gds does. A resistor beside the diode, switched on with the fast range, now takes the replica's current up to about a tenth of full load, so the sink stays nearly off there. We tried 20 and 40 kohm with a replica four times larger, and 160 kohm with the replica as it is; the last, with the fast sink widened from 550 to 600 um to win back the full-load margin, is built. Second, mismatch. Thirty samples of the psr deck with the kit's mismatch switch (scratch AC runs, seeds 1 to 30) took psr_fast at ss_cold over -24 dB in 6 of 30 before the knee. A replica and diode four times larger halved the low-power spread (one sigma 1.7 against 3.2 dB at ss_cold) but left the fast one (1.4 against 1.5 dB), so they were not kept; what spreads the fast range was not traced.
 
-The canceller was then drawn into the core, so that the extracted PSR covers it. Its feed capacitor became a met4 and met5 MIM (cap_mim_m3_2) of the same area, 125 by 20 um over the pass array, with the sink's gate on the top plate, so the bottom plate's coupling to the array lands on VFF. The replica and diode stay single fingers, because two fingers moved the sink's bias and cost 6 dB at tt. The core grew to @@CORE_AREA@@.
+The canceller was then drawn into the core, so that the extracted PSR covers it. Its feed capacitor became a met4 and met5 MIM (cap_mim_m3_2) of the same area, 125 by 20 um over the pass array, with the sink's gate on the top plate, so the bottom plate's coupling to the array lands on VFF. The replica and diode stay single fingers, because two fingers moved the sink's bias and cost 6 dB at tt. The core grew to 271.3 by 53.2 um, 14,419 um², with the feed capacitor over the pass array.
 
-With the canceller drawn and the core extracted (signoff run on commit @@RUN@@):
+With the canceller drawn and the core extracted (signoff run on commit 35486b4):
 
-@@FINAL_TABLE@@
+| Corner | psr_fast | psr_lp | Highest PSR, fast | pm_fast | Overshoot on release | PSR at 0.1 mA, fast (feed on VSS) |
+|---|---|---|---|---|---|---|
+| tt | -38.0 dB | -37.0 dB | -3.0 dB | 62.1 deg | 172 mV | -23.8 dB (-23.8 dB) |
+| ss_cold | -24.3 dB | -29.2 dB | -1.0 dB | 56.8 deg | 134 mV | -21.0 dB (-21.0 dB) |
+| ff_hot | -26.3 dB | -31.3 dB | -5.2 dB | 68.9 deg | 118 mV | -16.1 dB (-25.2 dB) |
+| ff_hot_1v6 | -26.2 dB | -31.7 dB | -3.8 dB | 74.6 deg | 135 mV | -18.6 dB (-20.2 dB) |
+| ss_hot | -25.2 dB | -25.4 dB | -2.2 dB | 69.8 deg | 237 mV | -20.2 dB (-20.1 dB) |
+
+The PSR at 0.1 mA comes from scratch runs of the psr deck of the same commit with its resistor load at 0.1 mA, as built and with the canceller's feed capacitor on VSS. At ff_hot the pass device carries the bleeder's milliamperes even at 0.1 mA, so the knee does not hold the sink off there and the canceller still over-cancels. The quiescent current reads 73.9 uA in the fast range and 24.5 uA in the low-power range at tt: with the knee, the canceller draws almost nothing at no load. psr_fast at ss_cold keeps only 0.3 dB to its limit, and thirty mismatch samples there take it over -24 dB in 13 (design review, C2). Balancing ss_cold against ff_hot with one more scale of the sink would gain about 0.8 dB at ss_cold and cost ff_hot about 1.2 dB (worked out from the null at both corners), which does not change the picture, so it was not drawn.
 
 What is left is the spread of the null, which the sink does not follow. The figures in this paragraph and the table below are from the canceller as a schematic, without the knee. The sink's own transadmittance at 1 MHz, read as the null's change when the feed capacitor is tied to VSS, is 13 to 18 mS in the fast range at the five corners, while the sink that would null the ripple with the enhancer as it is spans 12 mS (ff_hot, 1.95 V) to 26 mS (ss_cold, 1.6 V) there. At ff, 1.95 V, -40 C with the passives high the null wants 14.5 mS less than the sink gives, because the enhancer gives more there.
 

@@ -95,7 +95,7 @@ Before any of this was built into the design, the plan for the load-following si
 
 ## Attempt 8: the canceller, built
 
-Attempt 7's load-following sink went into the design as its own block (design/canceller.spice), first as a schematic beside the drawn core, with VG1 brought out of the core as a port and Cin cut to 20 um square in the core and its layout. Against the prototype, its 1 Mohm and 5 pF are now the kit's high-resistance poly (0.35 by 1080 um) and a 50 um square MIM capacitor, and the fast sink's gate is fed from the small sink's gate through another 0.35 by 60 um of poly (about 55 kohm). That resistor and the sink's gate capacitance make the fast sink lag by a few degrees at 1 MHz. We found the lag by working out, at each corner, the sink admittance that would null VOUT's ripple on top of the present one: from the psr bench's decks with an extra AC-only transconductance from VIN's ripple into VOUT, VOUT is linear in it, so two AC runs give the null. In the fast range the null wanted 2 to 4 mS more sink at -90 degrees at every locked corner (a current that lags VIN's ripple), and it wanted nothing of the kind in the low-power range, so only the fast sink has the resistor. Resistors of 8, 13, 20, 60 and 90 um were tried the same way, on the prototype's decks with its ideal 1 Mohm and 5 pF; 60 um took the quadrature part below 2 mS at every locked corner, and 90 um went past the null at tt and ss_cold.
+Attempt 7's load-following sink went into the design as its own block (design/canceller.spice), first as a schematic beside the drawn core, with VG1 brought out of the core as a port and Cin cut to 20 um square in the core and its layout. Against the prototype, its 1 Mohm and 5 pF are now the kit's high-resistance poly (0.35 by 1080 um) and a 50 um square MIM capacitor, and the fast sink's gate is fed from the small sink's gate through another 0.35 by 60 um of poly (about 55 kohm). That resistor and the sink's gate capacitance make the fast sink lag by about 10 degrees at 1 MHz (8.9 to 13.0 degrees in the second reviewer's decks). We found the lag by working out, at each corner, the sink admittance that would null VOUT's ripple on top of the present one: from the psr bench's decks with an extra AC-only transconductance from VIN's ripple into VOUT, VOUT is linear in it, so two AC runs give the null. In the fast range the null wanted 2 to 4 mS more sink at -90 degrees at every locked corner (a current that lags VIN's ripple), and it wanted nothing of the kind in the low-power range, so only the fast sink has the resistor. Resistors of 8, 13, 20, 60 and 90 um were tried the same way, on the prototype's decks with its ideal 1 Mohm and 5 pF; 60 um took the quadrature part below 2 mS at every locked corner, and 90 um went past the null at tt and ss_cold.
 
 The reviewer's S2 said the sink's gm should follow VIN through a replica whose VSD follows the pass device's. We tried that with an ideal replica whose drain was held at VOUT by a controlled source (analysis only, on the prototype's decks at the five locked corners, extracted core): the null moved by 1.2 to 1.8 mS at every corner alike and the spread across corners did not shrink, so the replica's VSD is not what sets the spread. The switch in series with the fast sink stays in its source, since ON2 is only at VIN and a switch at VOUT's side would have about 0.4 V of gate drive at 1.6 V.
 
@@ -109,7 +109,7 @@ With the core extracted and the canceller still a schematic (signoff run on comm
 | ff_hot_1v6 | -26.3 dB | -32.5 dB | -3.9 dB | 74.7 deg | 135 mV |
 | ss_hot | -26.7 dB | -25.7 dB | -2.3 dB | 71.2 deg | 233 mV (313 mV before) |
 
-Every row of the specification is met at all five corners. The PSR at 0.7 and 1.4 MHz is within the specification's limits everywhere (worst -24.9 dB fast at 1.4 MHz, ss_cold) and psr_fast_stretch reads -34.2 dB. The quiescent current rose to 84.2 uA in the fast range and 24.5 uA in the low-power range (73.8 and 24.0 uA before); the canceller adds that at no load. At 20 mA in the fast range the replica carries 29 to 38 uA and the sink 1.5 to 2.1 mA, so the regulator draws 7 to 11 % more than its load there. The model's agreement at 1 MHz fell to 3.3 dB in the low-power range at ss_cold on the first run, because with the ripple this small a 0.35 % difference between the schematic slices' gm and the drawn core's moved the prediction by that much. The model now takes the pass device's gm from the opened loop's VB to VOUT response, and reads 2.5 dB at worst (tt, low-power range).
+Every row of the specification is met at all five corners. The PSR at 0.7 and 1.4 MHz is within the specification's limits everywhere (worst -24.9 dB fast at 1.4 MHz, ss_cold) and psr_fast_stretch reads -34.2 dB. The quiescent current rose to 84.2 uA in the fast range and 24.5 uA in the low-power range (73.8 and 24.0 uA before); the canceller adds that at no load. At 20 mA in the fast range the replica carries 29 to 38 uA and the sink 1.5 to 2.1 mA, so the regulator draws 7 to 11 % more than its load there. The model's agreement at 1 MHz fell to 3.3 dB in the low-power range at ss_cold on the first run, because with the ripple this small a 0.35 % difference between the schematic slices' gm and the drawn core's moved the prediction by that much. The model now takes the pass device's gm from the opened loop's VB to VOUT response, and read 2.5 dB at worst on that commit (tt, low-power range).
 
 Two things then came out of runs that no row makes. First, the sink over-cancelled at light load in the fast range. A sweep of the psr deck's resistor load from 0.1 to 20 mA (scratch runs, core extracted) read -9.2 dB at 0.1 mA at tt against -23.0 dB with the canceller's feed capacitor on VSS, and the canceller made the fast range worse than without it up to about 5 mA. The sink's gm per ampere rises towards weak inversion much faster than the pass device's gds does. A resistor beside the diode, switched on with the fast range, now takes the replica's current up to about a tenth of full load, so the sink stays nearly off there. We tried 20 and 40 kohm with a replica four times larger, and 160 kohm with the replica as it is; the last, with the fast sink widened from 550 to 600 um to win back the full-load margin, is built. Second, mismatch. Thirty samples of the psr deck with the kit's mismatch switch (scratch AC runs, seeds 1 to 30) took psr_fast at ss_cold over -24 dB in 6 of 30 before the knee. A replica and diode four times larger halved the low-power spread (one sigma 1.7 against 3.2 dB at ss_cold) but left the fast one (1.4 against 1.5 dB), so they were not kept; what spreads the fast range was not traced.
 

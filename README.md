@@ -101,7 +101,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make crossings` runs the regulator's testbenches once at the seven crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`. It takes about 11 minutes on 8 cores.
 
-`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. On a clean clone of commit 6e2c311 with an empty HOME, on 8 cores, it took 11 minutes 57 s of wall time and 66 minutes of user CPU time (`time`), and ended SIGNOFF OPEN for the regulator and SIGNOFF PASS for the core. signoff's report gives 560 s for the regulator's rows and 93 s for its planted faults; of the benches, taken from the run folders' file times, the model bench used about 18 minutes of CPU, load_step 16, startup 10, function 6, accuracy (106 runs) 6, loop 4, iq 1 and psr 1. On 2 cores the same 66 minutes of CPU would take at least 33 minutes; that is an estimate, not a run.
+`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. On a clean clone of commit 233accf with an empty HOME, on 8 cores that it shared with one other signoff run of the regulator's planted faults, it took 16 minutes 20 s of wall time and 82 minutes of user CPU time (`time`), and ended SIGNOFF PASS for the regulator and for the core. signoff's report gives 803 s for the regulator's rows and 97 s for its planted faults. The time of each bench was not taken from the run folders this time. On 2 cores the same 82 minutes of CPU would take at least 41 minutes; that is an estimate, not a run.
 
 ## Sign-off
 

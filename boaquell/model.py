@@ -414,7 +414,7 @@ def block_parameters(found, passes, constants):
     # output node, what VIN and VOUT drive beyond the pass device, Cout, the divider and Cc
     # The gm that reaches VOUT from the gate is taken from the opened loop's VB to VOUT response,
     # because the schematic slices differ from the drawn core by a few tenths of a percent, and
-    # with the gate following VIN that difference moves the predicted PSR by several dB.
+    # with the gate following VIN that difference moved the predicted PSR by up to about 2 dB.
     gm = -(found["vb_to_vout"] / follow).real
     gds = passes["pass_gds"]
     gate = found["vin_to_vg"]

@@ -100,7 +100,7 @@ The quiescent current at 105 C with fast devices is large because the bleeder si
 
 `model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions, the bleeder, and the canceller's sink at VOUT) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz. The canceller has no element of its own, so its current is part of the output node's conductance to VIN.
 
-The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it for their gds and gate capacitance, while their gm is taken from the opened loop's VB-to-VOUT response, because the schematic slices and the drawn core differ by a few tenths of a percent and, with the ripple this small, that moves the prediction by a few dB. The quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
+The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it for their gds and gate capacitance, while their gm is taken from the opened loop's VB-to-VOUT response, because the schematic slices and the drawn core differ by a few tenths of a percent and, with the ripple this small, that moved the prediction by up to about 2 dB. The quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
 
 | Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
 |---|---|---|---|---|

@@ -34,7 +34,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 ## The two ranges
 
-The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches, run as in the tables below, and the slice, tail and bleeder settings from the design netlists.
+The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches in the signoff run on commit 35486b4, and the slice, tail, bleeder and canceller settings from the design netlists.
 
 | | Fast range | Low-power range |
 |---|---|---|

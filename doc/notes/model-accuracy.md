@@ -20,3 +20,7 @@ At 1 MHz the ripple at VOUT is the small difference between two large currents, 
 The model bench now opens the loop at the EA input, holds VOUT at 1.2 V and finds the input voltage that gives the load current. It then reads, at 1 MHz, what VIN, VOUT and the enhancer drive into VB with VB held, the impedance at VB, the EA's input capacitance, and the pass gate's response to VB, VIN and VOUT. The pass slices are simulated with their gate at the voltage that the opened loop gives, so they carry the load and the bleeder's sink together. The model holds Cc, C1, R1, Cout and the divider with its two capacitors from the netlists, and what the nodes see beyond those elements as a conductance and a capacitance to VIN and to VSS.
 
 With these changes the error is 0.62 and 0.23 dB at tt, 1.75 and 0.18 dB at ss_cold, and 0.46 and 0.13 dB at ff_hot (fast and low-power range). The run prints two checks that the model does not take, the EA's response at 1 MHz against the run (within 0.2 dB) and the transadmittance from VB to VOUT (within 0.04 dB). The fast range still reads 0.5 to 1.8 dB better in the model than in the transistors, most at ss_cold, and the cause is not found. It is not the single gate node of the model standing for four slices, because in a one-off run of the opened loop at ss_cold the four pass gates responded alike to VB, VIN and VOUT to within 1e-5.
+
+## With the canceller
+
+Once the canceller took out most of the ripple, the first model run on the new design read model_lp 3.3 dB at ss_cold, over its limit (signoff run on commit 6cb2166). The ripple left at VOUT had fallen to about a third, so an absolute error that had cost 0.4 dB before now cost three. A probe of VB, VG and VOUT at 1 MHz, model against transistors, put the error at VB and VG, 0.5 % off, and the printed check of the VB-to-VOUT transadmittance was 0.03 dB (0.35 %) off: the schematic slices' gm is not quite the drawn core's, and with the gate following VIN, gm times (VIN - VG) is itself a difference of nearly equal terms. The model now takes the pass device's gm from the opened loop's VB-to-VOUT response, and the canceller's current, which comes in through the core's feed pin, counts as VIN's. model_lp then read 1.2 dB at ss_cold and 2.2 dB at worst (tt), and model_fast 1.2 dB at worst (signoff run on commit 35486b4). The fix takes one parameter from a run larger than the pass device alone; the model's rebuild on block runs has to replace it.

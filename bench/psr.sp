@@ -1,8 +1,7 @@
 * Boaquell supply rejection with and without the enhancer, both ranges, resistor and current-sink loads
 .include ../design/boaquell.spice
 
-* Copy of the top with the core's feed pin, which drives both the enhancer's Cin and the
-* canceller's feed capacitor, on a quiet DC copy of VIN.
+* Copy of the top with the enhancer's Cin fed from a quiet DC copy of VIN.
 * Only the VFF pin of xcore differs from design/boaquell.spice.
 .subckt boaquell_enhancer_off VIN VSS VOUT VREF IBIAS EN RANGE VIN_QUIET
 xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias

@@ -1,8 +1,7 @@
-* Boaquell core, the buffer, pass device, enhancer and canceller drawn as one cell
+* Boaquell core, the buffer, pass device and enhancer drawn as one cell
 .include buffer.spice
 .include pass.spice
 .include enhancer.spice
-.include canceller.spice
 
 .subckt boaquell_core VIN VSS VOUT VB VFF VREF_PSR INJ_L PD PB ON1 ON2 VG1
 
@@ -17,6 +16,5 @@ xpass3 VIN VG3 VOUT boaquell_pass
 xpass4 VIN VG4 VOUT boaquell_pass
 
 xenh VIN VSS VFF VREF_PSR INJ_L PD PB boaquell_enhancer
-xcancel VIN VSS VFF VOUT VG1 ON2 boaquell_canceller
 
 .ends boaquell_core

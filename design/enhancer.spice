@@ -3,7 +3,7 @@
 .subckt boaquell_enhancer VIN VSS VFF VREF_PSR INJ_L PD PB
 
 * high-pass
-xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=13
 
 * tail, 6 uA when saturated

@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 GDS = "build/gds/boaquell_core.gds"
 PNG = "doc/plots/core_layout.png"
-SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "71/20", "89/44", "97/44"}
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
 
 
 def main():

@@ -64,18 +64,18 @@ CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; 
 
 ## Layout
 
-The core (pass device, buffer, enhancer and canceller) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into islands (dummy, A, then B, B, then A, dummy) in its own well, beside the tail, the degeneration resistors, Rin and Cin. The canceller's replica sits in a tongue of the VIN well right of slice 1's park with its diode beside it, and its bias and lag resistors run in seven rows in series under the bottom buses. The knee resistor takes five rows of its own left of them, with the knee switch in the corner below its shorter last row. The sinks stand right of the enhancer pair, above Cin. The feed capacitor is a met4/met5 MIM (cap_mim_m3_2, 125 by 20 um) over the pass array with the sink gate on its met5 top plate, so the plate that couples to the array's VIN and VOUT plates is the one on VFF. The picture `doc/plots/core_layout.png` is generated from the GDS by `layout/plot.py`.
+The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into islands (dummy, A, then B, B, then A, dummy) in its own well, beside the tail, the degeneration resistors, Rin and Cin. The picture `doc/plots/core_layout.png` is generated from the GDS by `layout/plot.py`.
 
-The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures. The VSS pin is labelled on the met3 band under the canceller's sinks, where their current leaves the core.
+The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures. The VSS pin is labelled on its met2 bus at the left edge, beside the other buses.
 
 `signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V). `signoff/boaquell.toml` gives the core its layout key, so every regulator bench simulates the extracted core.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Limit |
 |---|---|---|---|---|---|---|
-| VB to pass gate bandwidth, extracted | 6.96 MHz | 7.91 MHz | 6.11 MHz | 5.77 MHz | 6.01 MHz | at least 5 MHz |
-| Area | 271.3 x 53.2 um, 14,419 um² | | | | | goal below 15,000 um² |
+| VB to pass gate bandwidth, extracted | 7.05 MHz | 8.01 MHz | 6.20 MHz | 5.86 MHz | 6.09 MHz | at least 5 MHz |
+| Area | 290.2 x 50.4 um, 14,626 um² | | | | | goal below 15,000 um² |
 
-These figures are from `signoff run signoff/core.toml` on commit 35486b4, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
+These figures are from `signoff run signoff/core.toml` on commit 8c8f60e, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
 
 ## Ports
 

@@ -660,6 +660,76 @@ no knee and a 550 um fast sink.
        the canceller); the accuracy bench's 20 mA includes the sink.
      - gate_floor.
 
+Review of the output-side canceller
+-----------------------------------
+
+These findings came from the netlists and runs of the canceller drawn in the
+core against the enhancer alone, core extracted, with scratch decks that
+include the top level and with signoff sim at the named corners. One reviewer
+with no part in the canceller worked some of its cases, and the rest come from
+runs made for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 28
+     - The canceller is a second supply-cancellation mechanism, a
+       capacitor-fed NMOS sink at VOUT with its own bias chain, where the
+       specification keeps every block but the enhancer plain. With it the
+       enhancer_cin fault no longer moved psr_fast.
+     - serious
+     - The canceller is removed from the design, the core, its layout and
+       the faults. The enhancer_cin fault now shrinks Cin from 50 to 40 um
+       square and names psr_fast, which it moves from -24.8 to -21.4 dB at
+       ss_hot on the schematic.
+     - signoff/core.toml (LVS against the core without it); the
+       enhancer_cin fault.
+   * - 29
+     - The canceller draws 1.45 to 1.63 mA from VIN beyond a 20 mA load,
+       6.5 to 10.6 % of it over the five corners, and no row sees it.
+     - serious
+     - Removed with the canceller. The current beyond the load at full
+       load is not yet printed by a bench, so the datasheet does not give it
+       at every corner yet; that stands in the pending list.
+     - Pending list.
+   * - 30
+     - VIN from 1.6 to 1.95 V in 1 us makes the sink surge from 0.27 to
+       6.5 mA, and VOUT moves +2.14 and -2.55 % at tt with 1 mA.
+     - serious
+     - Removed with the canceller. No bench steps the line yet.
+     - Pending list.
+   * - 31
+     - Supply rejection is a null tuned to 20 mA: psr_fast at ss_cold
+       reads -29.5, -26.3 and -23.4 dB at 18, 20 and 22 mA, and 30
+       mismatch samples take it over -24 dB in 13.
+     - serious
+     - Removed with the canceller. The psr bench now prints PSR at 1 MHz
+       over the resistor load (fast 1, 5, 10 and 20 mA, low power 0.2, 1 and
+       2 mA) at every corner, and a project row holds the worst of 5 to
+       20 mA in the fast range. Two project rows hold psr_fast and psr_lp
+       on the resistor load under 30 mismatch samples at ss_cold and
+       ff_hot_1v6 (mean plus three sigma).
+     - psr_fast_load, psr_fast_mismatch, psr_lp_mismatch.
+   * - 32
+     - With samples, the psr bench's NMOS sink load draws mismatch of its
+       own and spreads psr_fast by 0.49 dB at ss_cold by itself.
+     - minor
+     - The mismatch rows on PSR take the resistor-load figures
+       (psr_fast_res_db, psr_lp_res_db).
+     - psr_fast_mismatch, psr_lp_mismatch.
+   * - 33
+     - The square-law sink turns 50 mV of ripple at 1 MHz into 0.66 mV at
+       2 MHz at the output, more than the 1 MHz part.
+     - minor
+     - Removed with the canceller.
+     - None needed.
+
 Not yet covered
 ---------------
 

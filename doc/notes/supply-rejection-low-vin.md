@@ -35,7 +35,7 @@ Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in
 
 ## Fix
 
-The design keeps attempt 4's enhancer and adds the canceller of attempt 8 below: a sink at VOUT that takes VIN's ripple through a capacitor and its bias from a replica of pass slice 1, with the enhancer's Cin cut to 20 um square. Attempt 4 changes nothing at DC, so the accuracy and mismatch rows stay as they were: R1 of 12 squares lets the current that VB draws through R1-C1 lag a little more, towards the enhancer's late injection, and the shorter Rin and the larger capacitor on VREF_PSR make the high-pass lead more and the reference side quieter. With the canceller drawn in the core and extracted, both rows are met at all five corners, psr_fast at -24.3 dB (ss_cold) or better and psr_lp at -25.4 dB (ss_hot) or better (signoff run on commit 35486b4). The design's own goal of -27 dB in the fast range is still missed at four corners, mismatch can take psr_fast over its limit at ss_cold, and the crossings miss psr_fast at two of seven crossings; all stand in the pending list.
+Attempt 8 below (the canceller) met both rows at the five corners but was a second supply-cancellation mechanism outside the specified architecture, and it was taken out again (note: The output-side canceller). The design is back at attempt 4's enhancer with Cin of 50 um square, and psr_fast and psr_lp miss at ff_hot_1v6 (psr_lp at ss_hot too), where they stand in the pending list. Attempts 9 to 11 at the end of this note rebuilt the enhancer on ratios and made it follow VIN; they closed most of the gap but moved the output's mismatch rows over 3 %, so none of them is built yet.
 
 ## The enhancer's current against the null current
 
@@ -143,6 +143,23 @@ What is left is the spread of the null, which the sink does not follow. The figu
 
 (In-phase part only; the quadrature part is below 2 mS at the five corners and below 3.6 mS at the crossings. Locked corners from the signoff run on commit 1b4b60d, crossings from signoff sim of the psr bench on commit 6cb2166, whose circuits are the same.)
 
+## Attempts 9 to 11: the enhancer alone, set by ratios
+
+With the canceller out, we rebuilt the enhancer on scratch copies along the lines that the null table asks for (schematic core, signoff sim of the psr bench at the five corners and the seven crossings, worse of the two loads, fast and low-power range). Two scratch decks helped: one that prints the enhancer's current and the null current at PD as above, and one that prints the enhancer's operating point.
+
+First we looked for the gain that each corner wants. Sweeping the tail current of a saturated tail over five times (pair 50/8 um) moved every corner through its best, but ff_hot_1v6 never got below -19.7 dB in the fast range on the resistor load. There the enhancer's current arrives 20 to 30 degrees late, so no gain can cancel it. Two things set that lag. The pair's gate capacitance loads VHP (50/8 um is about 400 um² of gate behind Rin), and at ff the pair's drain sits only about 0.1 V below its source once VREF_PSR is lowered for a saturated tail. A pair of 25/2 um with VREF_PSR's drop at 150 um instead of 100 um (about 0.18 V across the tail) gained 3 dB at ff_hot_1v6.
+
+| Attempt | psr_fast / psr_lp (dB): tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot | Worst crossing, fast / low power | Why it was not kept |
+|---|---|---|---|
+| 9. Tail from a constant-gm reference (lvt beta multiplier, K = 8, res_high_po of 512 um), so gm times Rin is a ratio of like resistors; a subtraction that follows VIN - VOUT (an lvt 4/1 um PMOS with its gate at VOUT and 1400 um of res_high_po in its source, mirrored 1 to 4 out of the tail through a 1 Mohm and 3.2 pF filter); pair 25/2 um | -27.4/-24.1, -30.3/-22.6, -26.9/-21.9, -21.7/-20.7, -27.9/-22.6 | -23.1 dB (ss, 1.95 V, -40 C, passives high) / -19.1 dB (ff, 1.6 V, 105 C, passives high) | the output moved with VIN, because the pair's DC current now changes with VIN and flows into PD and the EA's left diode; vout_low_mismatch read -4.95 % at ff_hot and iq_lp 25.3 uA at tt |
+| 10. Attempt 9 with the VREF_PSR side's current in a dedicated 6/6 um NMOS mirror out of PD instead of the EA's left diode, the reference at half the current (1024 um) and the reference device 0.9 times the signal device | -25.7/-23.5, -29.5/-22.4, -25.0/-21.5, -23.0/-20.3, -26.1/-21.5 | -22.2 dB (ss, 1.95 V, -40 C, passives high) / -18.8 dB (ff, 1.6 V, 105 C, passives high) | nominal accuracy within +1.1 and -1.2 %, iq_lp 24.8 uA, but vout_high_mismatch and vout_low_mismatch read +3.44 % (ss_cold) and -3.55 % (ff_hot) at three sigma, against +2.68 and -2.74 % for attempt 4 on the same schematic |
+| 11. Attempt 10 without the subtraction | -25.2/-23.0, -29.7/-26.7, -21.8/-20.1, -23.0/-20.3, -27.0/-22.8 | -21.9 dB (ss, 1.95 V, -40 C, passives high) / -18.9 dB (ff, 1.6 V, 105 C, passives high) | the same mismatch rows at +3.15 and -3.61 %, and ff_hot loses 3.2 dB and ff at -40 C and 1.95 V about 2.7 dB, so the subtraction earns its place |
+
+With the dedicated mirror at 20/20 um and the pair at 100/2 um, one sigma of the output at ss_cold fell only to 0.65 % against 0.58 % for attempt 4, and the larger mirror slows the path from the VREF_PSR side (ff_hot_1v6 lost 2 dB with 10/10 um), so the added spread does not come from the pair and the new mirror alone; where it does come from was not traced. The threshold of the subtraction is an lvt threshold, so it subtracts about 18 % of the tail at ff_hot_1v6 already and little at -40 C and 1.95 V, the opposite of what those corners want.
+
+An independent reviewer read attempt 10's plan against the specification; its findings are in the design review (Review of the enhancer set by ratios).
+
 ## Direction for the next attempt
 
-The null wants about 30 mS per volt more sink as VIN falls, more at -40 C than at 105 C, and less with the passives high, where the enhancer's MIM and poly give more. A sink whose bias follows the load alone cannot do that. A bias current that falls as VIN - VOUT grows (for example a degenerated PMOS from VIN with its gate at VOUT, subtracting from the replica's current) would follow VIN, but it would flow at no load too and cost the low-power range its last 0.5 uA of quiescent current, so it must be gated with the range and made to scale with the load. The passives' part belongs in the enhancer: its gain is still a product of a poly resistor and MIM capacitors, and a constant-gm pair biased from the same poly as Rin (attempt 1) would make it a ratio.
+The enhancer set by ratios, with its reference-side current kept out of the EA's diode, reached -23.0 and -20.3 dB at ff_hot_1v6 on the schematic, within 1 dB of both rows, so the route stands. What it needs before it can be built is an output offset no worse than attempt 4's: the spread that it adds to the mismatch rows must be traced by switching mismatch on by device group, and the pair's DC current must not change with VIN (for example by steering the subtracted current into PD and the dedicated mirror equally rather than to VSS). The subtraction's threshold should not be a bare lvt threshold, and the phase at ff_hot_1v6 (still 15 to 20 degrees late) wants the pair's gate load and the two mirror poles cut further.
+

@@ -1,4 +1,4 @@
-* Boaquell start-up from EN after EN has been low, 1 mA resistor and current-sink loads
+* Boaquell start-up from EN after EN has been low (1 mA resistor and current-sink loads), and with VIN
 .include ../design/boaquell.spice
 
 * supply and inputs, EN rises at 20 us
@@ -27,10 +27,21 @@ xsink vout_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 a
 xres vin 0 vout_res vref ibias_res en range boaquell
 xsnk vin 0 vout_sink vref ibias_sink en range boaquell
 
+* VIN from 0 to {vdd} in 10 us from 20 us, EN and RANGE tied to it, 1 mA
+vin_ramp vin_ramp 0 pwl(0 0 20u 0 30u {vdd})
+rref_ramp vref_s vref_ramp 10k
+ren_ramp vin_ramp en_ramp 1k
+rrange_ramp vin_ramp range_ramp 1k
+iibias_ramp vin_ramp ibias_ramp 1u
+ribias_ramp vin_ramp ibias_ramp 10meg
+cibias_ramp vin_ramp ibias_ramp 0.5p
+rload_ramp vout_ramp 0 1.2k
+xramp vin_ramp 0 vout_ramp vref_ramp ibias_ramp en_ramp range_ramp boaquell
+
 .tran 20n 320u
 .control
 set filetype=binary
 run
-write startup.raw v(vout_res) v(vout_sink) v(en)
+write startup.raw v(vout_res) v(vout_sink) v(vout_ramp) v(en)
 .endc
 .end

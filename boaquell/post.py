@@ -205,6 +205,7 @@ def load_step():
 
 # startup
 
+# EN rises at this time, and the VIN ramp of the third case starts at it, so every case counts from here.
 EN_RISE = 20e-6
 
 
@@ -220,8 +221,15 @@ def _peak(time, vout):
     return tran.extreme(time, vout, EN_RISE, time[-1], "max")[0]
 
 
-# name stem, unit and measurement, each worst as its highest value over the loads
-STARTUP_FIGURES = [("vout_disabled", "v", _disabled_level), ("t_settle", "us", _settle_us), ("vout_peak", "v", _peak)]
+# resistor load, current-sink load (both from EN with VIN up) and VIN ramped with EN tied to it
+STARTUP_CASES = ("res", "sink", "ramp")
+
+# name stem, unit, measurement and the cases it applies to, each worst as its highest value
+STARTUP_FIGURES = [
+    ("vout_disabled", "v", _disabled_level, ("res", "sink")),
+    ("t_settle", "us", _settle_us, STARTUP_CASES),
+    ("vout_peak", "v", _peak, STARTUP_CASES),
+]
 
 
 def startup():
@@ -229,12 +237,14 @@ def startup():
 
     # A figure that cannot be measured is reported at the end, so that every other one is still printed.
     failures = []
-    values = {stem: [] for stem, _, _ in STARTUP_FIGURES}
-    for load in ("res", "sink"):
-        for stem, unit, measure in STARTUP_FIGURES:
-            name = f"{stem}_{load}_{unit}"
+    values = {stem: [] for stem, _, _, _ in STARTUP_FIGURES}
+    for case in STARTUP_CASES:
+        for stem, unit, measure, cases in STARTUP_FIGURES:
+            if case not in cases:
+                continue
+            name = f"{stem}_{case}_{unit}"
             try:
-                value = float(measure(time, plot.get(f"v(vout_{load})")))
+                value = float(measure(time, plot.get(f"v(vout_{case})")))
             except (raw.RawError, ValueError) as error:
                 failures.append(f"{name}: {error}")
                 continue
@@ -244,11 +254,11 @@ def startup():
             _print(name, value)
             values[stem].append(value)
 
-    for stem, unit, _ in STARTUP_FIGURES:
-        if len(values[stem]) == 2:
+    for stem, unit, _, cases in STARTUP_FIGURES:
+        if len(values[stem]) == len(cases):
             _print(f"{stem}_{unit}", max(values[stem]))
         else:
-            failures.append(f"{stem}_{unit} is not printed, since it needs both loads")
+            failures.append(f"{stem}_{unit} is not printed, since it needs every one of {', '.join(cases)}")
 
     if failures:
         raise SystemExit("startup: " + "; ".join(failures))

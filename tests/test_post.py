@@ -485,11 +485,19 @@ def test_loop_without_crossover_fails(tmp_path, monkeypatch, capsys):
 STARTUP_END = 320e-6
 BAND = 0.03 * NOMINAL
 
-# disabled level, peak, time of the peak and time back at 1.2 V, both times from EN rising
+# level before EN, peak, time of the peak and time back at 1.2 V, both times from EN rising
+# (the ramp case starts from 0 V, since VIN itself starts at EN_RISE)
 STARTUP_SHAPES = {
     "res": (0.02, 1.25, 40e-6, 80e-6),
     "sink": (0.05, 1.22, 70e-6, 100e-6),
+    "ramp": (0.0, 1.23, 30e-6, 60e-6),
 }
+
+STARTUP_CASES = tuple(STARTUP_SHAPES)
+
+# ramp shapes worse and better than both EN cases in peak and in settling time
+RAMP_WORST = (0.0, 1.27, 90e-6, 150e-6)
+RAMP_BEST = (0.0, 1.21, 20e-6, 40e-6)
 
 
 def startup_vout(time, disabled, peak, peak_time, back_time, final=NOMINAL):
@@ -510,32 +518,55 @@ def startup_run(shapes=STARTUP_SHAPES, finals=None):
     marks = [post.EN_RISE + shift for shape in shapes.values() for shift in (0, shape[2], shape[3])]
     time = np.unique(np.concatenate((np.linspace(0, STARTUP_END, 3201), marks)))
     columns = {"time": time}
-    for load, shape in shapes.items():
-        columns[f"v(vout_{load})"] = startup_vout(time, *shape, final=finals.get(load, NOMINAL))
+    for case, shape in shapes.items():
+        columns[f"v(vout_{case})"] = startup_vout(time, *shape, final=finals.get(case, NOMINAL))
     columns["v(en)"] = np.interp(time, [0, post.EN_RISE, post.EN_RISE + 10e-9, STARTUP_END], [0, 0, 1.8, 1.8])
     return {"startup.raw": ("Transient Analysis", columns)}
+
+
+def expected_startup(shapes):
+    expected = {}
+    for case, shape in shapes.items():
+        if case != "ramp":
+            expected[f"vout_disabled_{case}_v"] = shape[0]
+        expected[f"t_settle_{case}_us"] = startup_settle_us(*shape)
+        expected[f"vout_peak_{case}_v"] = shape[1]
+    expected["vout_disabled_v"] = max(shapes["res"][0], shapes["sink"][0])
+    expected["t_settle_us"] = max(startup_settle_us(*shape) for shape in shapes.values())
+    expected["vout_peak_v"] = max(shape[1] for shape in shapes.values())
+    return expected
 
 
 def test_startup_settle_reference():
     assert startup_settle_us(*STARTUP_SHAPES["res"]) == pytest.approx(51.2)
     assert startup_settle_us(*STARTUP_SHAPES["sink"]) == pytest.approx(70 * 1.114 / 1.17)
+    assert startup_settle_us(*STARTUP_SHAPES["ramp"]) == pytest.approx(30 * 1.164 / 1.23)
+    assert startup_settle_us(*RAMP_WORST) == pytest.approx(90 + 60 * 0.034 / 0.07)
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["as_given", "loads_swapped"])
 def test_startup_figures(tmp_path, monkeypatch, capsys, swap):
     shapes = dict(STARTUP_SHAPES)
     if swap:
-        shapes = {"res": STARTUP_SHAPES["sink"], "sink": STARTUP_SHAPES["res"]}
+        shapes.update(res=STARTUP_SHAPES["sink"], sink=STARTUP_SHAPES["res"])
     write_run(tmp_path, startup_run(shapes))
     found = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx(expected_startup(shapes), rel=1e-4)
+    assert (found["vout_disabled_v"], found["t_settle_us"], found["vout_peak_v"]) == pytest.approx(
+        (0.05, 70 * 1.114 / 1.17, 1.25), rel=1e-4)
 
-    expected = {}
-    for load, shape in shapes.items():
-        expected[f"vout_disabled_{load}_v"] = shape[0]
-        expected[f"t_settle_{load}_us"] = startup_settle_us(*shape)
-        expected[f"vout_peak_{load}_v"] = shape[1]
-    expected.update({"vout_disabled_v": 0.05, "t_settle_us": 70 * 1.114 / 1.17, "vout_peak_v": 1.25})
-    assert found == pytest.approx(expected, rel=1e-4)
+
+@pytest.mark.parametrize("ramp, worst", [(RAMP_WORST, (90 + 60 * 0.034 / 0.07, 1.27)),
+                                         (RAMP_BEST, (70 * 1.114 / 1.17, 1.25))],
+                         ids=["ramp_worst", "ramp_best"])
+def test_startup_worst_over_the_ramp_case(tmp_path, monkeypatch, capsys, ramp, worst):
+    shapes = dict(STARTUP_SHAPES, ramp=ramp)
+    write_run(tmp_path, startup_run(shapes))
+    found = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx(expected_startup(shapes), rel=1e-4)
+    assert (found["t_settle_us"], found["vout_peak_v"]) == pytest.approx(worst, rel=1e-4)
+    assert found["vout_disabled_v"] == pytest.approx(0.05)
+    assert "vout_disabled_ramp_v" not in found
 
 
 def test_startup_undershoot_then_settle(tmp_path, monkeypatch, capsys):
@@ -552,18 +583,42 @@ def test_startup_undershoot_then_settle(tmp_path, monkeypatch, capsys):
     assert found["t_settle_us"] == pytest.approx(found["t_settle_res_us"])
 
 
-@pytest.mark.parametrize("load", ["res", "sink"])
-def test_startup_unsettled_load_fails_but_prints_the_rest(tmp_path, monkeypatch, capsys, load):
-    # The output ends 3.1 % high on one load, as at ff_hot
-    write_run(tmp_path, startup_run(finals={load: 1.2372}))
+@pytest.mark.parametrize("case", ["res", "sink", "ramp"])
+def test_startup_unsettled_case_fails_but_prints_the_rest(tmp_path, monkeypatch, capsys, case):
+    # The output ends 3.1 % high in one case, as at ff_hot
+    write_run(tmp_path, startup_run(finals={case: 1.2372}))
     printed = run_failing("startup", tmp_path, monkeypatch, capsys)
-    other = {"res": "sink", "sink": "res"}[load]
-    assert f"t_settle_{load}_us" not in printed
+    assert f"t_settle_{case}_us" not in printed
     assert "t_settle_us" not in printed
-    assert printed[f"vout_peak_{load}_v"] == pytest.approx(max(STARTUP_SHAPES[load][1], 1.2372))
-    assert printed[f"vout_disabled_{load}_v"] == pytest.approx(STARTUP_SHAPES[load][0])
-    assert {f"vout_disabled_{other}_v", f"t_settle_{other}_us", f"vout_peak_{other}_v",
-            "vout_disabled_v", "vout_peak_v"} <= set(printed)
+    assert printed[f"vout_peak_{case}_v"] == pytest.approx(max(STARTUP_SHAPES[case][1], 1.2372))
+    others = [other for other in STARTUP_CASES if other != case]
+    assert {f"t_settle_{other}_us" for other in others} | {"vout_peak_v", "vout_disabled_v"} <= set(printed)
+
+
+def test_startup_without_the_ramp_case_fails(tmp_path, monkeypatch, capsys):
+    shapes = {case: shape for case, shape in STARTUP_SHAPES.items() if case != "ramp"}
+    write_run(tmp_path, startup_run(shapes))
+    printed = run_failing("startup", tmp_path, monkeypatch, capsys)
+    assert not {"t_settle_ramp_us", "vout_peak_ramp_v", "t_settle_us", "vout_peak_v"} & set(printed)
+    assert printed["vout_disabled_v"] == pytest.approx(0.05)
+    assert printed["t_settle_res_us"] == pytest.approx(51.2, rel=1e-4)
+
+
+def test_startup_ramp_with_nan_fails(tmp_path, monkeypatch, capsys):
+    run = startup_run()
+    _, columns = run["startup.raw"]
+    columns["v(vout_ramp)"][len(columns["time"]) // 2] = np.nan
+    write_run(tmp_path, run)
+    printed = run_failing("startup", tmp_path, monkeypatch, capsys)
+    assert not {"t_settle_ramp_us", "vout_peak_ramp_v", "t_settle_us", "vout_peak_v"} & set(printed)
+
+
+def test_startup_truncated_raw_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, startup_run())
+    path = tmp_path / "startup.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) - 1000])
+    assert run_failing("startup", tmp_path, monkeypatch, capsys) == {}
 
 
 def test_startup_run_ending_before_en_fails(tmp_path, monkeypatch, capsys):
@@ -677,8 +732,8 @@ FIGURES = {
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
-    "startup": {f"{stem}{load}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
-                for load in ("", "_res", "_sink")},
+    "startup": ({f"{stem}{case}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
+                 for case in ("", "_res", "_sink")} | {"t_settle_ramp_us", "vout_peak_ramp_v"}),
     "pass_op": {name.format(mode) for mode in ("fast", "lp") for name in
                 ("pass_gm_{}_ms", "pass_gds_{}_ms", "pass_gm_over_gds_{}", "pass_cgd_{}_pf", "pass_vg_{}_v")},
 }

@@ -660,6 +660,42 @@ no knee and a 550 um fast sink.
        the canceller); the accuracy bench's 20 mA includes the sink.
      - gate_floor.
 
+Review of the output-side canceller
+-----------------------------------
+
+Finding 34 comes from this section of *Design review of the architecture*
+and is a start-up case that the startup testbench did not have. Only that
+finding of the section is entered here so far. The figures in the fix column were measured with every block
+as a schematic (signoff sim at each of the five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - VIN rises from 0 to 1.8 V in 10 us with EN and RANGE tied to VIN
+       through 1 kohm and 1 mA of load. VREF_EA is already at 0.60 to
+       0.62 V before VIN reaches 1.6 V, so the soft start does nothing, and
+       ON2 releases slices 2 to 4 while VB is still set for one slice. VOUT
+       peaked at 1.2748 V at tt and 1.2756 V at ss_cold in the review's
+       runs, against 1.26 V.
+     - serious
+     - Mended. A VIN level detector in the bias block (an lvt PMOS diode
+       and an lvt NMOS, 1/20 um each, fed with about 50 nA from the bias
+       lines) holds the soft-start capacitor and ON2 at VSS until VIN passes
+       0.94 to 1.43 V over the five corners. The new case peaked at 1.2595 to
+       1.3083 V before the fix and reads 1.2032 to 1.2112 V now, and the
+       detector adds 0.12 uA to iq_lp at tt. See the note on start-up with
+       EN tied to VIN.
+     - ``startup``, whose VIN-ramp case (t_settle_ramp_us,
+       vout_peak_ramp_v) enters startup_time and startup_peak at the five
+       corners.
+
 Not yet covered
 ---------------
 

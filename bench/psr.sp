@@ -1,4 +1,4 @@
-* Boaquell supply rejection with and without the enhancer, both ranges, resistor and current-sink loads
+* Boaquell supply rejection with and without the enhancer, both ranges, resistor and current-sink loads, and over the load
 .include ../design/boaquell.spice
 
 * Copy of the top with the enhancer's Cin fed from a quiet DC copy of VIN.
@@ -51,6 +51,18 @@ xoff vin 0 vout_off vref ibias_off en range vin_quiet boaquell_enhancer_off
 set filetype=binary
 ac dec 20 10k 100meg
 write psr_fast_res.raw v(vout_on) v(vout_off)
+
+* fast range at 1 MHz over the resistor load
+alter vgload dc=0.83333m
+ac lin 1 1meg 1meg
+write psr_load_fast_1ma.raw v(vout_on)
+alter vgload dc=4.1667m
+ac lin 1 1meg 1meg
+write psr_load_fast_5ma.raw v(vout_on)
+alter vgload dc=8.3333m
+ac lin 1 1meg 1meg
+write psr_load_fast_10ma.raw v(vout_on)
+
 alter vgload dc=0
 alter isink_ref dc=200u
 ac dec 20 10k 100meg
@@ -63,5 +75,13 @@ alter isink_ref dc=0
 alter vgload dc=1.6667m
 ac dec 20 10k 100meg
 write psr_lp_res.raw v(vout_on) v(vout_off)
+
+* low-power range at 1 MHz over the resistor load
+alter vgload dc=0.16667m
+ac lin 1 1meg 1meg
+write psr_load_lp_0p2ma.raw v(vout_on)
+alter vgload dc=0.83333m
+ac lin 1 1meg 1meg
+write psr_load_lp_1ma.raw v(vout_on)
 .endc
 .end

@@ -108,7 +108,13 @@ PSR_OTHER_FREQUENCIES = {"100khz": 100e3, "0p7mhz": 0.7e6, "1p4mhz": 1.4e6, "2mh
 PSR_BAND = (10e3, 100e6)
 
 
+# resistor loads at 1 MHz beside the full load, and the loads whose worst the fast range's row takes
+PSR_LOADS = {"fast": ("1ma", "5ma", "10ma"), "lp": ("0p2ma", "1ma")}
+PSR_LOAD_WORST = ("5ma", "10ma")
+
+
 def psr():
+    full_load = {}
     for mode in ("fast", "lp"):
         worst = {}
         others = {}
@@ -123,6 +129,8 @@ def psr():
                 suffix = "" if enhancer == "on" else "_off"
                 _print(f"psr_{mode}_{load}{suffix}_db", value)
                 worst[enhancer] = max(worst.get(enhancer, -np.inf), value)
+                if load == "res" and enhancer == "on":
+                    full_load[mode] = value
             response = ac.db(plot.get("v(vout_on)"))
             for name, frequency in PSR_OTHER_FREQUENCIES.items():
                 others[name] = max(others.get(name, -np.inf), ac.at_frequency(freq, response, frequency))
@@ -133,6 +141,16 @@ def psr():
         for name, value in others.items():
             _print(f"psr_{mode}_{name}_db", value)
         _print(f"psr_{mode}_peak_db", peak)
+
+    # over the load
+    for mode, loads in PSR_LOADS.items():
+        levels = {}
+        for load in loads:
+            freq, plot = _ac(f"psr_load_{mode}_{load}.raw")
+            levels[load] = ac.at_frequency(freq, ac.db(plot.get("v(vout_on)")), 1e6)
+            _print(f"psr_{mode}_{load}_db", levels[load])
+        if mode == "fast":
+            _print("psr_fast_load_worst_db", max([full_load["fast"]] + [levels[load] for load in PSR_LOAD_WORST]))
 
 
 # loop

@@ -254,11 +254,20 @@ def first_order(level_at_1mhz):
     return shape * level_at_1mhz / abs(1 / (1 + 1j * 1e6 / PSR_CORNER))
 
 
-def psr_run(levels=PSR_LEVELS):
+# |H| at 1 MHz over the resistor load, enhancer on
+PSR_LOAD_LEVELS = {("fast", "1ma"): 0.30, ("fast", "5ma"): 0.04, ("fast", "10ma"): 0.07,
+                   ("lp", "0p2ma"): 0.20, ("lp", "1ma"): 0.02}
+
+
+def psr_run(levels=PSR_LEVELS, load_levels=PSR_LOAD_LEVELS):
     run = {}
     for (mode, load), (on, off) in levels.items():
         run[f"psr_{mode}_{load}.raw"] = ("AC Analysis", {
             "frequency": PSR_FREQUENCY, "v(vout_on)": first_order(on), "v(vout_off)": first_order(off),
+        })
+    for (mode, load), on in load_levels.items():
+        run[f"psr_load_{mode}_{load}.raw"] = ("AC Analysis", {
+            "frequency": np.array([1e6]), "v(vout_on)": np.array([on * np.exp(-0.3j)]),
         })
     return run
 
@@ -289,7 +298,25 @@ def test_psr_figures(tmp_path, monkeypatch, capsys, swap):
                                 ("5mhz", 5e6), ("peak", PSR_FREQUENCY[0])):
             level = worst * abs(1 + 1j * 1e6 / PSR_CORNER) / abs(1 + 1j * frequency / PSR_CORNER)
             expected[f"psr_{mode}_{name}_db"] = db(level)
+    for (mode, load), level in PSR_LOAD_LEVELS.items():
+        expected[f"psr_{mode}_{load}_db"] = db(level)
+    # 1 mA is the worst fast load but lies outside the row's 5 to 20 mA
+    expected["psr_fast_load_worst_db"] = db(max(levels[("fast", "res")][0], PSR_LOAD_LEVELS[("fast", "5ma")],
+                                                PSR_LOAD_LEVELS[("fast", "10ma")]))
     assert found == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", ["5ma", "10ma", "full"])
+def test_psr_worst_over_load(tmp_path, monkeypatch, capsys, worst):
+    load_levels = dict(PSR_LOAD_LEVELS)
+    levels = dict(PSR_LEVELS)
+    if worst == "full":
+        levels[("fast", "res")] = (0.50, 0.60)
+    else:
+        load_levels[("fast", worst)] = 0.45
+    write_run(tmp_path, psr_run(levels, load_levels))
+    found = run_post("psr", tmp_path, monkeypatch, capsys)
+    assert found["psr_fast_load_worst_db"] == pytest.approx(db(0.50 if worst == "full" else 0.45), abs=1e-3)
 
 
 def test_psr_peak_found_above_1mhz(tmp_path, monkeypatch, capsys):
@@ -728,7 +755,9 @@ FIGURES = {
     "accuracy": {"vout_dev_max_pct", "vout_dev_min_pct", "vgate_full_load_v"},
     "psr": {f"psr_{mode}{part}_db" for mode in ("fast", "lp")
             for part in ("", "_off", "_res", "_res_off", "_sink", "_sink_off", "_100khz", "_0p7mhz", "_1p4mhz",
-                         "_2mhz", "_5mhz", "_peak")},
+                         "_2mhz", "_5mhz", "_peak")}
+           | {"psr_fast_1ma_db", "psr_fast_5ma_db", "psr_fast_10ma_db", "psr_lp_0p2ma_db", "psr_lp_1ma_db",
+              "psr_fast_load_worst_db"},
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
@@ -758,6 +787,7 @@ DAMAGED = [
     ("psr", "psr_lp_sink.raw", {"psr_lp_sink_db", "psr_lp_sink_off_db", "psr_lp_db", "psr_lp_off_db",
                                 "psr_lp_100khz_db", "psr_lp_0p7mhz_db", "psr_lp_1p4mhz_db",
                                 "psr_lp_2mhz_db", "psr_lp_5mhz_db", "psr_lp_peak_db"}),
+    ("psr", "psr_load_fast_10ma.raw", {"psr_fast_10ma_db", "psr_fast_load_worst_db"}),
     ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg",
                                              "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
     ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",

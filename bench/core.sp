@@ -15,14 +15,13 @@ cpb pb vin 50p
 
 * VREF_PSR one pair VSG and about 0.1 V below VIN, low-passed near 12 kHz
 xpsr_diode psr_a psr_a vin vin sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xpsr_drop psr_a psr_b 0 sky130_fd_pr__res_high_po w=0.35 l=110
 ipsr psr_b 0 1u
 rpsr psr_b vref_psr 1meg
 cpsr vref_psr 0 12.8p
 
-* enhancer drains: the PD mirror diode from VIN and the EA's left diode load
+* the enhancer's drain: the PD mirror diode from VIN
 xpd_diode pd pd vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinj_diode inj_l inj_l 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * 20 mA into a resistor at 1.2 V
 rload vout 0 60
@@ -31,7 +30,7 @@ rload vout 0 60
 vvb vb_source 0 dc 0.6 ac 1
 rvb vb_source vb 1k
 
-xdut vin 0 vout vb vin vref_psr inj_l pd pb on1 on2 vg1 boaquell_core
+xdut vin 0 vout vb vin vref_psr pd pb on1 on2 vg1 gmref boaquell_core
 
 .control
 * VB for 20 mA

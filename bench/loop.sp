@@ -6,7 +6,7 @@
 .subckt boaquell_break_vb VIN VSS VOUT VREF IBIAS EN RANGE VB_EA VB_CORE
 xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
 xea VIN VSS VREF_EA FB VB_EA VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
-xcore VIN VSS VOUT VB_CORE VIN VREF_PSR INJ_L PD PB ON1 ON2 VG1 boaquell_core
+xcore VIN VSS VOUT VB_CORE VIN VREF_PSR PD PB ON1 ON2 VG1 GMREF boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap
@@ -37,7 +37,7 @@ eload_drain load_drain VSS load_level VSS 1
 .subckt boaquell_break_fb VIN VSS VOUT VREF IBIAS EN RANGE FB FB_EA
 xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
 xea VIN VSS VREF_EA FB_EA VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
-xcore VIN VSS VOUT VB VIN VREF_PSR INJ_L PD PB ON1 ON2 VG1 boaquell_core
+xcore VIN VSS VOUT VB VIN VREF_PSR PD PB ON1 ON2 VG1 GMREF boaquell_core
 xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
 xdiv VOUT FB VSS boaquell_divider
 xcout VOUT VSS boaquell_outcap

@@ -83,15 +83,13 @@ xok_n vin_ok det_x VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 xlow_p vin_low vin_ok VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlow_n vin_low vin_ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* enhancer bias, one pair VSG and 0.1 V below VIN
-* A diode at the pair's current density sets the level, so the enhancer tail keeps 70 to
-* 80 mV at every corner and its drains can reach PD. VREF_PSR is not quiet at 1 MHz. Cin's
-* ripple current returns through its 12.8 pF, which carries about a third of VIN's ripple
-* (0.30 to 0.33 at 1 MHz, fast range, 20 mA, at tt, ss_cold and ff_hot_1v6), so the
-* high-pass is Cin, Rin and this capacitor in series. Its size sets the injection's
-* lead together with Rin.
+* enhancer bias, one pair VSG and about 0.15 V below VIN
+* A diode at the pair's current density sets the level, so the enhancer's tail keeps 0.11 to
+* 0.19 V and stays saturated, while its cascodes still clear PD at ff and 105 C. VREF_PSR is
+* not quiet at 1 MHz. Cin's ripple current returns through its 12.8 pF, so the high-pass is
+* Cin, Rin and this capacitor in series, and its size sets the injection's lead with Rin.
 xpsr_d psr_a psr_a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xpsr_r psr_a psr_b VSS sky130_fd_pr__res_high_po w=0.35 l=110
 xpsr_n psr_b NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr_psr psr_b VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=1080
 xc_psr VREF_PSR VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80

@@ -3,8 +3,8 @@
 .subckt boaquell_ea VIN VSS INP INN VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD
 
 * tail, 4 x 1 uA, two units parked in the low-power range
-* The low-power range keeps 2 uA, not 1 uA, because the enhancer's constant current in the
-* diode loads would otherwise multiply each mirror's mismatch at the input by four.
+* The low-power range keeps 2 uA, not 1 uA, so that the input pair's gm holds down the offset
+* that the enhancer's currents at PD leave.
 xtail1 TAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail2 TAIL PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail3 TAIL PB tail_s3 VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,8 +17,7 @@ xin_p INJ_L INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 p
 xin_n INJ_R INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * diode loads
-* The left one also carries the enhancer's reference-side current, which its mirror pulls back
-* out of PD, so it is drawn larger to keep that current's mismatch small.
+* The left load and its mirror set the current into PD, so they are drawn larger for matching.
 xload_l INJ_L INJ_L VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xload_r INJ_R INJ_R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

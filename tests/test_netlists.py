@@ -186,7 +186,7 @@ EDITS = [
     ("path left closed", "boaquell_enhancer_off",
      "xcore VIN VSS VOUT VB VIN_QUIET", "xcore VIN VSS VOUT VB VIN", "xcore"),
     ("wrong cell", "boaquell_break_vb",
-     "PB ON1 ON2 VG1 boaquell_core", "PB ON1 ON2 VG1 boaquell_core_old", "xcore"),
+     "PB ON1 ON2 VG1 GMREF boaquell_core", "PB ON1 ON2 VG1 GMREF boaquell_core_old", "xcore"),
     ("extra instance", "boaquell_break_fb",
      "xdiv VOUT FB VSS boaquell_divider", "xdiv VOUT FB VSS boaquell_divider\nxspare VOUT VSS boaquell_outcap",
      "xspare"),

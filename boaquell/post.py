@@ -239,12 +239,13 @@ def _peak(time, vout):
     return tran.extreme(time, vout, EN_RISE, time[-1], "max")[0]
 
 
-# resistor load, current-sink load (both from EN with VIN up) and VIN ramped with EN tied to it
-STARTUP_CASES = ("res", "sink", "ramp")
+# resistor load, current-sink load and the low-power range (all from EN with VIN up), and VIN
+# ramped with EN tied to it
+STARTUP_CASES = ("res", "sink", "lp", "ramp")
 
 # name stem, unit, measurement and the cases it applies to, each worst as its highest value
 STARTUP_FIGURES = [
-    ("vout_disabled", "v", _disabled_level, ("res", "sink")),
+    ("vout_disabled", "v", _disabled_level, ("res", "sink", "lp")),
     ("t_settle", "us", _settle_us, STARTUP_CASES),
     ("vout_peak", "v", _peak, STARTUP_CASES),
 ]
@@ -278,8 +279,43 @@ def startup():
         else:
             failures.append(f"{stem}_{unit} is not printed, since it needs every one of {', '.join(cases)}")
 
+    failures.extend(_reference_startup(time, plot))
     if failures:
         raise SystemExit("startup: " + "; ".join(failures))
+
+
+# the enhancer's reference, averaged over the end of the run, against the operating point
+REFERENCE_END = 10e-6
+
+
+def _reference_startup(time, plot):
+    failures = []
+    deviations = []
+    if time[-1] < EN_RISE + 2 * REFERENCE_END:
+        return [f"the run ends at {1e6 * time[-1]:.3g} us, before the reference can settle after EN"]
+    try:
+        point = raw.plot(_folder() / "startup_op.raw", "operating point")
+    except raw.RawError as error:
+        return [f"the reference's operating point: {error}"]
+    for mode in ("fast", "lp"):
+        name = f"enh_ref_{mode}_pct"
+        try:
+            expected = float(point.get(f"ref_drop_{mode}")[0])
+            settled = tran.average(time, plot.get(f"ref_drop_{mode}"), time[-1] - REFERENCE_END, time[-1])
+        except (raw.RawError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        if not expected > 0:
+            failures.append(f"{name}: the reference carries no current at the operating point ({expected:.3g} V)")
+            continue
+        deviation = 100 * (settled / expected - 1)
+        _print(name, deviation)
+        deviations.append(abs(deviation))
+    if len(deviations) == 2:
+        _print("enh_ref_dev_pct", max(deviations))
+    else:
+        failures.append("enh_ref_dev_pct is not printed, since it needs both ranges")
+    return failures
 
 
 # iq

@@ -517,8 +517,12 @@ BAND = 0.03 * NOMINAL
 STARTUP_SHAPES = {
     "res": (0.02, 1.25, 40e-6, 80e-6),
     "sink": (0.05, 1.22, 70e-6, 100e-6),
+    "lp": (0.01, 1.21, 50e-6, 90e-6),
     "ramp": (0.0, 1.23, 30e-6, 60e-6),
 }
+
+# the enhancer reference's drop across its resistor: operating point and end of the run
+REFERENCE_DROPS = {"fast": (0.100, 0.096), "lp": (0.100, 0.103)}
 
 STARTUP_CASES = tuple(STARTUP_SHAPES)
 
@@ -540,7 +544,7 @@ def startup_settle_us(disabled, peak, peak_time, back_time):
     return 1e6 * peak_time * (NOMINAL - BAND - disabled) / (peak - disabled)
 
 
-def startup_run(shapes=STARTUP_SHAPES, finals=None):
+def startup_run(shapes=STARTUP_SHAPES, finals=None, drops=REFERENCE_DROPS):
     finals = finals or {}
     marks = [post.EN_RISE + shift for shape in shapes.values() for shift in (0, shape[2], shape[3])]
     time = np.unique(np.concatenate((np.linspace(0, STARTUP_END, 3201), marks)))
@@ -548,7 +552,18 @@ def startup_run(shapes=STARTUP_SHAPES, finals=None):
     for case, shape in shapes.items():
         columns[f"v(vout_{case})"] = startup_vout(time, *shape, final=finals.get(case, NOMINAL))
     columns["v(en)"] = np.interp(time, [0, post.EN_RISE, post.EN_RISE + 10e-9, STARTUP_END], [0, 0, 1.8, 1.8])
-    return {"startup.raw": ("Transient Analysis", columns)}
+    point = {}
+    for mode, (expected, settled) in drops.items():
+        columns[f"ref_drop_{mode}"] = np.interp(time, [0, post.EN_RISE, post.EN_RISE + 30e-6, STARTUP_END],
+                                                [0, 0, settled, settled])
+        point[f"ref_drop_{mode}"] = np.array([expected])
+    return {"startup.raw": ("Transient Analysis", columns), "startup_op.raw": ("Operating Point", point)}
+
+
+def expected_reference(drops=REFERENCE_DROPS):
+    found = {f"enh_ref_{mode}_pct": 100 * (settled / expected - 1) for mode, (expected, settled) in drops.items()}
+    found["enh_ref_dev_pct"] = max(abs(value) for value in found.values())
+    return found
 
 
 def expected_startup(shapes):
@@ -558,9 +573,10 @@ def expected_startup(shapes):
             expected[f"vout_disabled_{case}_v"] = shape[0]
         expected[f"t_settle_{case}_us"] = startup_settle_us(*shape)
         expected[f"vout_peak_{case}_v"] = shape[1]
-    expected["vout_disabled_v"] = max(shapes["res"][0], shapes["sink"][0])
+    expected["vout_disabled_v"] = max(shapes["res"][0], shapes["sink"][0], shapes["lp"][0])
     expected["t_settle_us"] = max(startup_settle_us(*shape) for shape in shapes.values())
     expected["vout_peak_v"] = max(shape[1] for shape in shapes.values())
+    expected.update(expected_reference())
     return expected
 
 
@@ -581,6 +597,34 @@ def test_startup_figures(tmp_path, monkeypatch, capsys, swap):
     assert found == pytest.approx(expected_startup(shapes), rel=1e-4)
     assert (found["vout_disabled_v"], found["t_settle_us"], found["vout_peak_v"]) == pytest.approx(
         (0.05, 70 * 1.114 / 1.17, 1.25), rel=1e-4)
+
+
+@pytest.mark.parametrize("drops, worst", [({"fast": (0.100, 0.096), "lp": (0.100, 0.103)}, -4.0),
+                                          ({"fast": (0.100, 0.103), "lp": (0.080, 0.072)}, -10.0),
+                                          ({"fast": (0.100, 0.050), "lp": (0.100, 0.100)}, -50.0)],
+                         ids=["fast_worst", "lp_worst", "half_current"])
+def test_startup_reference_against_operating_point(tmp_path, monkeypatch, capsys, drops, worst):
+    write_run(tmp_path, startup_run(drops=drops))
+    found = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert {name: found[name] for name in expected_reference(drops)} == pytest.approx(expected_reference(drops))
+    assert found["enh_ref_dev_pct"] == pytest.approx(abs(worst))
+
+
+def test_startup_reference_off_at_operating_point_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, startup_run(drops={"fast": (0.0, 0.1), "lp": (0.1, 0.1)}))
+    printed = run_failing("startup", tmp_path, monkeypatch, capsys)
+    assert "enh_ref_fast_pct" not in printed and "enh_ref_dev_pct" not in printed
+    assert printed["enh_ref_lp_pct"] == pytest.approx(0.0)
+    assert printed["vout_peak_v"] == pytest.approx(1.25)
+
+
+def test_startup_without_operating_point_fails(tmp_path, monkeypatch, capsys):
+    run = startup_run()
+    del run["startup_op.raw"]
+    write_run(tmp_path, run)
+    printed = run_failing("startup", tmp_path, monkeypatch, capsys)
+    assert not {"enh_ref_fast_pct", "enh_ref_lp_pct", "enh_ref_dev_pct"} & set(printed)
+    assert printed["t_settle_us"] == pytest.approx(expected_startup(STARTUP_SHAPES)["t_settle_us"])
 
 
 @pytest.mark.parametrize("ramp, worst", [(RAMP_WORST, (90 + 60 * 0.034 / 0.07, 1.27)),
@@ -762,7 +806,8 @@ FIGURES = {
              | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
              | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
     "startup": ({f"{stem}{case}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
-                 for case in ("", "_res", "_sink")} | {"t_settle_ramp_us", "vout_peak_ramp_v"}),
+                 for case in ("", "_res", "_sink", "_lp")} | {"t_settle_ramp_us", "vout_peak_ramp_v"}
+                | {"enh_ref_fast_pct", "enh_ref_lp_pct", "enh_ref_dev_pct"}),
     "pass_op": {name.format(mode) for mode in ("fast", "lp") for name in
                 ("pass_gm_{}_ms", "pass_gds_{}_ms", "pass_gm_over_gds_{}", "pass_cgd_{}_pf", "pass_vg_{}_v")},
 }

@@ -1,4 +1,4 @@
-* Boaquell quiescent current at no load, both ranges, from a settled transient
+* Boaquell quiescent current at no load, and the current beyond the load at full load, both ranges, from a settled transient
 .include ../design/boaquell.spice
 
 * one supply for each range, so each current is read alone
@@ -24,10 +24,26 @@ cibias_lp vin_lp ibias_lp 0.5p
 xfast vin_fast 0 vout_fast vref ibias_fast en range_fast boaquell
 xlp vin_lp 0 vout_lp vref ibias_lp en range_lp boaquell
 
+* full load, 20 mA fast and 2 mA low power, each load current read by a 0 V source
+vin_full_fast vin_full_fast 0 {vdd}
+vin_full_lp vin_full_lp 0 {vdd}
+iibias_full_fast vin_full_fast ibias_full_fast 1u
+ribias_full_fast vin_full_fast ibias_full_fast 10meg
+cibias_full_fast vin_full_fast ibias_full_fast 0.5p
+iibias_full_lp vin_full_lp ibias_full_lp 1u
+ribias_full_lp vin_full_lp ibias_full_lp 10meg
+cibias_full_lp vin_full_lp ibias_full_lp 0.5p
+vload_full_fast vout_full_fast load_full_fast 0
+rload_full_fast load_full_fast 0 60
+vload_full_lp vout_full_lp load_full_lp 0
+rload_full_lp load_full_lp 0 600
+xfull_fast vin_full_fast 0 vout_full_fast vref ibias_full_fast en range_fast boaquell
+xfull_lp vin_full_lp 0 vout_full_lp vref ibias_full_lp en range_lp boaquell
+
 .tran 50n 410u
 .control
 set filetype=binary
 run
-write iq.raw i(vin_fast) i(vin_lp) v(vout_fast) v(vout_lp)
+write iq.raw i(vin_fast) i(vin_lp) v(vout_fast) v(vout_lp) i(vin_full_fast) i(vin_full_lp) i(vload_full_fast) i(vload_full_lp)
 .endc
 .end

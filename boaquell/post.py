@@ -320,17 +320,26 @@ def _reference_startup(time, plot):
 
 # iq
 
+def _settled_average(time, values, what):
+    early = tran.average(time, values, 300e-6, 350e-6)
+    late = tran.average(time, values, 350e-6, 400e-6)
+    if abs(late - early) > 0.02 * abs(late):
+        raise SystemExit(f"iq: {what} has not settled ({1e6 * early:.3g} uA, then {1e6 * late:.3g} uA)")
+    return late
+
+
 def iq():
     time, plot = _transient("iq.raw")
     for mode in ("fast", "lp"):
         # ngspice counts a source's current into its positive node
         current = -plot.get(f"i(vin_{mode})")
-        early = tran.average(time, current, 300e-6, 350e-6)
-        late = tran.average(time, current, 350e-6, 400e-6)
-        if abs(late - early) > 0.02 * abs(late):
-            raise SystemExit(f"iq: the {mode} range has not settled ({1e6 * early:.3g} uA, then {1e6 * late:.3g} uA)")
-        _print(f"iq_{mode}_ua", 1e6 * late)
+        _print(f"iq_{mode}_ua", 1e6 * _settled_average(time, current, f"the {mode} range at no load"))
         _print(f"vout_{mode}_no_load_v", tran.average(time, plot.get(f"v(vout_{mode})"), 350e-6, 400e-6))
+
+    # current from VIN beyond the load at full load
+    for mode in ("fast", "lp"):
+        beyond = -plot.get(f"i(vin_full_{mode})") - plot.get(f"i(vload_full_{mode})")
+        _print(f"iq_full_{mode}_ua", 1e6 * _settled_average(time, beyond, f"the {mode} range at full load"))
 
 
 # pass_op

@@ -4,7 +4,7 @@
 
 * high-pass
 * Rin is short so that Cin's current, and the pair's input across Rin, lags a pure
-* derivative of VIN by only about 10 degrees at 1 MHz.
+* derivative of VIN by only 10 to 19 degrees at 1 MHz over the corners.
 xcin VFF VHP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrin VHP VREF_PSR VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
@@ -53,9 +53,11 @@ xr_tg td tg VSS sky130_fd_pr__res_high_po w=0.35 l=1070
 xc_tg tg VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xtail ETAIL tg VIN VIN sky130_fd_pr__pfet_01v8_lvt w=138.4 l=2 nf=8 ad=20.07 as=25.08 pd=140.7 ps=175.9
 
-* degenerated pair, own well on the tail
-* L = 2 um keeps the pair's gate load on VHP small; at L = 8 um the injection came 20 to 30
-* degrees late at ff, 105 C. The reference device is 3 % narrower to balance the two sides.
+* pair, own well on the tail
+* The source resistors are about 2 kohm against some 40 kohm of 1/gm, so the pair is barely
+* degenerated. L = 2 um keeps the pair's gate load on VHP small; at L = 8 um the injection
+* came 20 to 30 degrees late at ff, 105 C. The reference device is 3 % narrower to balance
+* the two sides.
 xrs_hp ETAIL es_hp VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
 xrs_ref ETAIL es_ref VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
 xhp ech VHP es_hp ETAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16

@@ -782,6 +782,46 @@ def test_pass_op_without_gate_drive_fails(tmp_path, monkeypatch, capsys):
     assert run_failing("pass_op", tmp_path, monkeypatch, capsys) == {}
 
 
+# iq
+
+IQ_END = 410e-6
+
+# settled current from VIN, and for the full-load cases the load's own current, in amperes
+IQ_LEVELS = {"fast": 74e-6, "lp": 24e-6, "full_fast": 20.08e-3, "full_lp": 2.03e-3}
+IQ_LOADS = {"full_fast": 20.0e-3, "full_lp": 2.0e-3}
+
+
+def iq_run(levels=IQ_LEVELS, drift=None):
+    time = np.linspace(0, IQ_END, 4101)
+    columns = {"time": time}
+    for case, level in levels.items():
+        # ngspice reads a supply's current as negative; each settles by 100 us
+        trace = level * (1 + 0.5 * np.exp(-time / 20e-6))
+        if drift == case:
+            trace = trace * (1 + 0.2 * time / IQ_END)
+        columns[f"i(vin_{case})"] = -trace
+    for case, load in IQ_LOADS.items():
+        columns[f"i(vload_{case})"] = np.full_like(time, load)
+    columns["v(vout_fast)"] = np.full_like(time, 1.207)
+    columns["v(vout_lp)"] = np.full_like(time, 1.197)
+    return {"iq.raw": ("Transient Analysis", columns)}
+
+
+def test_iq_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, iq_run())
+    found = run_post("iq", tmp_path, monkeypatch, capsys)
+    assert found == pytest.approx({"iq_fast_ua": 74.0, "iq_lp_ua": 24.0, "vout_fast_no_load_v": 1.207,
+                                   "vout_lp_no_load_v": 1.197, "iq_full_fast_ua": 80.0, "iq_full_lp_ua": 30.0},
+                                  abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["lp", "full_fast"])
+def test_iq_unsettled_fails(tmp_path, monkeypatch, capsys, case):
+    write_run(tmp_path, iq_run(drift=case))
+    printed = run_failing("iq", tmp_path, monkeypatch, capsys)
+    assert f"iq_{case}_ua" not in printed
+
+
 # Every bench: good run and broken runs
 
 GOOD_RUNS = {
@@ -791,6 +831,7 @@ GOOD_RUNS = {
     "loop": loop_run,
     "startup": startup_run,
     "pass_op": pass_run,
+    "iq": iq_run,
 }
 
 FIGURES = {
@@ -810,6 +851,7 @@ FIGURES = {
                 | {"enh_ref_fast_pct", "enh_ref_lp_pct", "enh_ref_dev_pct"}),
     "pass_op": {name.format(mode) for mode in ("fast", "lp") for name in
                 ("pass_gm_{}_ms", "pass_gds_{}_ms", "pass_gm_over_gds_{}", "pass_cgd_{}_pf", "pass_vg_{}_v")},
+    "iq": {"iq_fast_ua", "iq_lp_ua", "vout_fast_no_load_v", "vout_lp_no_load_v", "iq_full_fast_ua", "iq_full_lp_ua"},
 }
 
 NEEDED_VECTOR = {
@@ -819,6 +861,7 @@ NEEDED_VECTOR = {
     "loop": "v(vb_core)",
     "startup": "v(vout_sink)",
     "pass_op": "i(vdrain_fast)",
+    "iq": "i(vin_fast)",
 }
 
 # Damaged file and the figures that depend on it
@@ -839,6 +882,7 @@ DAMAGED = [
                                             "dc_gain_lp_db", "dc_gain_fb_lp_db"}),
     ("startup", "startup.raw", {"vout_disabled_sink_v", "t_settle_sink_us", "vout_peak_sink_v",
                                 "vout_disabled_v", "t_settle_us", "vout_peak_v"}),
+    ("iq", "iq.raw", FIGURES["iq"]),
     ("pass_op", "pass_op.raw", FIGURES["pass_op"]),
     ("pass_op", "pass_gate_drive.raw", FIGURES["pass_op"]),
     ("pass_op", "pass_drain_drive.raw", FIGURES["pass_op"]),

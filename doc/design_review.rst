@@ -660,6 +660,161 @@ no knee and a 550 um fast sink.
        the canceller); the accuracy bench's 20 mA includes the sink.
      - gate_floor.
 
+Review of the enhancer set by ratios
+------------------------------------
+
+With the canceller out, the enhancer was rebuilt so that its gain is a ratio of
+like resistors and follows VIN - VOUT (note on supply rejection at low VIN
+with heat, attempts 9 to 12). Two reviewers with no part in it read the
+specification, the architecture and the changed plan with its netlist, and
+worked the cases with their own ngspice decks of the enhancer alone, with
+stand-ins for the EA's PD diode, the bias block and VOUT. The first read
+attempt 10 (E rows), the second the enhancer as built (F rows). Figures in
+the fix column are from signoff sim on the schematic core unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 31 22
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The injection rises only 1.08 to 1.17 times from 1.95 to 1.6 V,
+       against 1.35 to 1.7 for the null, because the subtraction runs
+       through an lvt threshold.
+     - serious
+     - Mended in part. A matched lvt pair now senses (VIN - VOUT)/R with
+       no threshold, and the sensed current is taken from the reference's
+       copy before the tail mirror. The tail falls 1.26 (ff, 105 C) to 1.72
+       (ss, -40 C) times from 1.6 to 1.95 V, but see F3.
+     - psr at five corners and seven crossings.
+   * - E2
+     - The subtraction's threshold moves with temperature, so the injection
+       at 1.6 V falls 10 to 22 % from -40 to 105 C.
+     - serious
+     - Mended with E1; the remaining drift is F4.
+     - The same runs.
+   * - E3
+     - Tail and pair share one lvt VSG below PD at ff, 105 C, so VREF_PSR's
+       resistor drop decides whether the tail saturates.
+     - serious
+     - Mended in part. VREF_PSR's drop is 110 um and the tail keeps 0.11 to
+       0.19 V over four corners at 1.6 to 1.95 V. The VHP side's cascode
+       added since is short of room there (F1).
+     - The enhancer's operating point.
+   * - E4
+     - While ON1 is low the subtraction's mirror gate floats up, and at EN
+       it pulls 108 to 155 uA from the tail node.
+     - serious
+     - Mended. The sense branch has a switch on ON1 and its diode returns
+       to VSS, so nothing floats, and the filter is gone.
+     - startup at five corners, both ranges and the VIN ramp.
+   * - E5
+     - The enhancer adds 0.43 to 0.63 % of output offset between the
+       ranges and 0.4 % over VIN, from a 50 um² pair and a 0.9 width ratio.
+     - serious
+     - Mended in part. Both pair devices have a cascode on VREF_PSR, so
+       their VSD no longer follows VIN, and the reference side leaves PD
+       through its own mirror with 100 kohm source resistors. The output
+       reads +0.68 and -0.55 % at worst, and +2.65 and -2.76 % at three
+       sigma of 30 samples. The pair is still 50 um² (F7).
+     - vout_high, vout_low and their mismatch rows.
+   * - E6
+     - The subtracted current still flows from VIN, so iq_lp would be about
+       25.2 uA.
+     - minor
+     - Not confirmed for attempt 10, whose 24.78 uA at tt was a run of the
+       iq bench; attempt 9 had read 25.27 uA. The start-up pull-up is now
+       0.42/20 um and the sensed current is taken at the reference's copy,
+       so iq_lp reads 24.66 uA at tt.
+     - iq_lp.
+   * - F1
+     - The VHP side's cascode has only 40 to 90 mV above PD at ff, 105 C
+       (PD sits about 0.35 V below VIN), so it is in triode, and VIN's
+       ripple leaks to PD at about 7 % of the wanted injection.
+     - serious
+     - Confirmed, not mended. Our runs put its source 0.11 V above PD at
+       ff_hot. Without this cascode the pair's balance moved with the corner
+       by up to 9 %, and a PD diode with more VSG belongs to the EA's
+       mirror and its own margins. psr at ff_hot and ff_hot_1v6 meets the
+       rows with the core extracted (see the results).
+     - psr_fast and psr_lp at ff_hot and ff_hot_1v6; pending list.
+   * - F2
+     - The tail has 92 mV at ff, 105 C, 1.6 V, passives low, about its
+       saturation voltage.
+     - minor
+     - Confirmed. Our operating points read 0.11 V there.
+     - The enhancer's operating point.
+   * - F3
+     - When hot the injection rises only 1.15 to 1.21 times from 1.95 to
+       1.6 V, because the pair's gm compresses as the tail grows.
+     - serious
+     - Confirmed, not mended. ff_hot_1v6 is the weakest corner of psr_fast,
+       and the design's goal of -27 dB fast stays open there.
+     - psr_fast at ff_hot_1v6; pending list.
+   * - F4
+     - From -40 to 105 C the injection rises 16 to 32 %, since the tail is
+       three PTAT currents less one that does not follow temperature.
+     - serious
+     - Confirmed, not mended. It is what gives the cold crossings at 1.95 V
+       their margin, and it costs the hot corners.
+     - psr at the crossings; pending list.
+   * - F5
+     - The injection follows the passive corners by -16 and +15 %, against
+       +-8 % for the null, since Rin's head resistance and the tail's drop
+       do not scale with the poly.
+     - serious
+     - Confirmed, not mended. The crossings with the passives high and low
+       meet both rows.
+     - Crossings run.
+   * - F6
+     - The DC current that the enhancer leaves at PD runs from -58 to +43 nA
+       over corners and VIN, because xem's VDS moves with PD.
+     - serious
+     - Measured on the regulator: the output's nominal error is within
+       +0.68 and -0.55 % at four corners and moves by at most 0.4 % over
+       VIN. xem is degenerated, not cascoded.
+     - vout_high, vout_low.
+   * - F7
+     - Mismatch of the 25/2 um pair (lvt, 10.9 mV um) gives 40 to 49 nA of
+       sigma at PD, the whole per-pair allowance of the plan, so the 30-sample
+       rows keep no margin for the uncertainty of the estimate.
+     - serious
+     - Confirmed, not mended. A pair of twice the width loads VHP and cost
+       about 1 dB at ff_hot_1v6. The rows pass with 0.24 to 0.35 % to spare.
+     - vout_high_mismatch, vout_low_mismatch; pending list.
+   * - F8
+     - At ss, -40 C, 1.6 V the reference's K-side cascode is held off until
+       VREF_PSR decays from VIN (about 13 us), and the tail comes up 40 us
+       after EN.
+     - minor
+     - Accepted. The reference ends every start-up run within 0.01 % of its
+       operating point, and the start-up rows hold.
+     - enhancer_reference_startup, startup_time, startup_peak.
+   * - F9
+     - With VOUT at 0 V the sensed current exceeds the reference's copy and
+       cuts the tail off until VOUT nears 1.2 V.
+     - minor
+     - Accepted. There is no cancellation during start-up, which no row
+       needs.
+     - None needed.
+   * - F10
+     - VREF_PSR carries 0.27 to 0.28 of VIN's ripple, so the enhancer's gain
+       depends on the bias block's 12.8 pF.
+     - minor
+     - Accepted and stated in the bias block.
+     - psr.
+   * - F11
+     - The netlist's comments gave about 10 degrees of lag for Rin (runs
+       read 9.6 to 18.8) and called a 2 kohm source resistor degeneration.
+     - minor
+     - Mended in the comments.
+     - None needed.
+
 Review of the output-side canceller
 -----------------------------------
 

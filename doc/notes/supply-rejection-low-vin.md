@@ -35,7 +35,7 @@ Sweeps of the enhancer's gain (Rin, Cin, the tail and the VREF_PSR capacitor) in
 
 ## Fix
 
-Attempt 8 below (the canceller) met both rows at the five corners but was a second supply-cancellation mechanism outside the specified architecture, and it was taken out again (note: The output-side canceller). The design is back at attempt 4's enhancer with Cin of 50 um square, and psr_fast and psr_lp miss at ff_hot_1v6 (psr_lp at ss_hot too), where they stand in the pending list. Attempts 9 to 11 at the end of this note rebuilt the enhancer on ratios and made it follow VIN; they closed most of the gap but moved the output's mismatch rows over 3 %, so none of them is built yet.
+Attempt 8 below (the canceller) met both rows at the five corners but was a second supply-cancellation mechanism outside the specified architecture, and it was taken out again (note: The output-side canceller). The enhancer itself was then rebuilt on ratios and made to follow VIN (attempts 9 to 12 at the end of this note). Attempt 12 is the design: a constant-gm reference sets the pair's gm, a matched pair senses (VIN - VOUT)/R and takes it from the reference's copy before the tail mirror, both pair devices are cascoded from VREF_PSR, and the reference side leaves PD through a mirror of its own.
 
 ## The enhancer's current against the null current
 
@@ -159,7 +159,24 @@ With the dedicated mirror at 20/20 um and the pair at 100/2 um, one sigma of the
 
 An independent reviewer read attempt 10's plan against the specification; its findings are in the design review (Review of the enhancer set by ratios).
 
+## Attempt 12: the enhancer as built
+
+Attempt 10 read the right PSR but the wrong offset, and its independent review (design review, E rows) showed why: the sensed current ran through an lvt threshold, so it followed temperature more than VIN, and the pair's two drains sat at different VSD, one following VIN and the other not. We changed four things, each checked on the schematic with signoff sim at the five corners and seven crossings.
+
+- The threshold went. An lvt diode with its source at VOUT biases a matched device whose source resistor (2530 um) goes to VIN, so that device carries (VIN - VOUT)/R. Since this current does not follow temperature while the reference is PTAT, the tail falls more steeply with VIN when cold, which is what the cold crossings at 1.95 V ask.
+- The sensed current is taken from three copies of the reference in an NMOS diode, which then feeds the tail mirror (17.3 to 1). Taken from the tail node itself it had wasted about 1.7 uA at tt.
+- Both pair devices got an lvt cascode (40/0.5 um) with its gate on VREF_PSR, so their VSD no longer follows VIN. The output's drift over VIN fell from about 0.7 % to 0.4 % at worst.
+- The VREF_PSR side now leaves PD through its own 4/1 um NMOS mirror with 107 um of poly in each source. With a plain 4/4 um mirror there the output's sigma at ff_hot read 0.73 % over 90 samples, against 0.64 % with the resistors; an 8/8 um one cost 2 dB at ff_hot_1v6 through its slower gate node, and a cascoded one had no room at ss, 1.6 V.
+
+Rin fell from 13 to 10 um long and VREF_PSR's drop from 150 back to 110 um, which gave the hot corners most of their margin. The final sweep on the schematic, fast and low-power range, worse of the two loads:
+
+| Corners | psr_fast | psr_lp |
+|---|---|---|
+| tt, ss_cold, ff_hot, ff_hot_1v6, ss_hot | -37.4, -28.5, -29.0, -25.7, -34.0 dB | -34.2, -41.2, -25.3, -23.8, -26.6 dB |
+| worst of the seven crossings | -29.2 dB (ss, 1.6 V, 105 C, passives low) | -23.5 dB (ff, 1.6 V, 105 C, passives high) |
+
+The output reads +0.68 and -0.55 % at worst before mismatch, +2.65 and -2.76 % at three sigma of 30 samples, iq_lp 24.66 uA at tt, and pm_fast 44.4 degrees on the schematic core at ss_cold. The second review of this design (F rows) found the VHP side's cascode short of room at ff and 105 C, the injection still short of the null's rise with VIN when hot and rising 16 to 32 % with temperature, and the pair's mismatch using the whole offset allowance. The figures with the core drawn and extracted are in the README.
+
 ## Direction for the next attempt
 
-The enhancer set by ratios, with its reference-side current kept out of the EA's diode, reached -23.0 and -20.3 dB at ff_hot_1v6 on the schematic, within 1 dB of both rows, so the route stands. What it needs before it can be built is an output offset no worse than attempt 4's: the spread that it adds to the mismatch rows must be traced by switching mismatch on by device group, and the pair's DC current must not change with VIN (for example by steering the subtracted current into PD and the dedicated mirror equally rather than to VSS). The subtraction's threshold should not be a bare lvt threshold, and the phase at ff_hot_1v6 (still 15 to 20 degrees late) wants the pair's gate load and the two mirror poles cut further.
-
+The -27 dB goal in the fast range is met everywhere but ff_hot_1v6. Two things would help there: the injection's rise with VIN when hot (F3 of the review), which wants the VIN slope on the pair's gm rather than the tail current, and the VHP cascode's room above PD (F1), which wants more VSG on PD's diode. The pair's mismatch (F7) wants about four times the area, and that costs phase unless Rin gets shorter at the same time.

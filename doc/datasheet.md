@@ -6,11 +6,11 @@ Boaquell is a 1.2 V linear post-regulator for the core rails of a power-manageme
 
 The pass device is a PMOS (pfet_01v8_lvt, 7 mm at L = 0.4 um) in four equal slices. Each slice has its own PMOS source follower, and the four followers take their input from VB, the output of a symmetrical OTA error amplifier that compares the divided output with VREF. A capacitor Cc from VOUT into the source of the EA's pull-down cascode closes a fast local loop through VB, and R1 with C1 from VB to VIN holds VB still against the supply and sets the dominant pole. In the low-power range only the first slice and its follower run, and half of the EA tail is parked.
 
-Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer cancels it in two places, both fed from VFF (VIN at the top level) and drawn in the core.
+Without the enhancer, VIN ripple reaches the output through the pass device's gds and through the part of the ripple that the gate does not follow, and the loop has little gain left at 1 MHz to fight it. The enhancer makes the pass gates follow VIN by slightly more than VIN itself, so that the gate-source voltage takes up the drain's share as well.
 
-At the gate, a high-pass of Cin (a 20 um square MIM capacitor, about 0.8 pF) and Rin (high-resistance poly 0.35 um wide and 13 um long) drives a degenerated lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and 0.1 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz, because Cin's ripple current returns through that capacitor, so the high-pass is Cin, Rin and the capacitor in series. The pair's current goes into PD, the diode of the EA's PMOS output mirror, and so reaches VB through that mirror and moves the pass gates by slightly more than VIN.
+A high-pass of Cin (a 50 um square MIM capacitor, about 5 pF) and Rin (high-resistance poly 0.35 um wide and 10 um long) drives an lvt differential pair, whose other input is VREF_PSR, a level one pair VSG and about 0.15 V below VIN that is low-passed to VSS by 12.8 pF. VREF_PSR is not quiet at 1 MHz, because Cin's ripple current returns through that capacitor, so the high-pass is Cin, Rin and the capacitor in series. The VHP side's current goes through a cascode into PD, the diode of the EA's PMOS output mirror, and so reaches VB and the pass gates. The other side's current goes through a matching cascode into a small NMOS mirror that pulls the same DC current back out of PD.
 
-At the output, the canceller sinks from VOUT a current in phase with VIN's ripple, which takes out most of the ripple current that the pass device's gds lets through. Its sink (nfet_01v8, 50/0.15 um in both ranges and another 600/0.15 um in the fast range) takes VIN's ripple on its gate through a 5 pF MIM capacitor, and its DC level through 1 Mohm of poly from a diode that a small replica of pass slice 1 feeds. The sink's current therefore follows the load: 1.5 mA at 20 mA and 0.11 mA at 2 mA at tt (1.3 to 2.1 mA at 20 mA over the five corners, operating point of the psr deck on commit 35486b4), and almost nothing at no load. A poly resistor in series with the fast sink's gate gives it about 10 degrees of lag at 1 MHz, which takes out the quadrature part of the ripple that the pair's late injection leaves. In the fast range a resistor beside the diode keeps the sink nearly off below about a tenth of full load, where it would otherwise over-cancel.
+The pair's gain is set by ratios. Its tail is a copy of a constant-gm reference, so the pair's gm times Rin depends on the ratio of two poly resistors and not on temperature or the poly corner. The current that cancels the ripple rises as VIN falls, because the pass device has only 0.4 V across it at 1.6 V, so the tail does the same: a matched pair of lvt devices senses (VIN - VOUT) across a resistor, and that current is taken from the reference's copy before the tail mirror. From 1.6 to 1.95 V the tail falls by 1.26 times at ff and 105 C and by 1.72 times at ss and -40 C. A start-up path brings the reference up with EN.
 
 A bleeder sinks a current from VOUT that a replica of the pass device sets from its own leakage, so that the output does not drift up at light load when the pass device leaks at high temperature. While EN is low, the pass gates are pulled to VIN and a switch pulls VOUT to VSS.
 

@@ -508,9 +508,10 @@ write pass_drain.raw v(drain_fast) v(drain_lp) i(vdrain_fast) i(vdrain_lp) i(vga
     drain_freq, drain = _ac(folder, "pass_drain.raw")
     parameters = {}
     for mode, settings in RANGES.items():
-        # the bleeder adds its sink to the load, so the slices carry a little more
+        # The bleeder adds its sink to the load, so the slices carry a little more. The gate comes
+        # from another run, whose rounding can leave the slices a few hundredths of a percent short.
         current = values[f"current_{mode}"]
-        if not settings["current"] <= current < 1.5 * settings["current"]:
+        if not 0.999 * settings["current"] <= current < 1.5 * settings["current"]:
             raise ModelError(f"the {mode} pass operating point carries {1e3 * current:.4g} mA")
         gate_drive = gate.get(f"v(gate_{mode})")
         drain_drive = drain.get(f"v(drain_{mode})")

@@ -851,10 +851,10 @@ schematic (signoff sim at each of the five corners).
      - The canceller draws 1.45 to 1.63 mA from VIN beyond a 20 mA load,
        6.5 to 10.6 % of it over the five corners, and no row sees it.
      - serious
-     - Removed with the canceller. The current beyond the load at full
-       load is not yet printed by a bench, so the datasheet does not give it
-       at every corner yet; that stands in the pending list.
-     - Pending list.
+     - Removed with the canceller. The iq bench now prints the current
+       from VIN beyond the load at full load in both ranges (iq_full_fast_ua,
+       iq_full_lp_ua), and the datasheet gives it at every corner.
+     - iq, at each corner.
    * - 30
      - VIN from 1.6 to 1.95 V in 1 us makes the sink surge from 0.27 to
        6.5 mA, and VOUT moves +2.14 and -2.55 % at tt with 1 mA.

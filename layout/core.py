@@ -14,13 +14,45 @@ SIZES = {
     "switch": dict(w=4, l=0.15, nf=1),
     "park": dict(w=2, l=0.5, nf=1),
 
-    # enhancer
-    "tail": dict(w=24, l=4, nf=2),
-    "hp": dict(w=50, l=8, nf=2),
-    "ref": dict(w=55, l=8, nf=2),
-    "rin": dict(w=0.35, l=13),
-    "degen": dict(w=0.35, l=5),
+    # enhancer: high-pass and constant-gm reference
     "cin": dict(w=50, l=50),
+    "rin": dict(w=0.35, l=10),
+    "ref_d": dict(w=8, l=2, nf=1),
+    "ref_k": dict(w=64, l=2, nf=8),
+    "ref_kc": dict(w=8, l=0.5, nf=1),
+    "rb": dict(w=0.35, l=1024),
+    "ref_n": dict(w=4, l=8, nf=1),
+    "c_pg": dict(w=10, l=10),
+    "ref_on": dict(w=2, l=0.5, nf=1),
+    "ref_off": dict(w=1, l=0.15, nf=1),
+    "su_p": dict(w=0.42, l=20, nf=1),
+    "su_n": dict(w=2, l=1, nf=1),
+    "su": dict(w=0.42, l=2, nf=1),
+
+    # enhancer: VIN - VOUT sense
+    "k": dict(w=4, l=2, nf=1),
+    "k2_bias": dict(w=4, l=8, nf=1),
+    "rk": dict(w=0.35, l=2530),
+    "k_switch": dict(w=1, l=0.5, nf=1),
+    "k_diode": dict(w=4, l=8, nf=1),
+
+    # enhancer: tail
+    "copy": dict(w=24, l=2, nf=2),
+    "copy_cascode": dict(w=8, l=0.5, nf=1),
+    "k_mirror": dict(w=3, l=8, nf=1),
+    "nt": dict(w=4, l=8, nf=1),
+    "td": dict(w=8, l=2, nf=1),
+    "r_tg": dict(w=0.35, l=1070),
+    "c_tg": dict(w=30, l=30),
+    "tail": dict(w=138.4, l=2, nf=8),
+
+    # enhancer: pair, cascodes and the reference side's mirror
+    "rs": dict(w=0.35, l=1.5),
+    "hp": dict(w=25, l=2, nf=2),
+    "ref": dict(w=24.25, l=2, nf=2),
+    "casc": dict(w=40, l=0.5, nf=4),
+    "e": dict(w=4, l=1, nf=1),
+    "rd": dict(w=0.35, l=107),
 }
 SLICES = 4
 
@@ -51,6 +83,12 @@ CUTS = {
 }
 SD = 290          # source or drain strip between gates
 STRIP_M1 = 400    # met1 on a strip, wide enough for two fingers' current
+WIRE = {"met2": 320, "met3": 400, "met4": 500}
+
+# res_high_po: legs 0.48 um apart (poly.9, as the kit's generator draws them), heads 2 um long
+RES_W = 350
+RES_PITCH = RES_W + 480
+HEAD = 2080
 
 
 def nm(value):
@@ -66,6 +104,9 @@ class Drawing:
 
     def rect(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer + ".label"]).insert(db.Text(text, db.Trans(x, y)))
@@ -139,38 +180,39 @@ class Drawing:
         self.cuts("mcon", x1 + 120, y1 + 120, x2 - 120, y2 - 120)
         self.rect("met1", x1 + 40, y1 + 40, x2 - 40, y2 - 40)
 
-    def resistor(self, x, y, w, l, horizontal=False):
-        """A res_high_po body centred on (x, y), vertical unless horizontal; returns its two met1 heads,
-        the lower or left one first."""
-        def rect(layer, across1, along1, across2, along2):
-            if horizontal:
-                self.rect(layer, x + along1, y + across1, x + along2, y + across2)
-            else:
-                self.rect(layer, x + across1, y + along1, x + across2, y + along2)
-
-        def cuts(layer, across1, along1, across2, along2):
-            if horizontal:
-                self.cuts(layer, x + along1, y + across1, x + along2, y + across2)
-            else:
-                self.cuts(layer, x + across1, y + along1, x + across2, y + along2)
-
-        half, body = nm(w) // 2, nm(l) // 2
-        rect("poly", -half, -body - 2080, half, body + 2080)
-        rect("polyres", -half, -body, half, body)
-        rect("npc", -half - 95, -body - 2175, half + 95, body + 2175)
-        rect("rpm", -635, -body - 2280, 635, body + 2280)
-        rect("psdm", -635, -body - 2280, 635, body + 2280)
+    def snake(self, path, clip, grow=(460, 460)):
+        """res_high_po along a centre line of straight runs (points in nm), with a contact head past
+        each end; its implants stay inside clip. Returns the heads' met1 boxes, first end first, and
+        the body length in nm as Magic extracts it, where each corner square counts as half."""
+        half = RES_W // 2
+        body = db.Region()
+        for n, (start, end) in enumerate(zip(path, path[1:])):
+            step = direction(start, end)
+            back = 0 if n == 0 else half
+            ahead = 0 if n == len(path) - 2 else half
+            body.insert(run_box(start, end, step, back, ahead, half))
+        body.merge()
+        poly = body.dup()
         heads = []
-        for sign in (-1, 1):
-            inner, outer = sign * body, sign * (body + 2000)
-            rect("licon", -95, min(inner, outer), 95, max(inner, outer))
-            rect("li", -half, min(inner - sign * 80, outer + sign * 80), half, max(inner - sign * 80, outer + sign * 80))
-            cuts("mcon", -85, min(inner, outer) + 10, 85, max(inner, outer) - 10)
-            along1, along2 = min(inner - sign * 55, outer + sign * 55), max(inner - sign * 55, outer + sign * 55)
-            rect("met1", -140, along1, 140, along2)
-            heads.append((x + along1, y - 140, x + along2, y + 140) if horizontal
-                         else (x - 140, y + along1, x + 140, y + along2))
-        return heads
+        for end, inner in ((path[0], path[1]), (path[-1], path[-2])):
+            out = direction(inner, end)
+            poly.insert(run_box(end, end, out, 0, HEAD, half))
+            self.region("licon", db.Region(run_box(end, end, out, 0, 2000, 95)))
+            self.region("li", db.Region(run_box(end, end, out, 80, HEAD, half)))
+            cut_box = run_box(end, end, out, -10, 1990, 85)
+            self.cuts("mcon", cut_box.left, cut_box.bottom, cut_box.right, cut_box.top)
+            met1 = run_box(end, end, out, 55, 2055, 140)
+            self.region("met1", db.Region(met1))
+            heads.append((met1.left, met1.bottom, met1.right, met1.top))
+        poly.merge()
+        self.region("poly", poly)
+        self.region("polyres", body)
+        self.region("npc", closed(poly.sized(95), 140))
+        implant = closed(poly.sized(*grow), 420) & db.Region(clip)
+        self.region("rpm", implant)
+        self.region("psdm", implant)
+        runs = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path, path[1:]))
+        return heads, runs - half * (len(path) - 2)
 
     def mim(self, x0, y0, w, l):
         """cap_mim_m3_1 with its lower left at (x0, y0); the top plate is met4, the bottom met3."""
@@ -183,6 +225,25 @@ class Drawing:
             for row in range(int((length - 600) // pitch) + 1):
                 x, y = x0 + 300 + column * pitch, y0 + 300 + row * pitch
                 self.rect("via3", x, y, x + size, y + size)
+        return (x0, y0, x0 + width, y0 + length)
+
+
+def direction(start, end):
+    return (end[0] > start[0]) - (end[0] < start[0]), (end[1] > start[1]) - (end[1] < start[1])
+
+
+def run_box(start, end, step, back, ahead, half):
+    """The box of a straight run from start to end, stretched back and ahead along it and half wide."""
+    (x1, y1), (x2, y2) = start, end
+    x1, y1 = x1 - step[0] * back, y1 - step[1] * back
+    x2, y2 = x2 + step[0] * ahead, y2 + step[1] * ahead
+    if step[0]:
+        return db.Box(min(x1, x2), y1 - half, max(x1, x2), y1 + half)
+    return db.Box(x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
+
+def closed(region, gap):
+    return region.sized(gap).sized(-gap)
 
 
 def main():
@@ -213,8 +274,15 @@ def via2(drawing, x, y):
     drawing.rect("met3", x - 200, y - 200, x + 200, y + 200)
 
 
-def vline(drawing, x, y1, y2, width=400):
-    drawing.rect("met3", x - width // 2, min(y1, y2) - width // 2, x + width // 2, max(y1, y2) + width // 2)
+def via3(drawing, x, y):
+    """One via from met3 to met4 centred on (x, y), with pads on both."""
+    drawing.rect("via3", x - 100, y - 100, x + 100, y + 100)
+    drawing.rect("met3", x - 250, y - 250, x + 250, y + 250)
+    drawing.rect("met4", x - 250, y - 250, x + 250, y + 250)
+
+
+def vline(drawing, x, y1, y2, width=400, layer="met3"):
+    drawing.rect(layer, x - width // 2, min(y1, y2) - width // 2, x + width // 2, max(y1, y2) + width // 2)
 
 
 def levels():
@@ -253,6 +321,7 @@ def build(drawing, slices=SLICES, enhancer=True):
     middle = (y1 + y2) // 10 * 5
     vin_plate = (0, y1 + 300, right, middle - 300)
     vout_plate = (0, middle + 300, right, y2 - 300)
+    caps = array_caps(drawing, vin_plate, vout_plate, right) if enhancer else ()
     sources = [x for n, x in enumerate(strips) if n in (0, len(strips) - 1) or n % 2 == 1]
     for x in strips:
         plate = vin_plate if x in sources else vout_plate
@@ -260,32 +329,34 @@ def build(drawing, slices=SLICES, enhancer=True):
     for plate in (vin_plate, vout_plate):
         drawing.rect("met2", *plate)
         drawing.rect("met3", *plate)
-        sparse_cuts(drawing, "via2", plate, 1000)
+        sparse_cuts(drawing, "via2", plate, 1000, caps)
     assert (vin_plate[3] - vin_plate[1]) / 1000 * sum(MA_PER_UM.values()) >= LOAD_MA, "plates too narrow"
     drawing.label("met3", "VIN", 2000, (vin_plate[1] + vin_plate[3]) // 2)
     drawing.label("met3", "VOUT", 2000, (vout_plate[1] + vout_plate[3]) // 2)
 
-    # well ties above and below the array, reached by the source strips
+    # sources up to the well tie above the array
     top_tie = y2 + 425
-    drawing.tap(0, top_tie, right, top_tie + 410, "n")
     for x in sources:
         drawing.rect("met1", x - STRIP_M1 // 2, y2, x + STRIP_M1 // 2, top_tie + 370)
 
     # buffer slices under their pass slices, VG labelled on each gate bar for probing
+    starts, ptaps = [], []
     for s in range(slices):
         bar = bars[1 + s]
-        park_right = buffer_slice(drawing, s, strips[1 + s * nf] - SD // 2, bar, level)
+        starts.append(strips[1 + s * nf] - SD // 2)
+        ptaps.append(buffer_slice(drawing, s, starts[-1], bar, level))
         drawing.cell.shapes(drawing.index["met1.label"]).insert(
             db.Text(f"VG{s + 1}", db.Trans((bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2)))
-    pb_end = right
+    ends = {"tie_right": right, "bus_end": {}}
     if enhancer:
-        pb_end = draw_enhancer(drawing, park_right, right, top_tie + 410, level)
+        ends = draw_enhancer(drawing, starts, ptaps, right, top_tie, caps[1], level)
 
-    # VIN well, its lower tie and the buses
+    # VIN well, its ties and the buses
+    drawing.tap(0, top_tie, ends["tie_right"], top_tie + 410, "n")
     drawing.rect("nwell", -180, level["vin_well"], right + 180, top_tie + 590)
     drawing.tap(0, -1310, right, -900, "n")
     for name in ("VB", "PB", "ON1", "ON2", "VSS"):
-        hline(drawing, "met2", 0, pb_end if name == "PB" else right, level[name], 500)
+        hline(drawing, "met2", 0, ends["bus_end"].get(name, right), level[name], 500)
         drawing.label("met2", name, 500, level[name])
     drawing.label("met2", "VG1", 500, VG_LINE)
 
@@ -294,16 +365,24 @@ def centre(box):
     return (box[0] + box[2]) // 20 * 10, (box[1] + box[3]) // 20 * 10
 
 
-def sparse_cuts(drawing, layer, box, pitch):
+def sparse_cuts(drawing, layer, box, pitch, keep_out=()):
+    """Cuts on a grid over box, none within 0.3 um of a box in keep_out.
+
+    capm.8 asks only 0.1 um between via2 and a MIM, but Magic measures from its larger contact
+    type."""
     size = CUTS[layer][0]
     x1, y1, x2, y2 = box
     for x in range(x1 + 100, x2 - 100 - size + 1, pitch):
         for y in range(y1 + 100, y2 - 100 - size + 1, pitch):
-            drawing.rect(layer, x, y, x + size, y + size)
+            if not any(x < k[2] + 300 and k[0] - 300 < x + size and y < k[3] + 300 and k[1] - 300 < y + size
+                       for k in keep_out):
+                drawing.rect(layer, x, y, x + size, y + size)
 
 
 def buffer_slice(drawing, index, sx, pass_bar, level):
-    """Pull-up, park, follower and switch of one slice, under its pass slice starting at sx."""
+    """Pull-up, park, follower and switch of one slice, under its pass slice starting at sx.
+
+    Returns the right edge of the slice's substrate tie."""
     pull, park, follow, switch = (SIZES[key] for key in ("pull", "park", "follow", "switch"))
 
     # pull-up and park in the VIN well, sources up to the array's lower well tie
@@ -374,185 +453,636 @@ def buffer_slice(drawing, index, sx, pass_bar, level):
     via1(drawing, ptap_x + 205, vss_y)
     hline(drawing, "met2", ptap_x + 205, vss_x, vss_y, 260)
     via1(drawing, *centre(pull_bar))
-    return park_strips[-1] + SD // 2
+    return ptap_x + 410
 
 
-def draw_enhancer(drawing, park_right, right, top, level):
-    """Tail beside the last slice's park, then the pair, its resistors and Cin right of the array.
+def array_caps(drawing, vin_plate, vout_plate, right):
+    """c_tg and c_pg on the right end of the array's VIN plate, which is their bottom plate.
 
-    The pair's upper well tie ends at top. Returns the right end that the PB bus must reach."""
-    t_drain, pb_end = tail_device(drawing, park_right + 1000, right, level)
-    pair = enhancer_pair(drawing, right + 1130, top)
-    enhancer_passives(drawing, pair, level, t_drain)
-    return pb_end
+    c_tg reaches on below the array, over slice 4's pull-ups and xrk. Returns both boxes."""
+    c_tg, c_pg = SIZES["c_tg"], SIZES["c_pg"]
+    top = vout_plate[1] - 1340
+    assert top - nm(c_pg["l"]) > vin_plate[1] + 140, "c_pg taller than the VIN plate"
+    tg = drawing.mim(right + 980 - nm(c_tg["w"]), top - nm(c_tg["l"]), c_tg["w"], c_tg["l"])
+    pg = drawing.mim(tg[0] - 3850 - nm(c_pg["w"]), top - nm(c_pg["l"]), c_pg["w"], c_pg["l"])
+    return tg, pg
 
 
-def tail_device(drawing, x0, right, level):
-    """The tail in the VIN well from x0, sources up to the array's lower tie.
+def gap_resistor(drawing, starts, ptaps, level):
+    """xrk, from slice 4's side leftwards through the gap beside each follower, running on under the
+    next follower and the buses. Returns its heads, ks first, both at the top of a leg."""
+    pull_finger = nm(SIZES["pull"]["w"]) // SIZES["pull"]["nf"]
+    top = ROW_A - pull_finger - 485 - 480
+    bottom = level["VSS"] - 250
+    y_high, y_low = top - RES_W // 2, bottom + 200 + RES_W // 2
+    y_link = y_low + 260
 
-    Returns its drain's met2 point and the right end that the PB bus must reach."""
+    # legs from each ptap to the next follower's tie, right to left
+    gaps = []
+    for s, (start, ptap) in enumerate(zip(starts, ptaps)):
+        legs = list(range(ptap + 480 + RES_W // 2, start + 48540 + 1, RES_PITCH))[::-1]
+        if s == len(starts) - 1:
+            legs = legs[:len(legs) - (len(legs) + 1) % 2]
+        elif s > 0:
+            legs = legs[:len(legs) - len(legs) % 2]
+        gaps.append(legs)
+
+    # gap 4's upper bends come down until the VIN end rises clear of the buses
+    length = nm(SIZES["rk"]["l"])
+    for drop in range(0, 1000, 50):
+        path = [(gaps[-1][0], top - HEAD)]
+        for s in range(len(starts) - 1, -1, -1):
+            first = s == len(starts) - 1
+            for k, x in enumerate(gaps[s]):
+                down = (k % 2 == 0) == first
+                last = k == len(gaps[s]) - 1 and s > 0
+                if not first and k == 0:
+                    path.append((x, y_link))
+                path.append((x, (y_link if last else y_low) if down else y_high - drop * first))
+                if k < len(gaps[s]) - 1:
+                    path.append((gaps[s][k + 1], path[-1][1]))
+        path = cut_to_length(path, length)
+        if path and path[-1][1] > path[-2][1] and path[-1][1] > level["VB"] + 500:
+            break
+    heads, drawn = drawing.snake(path, db.Box(0, bottom, starts[-1] + 50000, top + 1000))
+    assert abs(drawn - length) < 5, drawn
+    return heads
+
+
+def cut_to_length(path, length):
+    """path ended where its extracted length reaches length, or None where the head would not fit."""
+    done = 0
+    for n, (start, end) in enumerate(zip(path, path[1:])):
+        run = abs(end[0] - start[0]) + abs(end[1] - start[1])
+        corner = RES_W // 2 if n else 0
+        if done + run - corner >= length:
+            rest = length - done + corner
+            if rest + HEAD > run + RES_W // 2:
+                return None
+            step = direction(start, end)
+            return path[:n + 1] + [(start[0] + step[0] * rest, start[1] + step[1] * rest)]
+        done += run - corner
+    raise AssertionError("path too short for the resistor")
+
+
+def own_well(drawing, box, tie):
+    """An n-well over box with its tie at tie."""
+    drawing.rect("nwell", *box)
+    drawing.tap(*tie, "n")
+
+
+def draw_enhancer(drawing, starts, ptaps, right, top_tie, pg_cap, level):
+    """The enhancer, in a column right of the array and under Cin beyond it; xrk lies under the
+    buffer, and c_tg and c_pg over the array. Returns where the array's upper tie and the buses
+    must end."""
+    ks_head, vin_head = gap_resistor(drawing, starts, ptaps, level)
+    parts = {"x0": right + 1130}
+    x0 = parts["x0"]
+    top = top_tie - 425
+    bottom = level["VSS"] - 250
+
+    # tail, in two halves around a well tie
+    # LU.3 wants every point of the 17.3 um fingers within 15 um of a tie.
     tail = SIZES["tail"]
     finger = nm(tail["w"]) // tail["nf"]
-    strips, (y1, _), (bar,) = drawing.mos(x0, ROW_A - finger, tail["w"], tail["l"], tail["nf"], lvt=True)
-    assert strips[-1] + SD // 2 < right, "tail wider than the space beside the park"
-    assert ROW_A - finger + TIE_REACH > -900, "tail too deep for the VIN well tie"
-    drawing.rect("nwell", x0 - 180, y1 - 180, right + 180, level["vin_well"])
-    for x in strips[::2]:
-        drawing.rect("met1", x - STRIP_M1 // 2, ROW_A, x + STRIP_M1 // 2, -1270)
+    half = tail["nf"] // 2
+    left = drawing.mos(x0, top - finger, tail["w"] / 2, tail["l"], half, lvt=True)
+    tap_x = left[0][-1] + SD // 2 + 270
+    right_half = drawing.mos(tap_x + 680, top - finger, tail["w"] / 2, tail["l"], half, lvt=True)
+    drawing.tap(tap_x, top - finger, tap_x + 410, top, "n")
+    drawing.rect("met1", tap_x + 40, top - 100, tap_x + 370, top_tie + 370)
+    drawing.rect("nsdm", tap_x - 125, top, tap_x + 535, top_tie)
+    parts["tail"] = (left[0] + right_half[0], left[1], left[2] + right_half[2])
+    parts["tail_drains"] = left[0][1::2] + right_half[0][1::2]
+    tail_right = right_half[0][-1] + SD // 2
+    for x in left[0][::2] + right_half[0][::2]:
+        drawing.rect("met1", x - STRIP_M1 // 2, top, x + STRIP_M1 // 2, top_tie + 370)
 
-    # gate down to the PB bus
-    gate = centre(bar)
-    pb_x = gate[0] + 2000
-    via1(drawing, *gate)
-    hline(drawing, "met2", gate[0], pb_x, gate[1], 320)
-    vline(drawing, pb_x, gate[1], level["PB"])
-    for y in (gate[1], level["PB"]):
-        via2(drawing, pb_x, y)
+    # start-up pull-up under the tail
+    su_p = SIZES["su_p"]
+    parts["su_p"] = drawing.mos(x0, top - finger - 1600, su_p["w"], su_p["l"], 1, lvt=True)
+    su_p_right = parts["su_p"][0][-1] + SD // 2
+    drawing.rect("nwell", right, top - finger - 1600 - 180, su_p_right + 180, top - finger + 180)
+    drawing.rect("nwell", right, top - finger - 180, tail_right + 180, top_tie + 590)
 
-    drain = (strips[1], ROW_A - finger // 2)
-    via1(drawing, *drain)
-    return drain, pb_x + 500
-
-
-def enhancer_pair(drawing, x0, top):
-    """The degenerated pair from x0 in its own well, its upper well tie ending at top.
-
-    Returns what the passives and links need: the met2 lines on the strips, the upper tie's link
-    point, the VHP and VREF_PSR points, the rightmost drain and the right dummy's gate edge."""
+    # pair in islands D A | B B | A D with their bottoms level, well tie on the array's tie row
     hp, ref = SIZES["hp"], SIZES["ref"]
-    assert hp["nf"] == ref["nf"] and hp["l"] == ref["l"], "pair halves must interleave finger for finger"
-
-    # D A..A | B..B | A..A D in three islands, A the VHP side
-    # The halves differ in width, so each island takes its own finger and their bottoms line up.
-    half = hp["nf"] // 2
     hp_finger, ref_finger = nm(hp["w"]) // hp["nf"], nm(ref["w"]) // ref["nf"]
-    pair_finger = max(hp_finger, ref_finger)
-    yp = top - 410 - 500 - pair_finger
-    islands = [(1 + half, hp_finger, [[0], list(range(1, 1 + half))]), (ref["nf"], ref_finger, None),
-               (1 + half, hp_finger, [list(range(half)), [half]])]
-    x, found = x0 + 500, []
-    for count, finger, bars in islands:
-        found.append(drawing.mos(x, yp, finger * count / 1000, hp["l"], count, lvt=True, bars=bars))
-        x += count * (nm(hp["l"]) + SD) + SD + 400
+    pair_bottom = top - 75 - hp_finger
+    pair_left = tail_right + 180 + 1270 + 180 + 160
+    islands, x = [], pair_left
+    for count, finger_w, bars in ((2, hp_finger, [[0], [1]]), (2, ref_finger, None), (2, hp_finger, [[0], [1]])):
+        islands.append(drawing.mos(x, pair_bottom, finger_w * count / 1000, hp["l"], count, lvt=True, bars=bars))
+        x = islands[-1][0][-1] + SD // 2 + 400
     pair_right = x - 400
-    drawing.rect("psdm", x0 + 375, yp - 125, pair_right + 125, yp + pair_finger + 125)
-    (s1, _, b1), (s2, _, (b_bar,)), (s3, _, b3) = found
+    drawing.rect("psdm", pair_left - 125, pair_bottom - 125, pair_right + 125, pair_bottom + hp_finger + 125)
+    drawing.tap(pair_left, top_tie, pair_right, top_tie + 410, "n")
+    drawing.rect("nwell", pair_left - 340, pair_bottom - 180, pair_right + 180, top_tie + 590)
+    parts["pair"] = islands
 
-    # strips to their met2 lines
-    # The third island mirrors the first, so both dummies short onto es_hp.
-    hp_side = ["es_hp"] + ["es_hp" if k % 2 == 0 else "PD" for k in range(half + 1)]
-    nets = {
-        "es_hp": [x for x, net in zip(s1 + s3, hp_side + hp_side[::-1]) if net == "es_hp"],
-        "PD": [x for x, net in zip(s1 + s3, hp_side + hp_side[::-1]) if net == "PD"],
-        "es_ref": s2[0::2],
-        "INJ_L": s2[1::2],
-    }
-    lines = {}
-    for n, (net, xs) in enumerate(nets.items()):
-        lines[net] = yp + 900 + n * 1300
-        hline(drawing, "met2", x0 + 500, max(xs) + 200, lines[net], 320)
-        for strip in sorted(set(xs)):
-            via1(drawing, strip, lines[net])
-    assert lines["INJ_L"] + 500 < yp + min(hp_finger, ref_finger), "pair fingers too short for four lines"
-    drawing.label("met2", "PD", x0 + 1000, lines["PD"])
-    drawing.label("met2", "INJ_L", x0 + 1000, lines["INJ_L"])
-    for end, bar in ((s1[0], b1[0]), (s3[-1], b3[-1])):
-        drawing.rect("met1", end - STRIP_M1 // 2, bar[1], end + STRIP_M1 // 2, yp)
+    # cascodes side by side, each in its own well tied to its source
+    casc = SIZES["casc"]
+    casc_finger = nm(casc["w"]) // casc["nf"]
+    parts["casc_x0"] = x = pair_right + 180 + 1270 + 180
+    parts["casc"] = []
+    for n in range(2):
+        device = drawing.mos(x, top - 75 - casc_finger, casc["w"], casc["l"], casc["nf"], lvt=True)
+        device_right = device[0][-1] + SD // 2
+        own_well(drawing, (x - 180, top - 75 - casc_finger - 180, device_right + 180, top_tie + 590),
+                 (x, top_tie, device_right, top_tie + 410))
+        for strip in device[0][::2]:
+            drawing.rect("met1", strip - STRIP_M1 // 2, top - 75, strip + STRIP_M1 // 2, top_tie + 370)
+        parts["casc"].append(device)
+        x = device_right + 180 + 1270 + 180
 
-    # well ties above and below, the lower one split where the VREF_PSR riser passes
-    b_x = centre(b_bar)[0]
-    tie = yp + pair_finger + 500
-    drawing.tap(x0 + 500, tie, pair_right, tie + 410, "n")
-    low_tie = yp - 1700
-    drawing.tap(x0 + 500, low_tie, b_x - 700, low_tie + 410, "n")
-    drawing.tap(b_x + 700, low_tie, pair_right, low_tie + 410, "n")
-    assert (tie - low_tie - 410) // 2 < TIE_REACH, "pair fingers too long for ties above and below"
-    drawing.rect("nwell", x0 + 320, low_tie - 180, pair_right + 180, tie + 590)
+    # VIN devices: copy, td with ref_off under it, and ref_d level with ref_k
+    mid_top = top - finger - 1600 - 900
+    ref_top = mid_top - 730 - 1090
+    copy, td, ref_d, ref_off = (SIZES[key] for key in ("copy", "td", "ref_d", "ref_off"))
+    parts["copy"] = drawing.mos(x0 + 200, mid_top - nm(copy["w"]) // copy["nf"], copy["w"], copy["l"],
+                                copy["nf"], lvt=True)
+    x = parts["copy"][0][-1] + SD // 2 + 400
+    parts["td"] = drawing.mos(x, mid_top - nm(td["w"]), td["w"], td["l"], 1, lvt=True)
+    parts["ref_off"] = drawing.mos(x, mid_top - nm(td["w"]) - 1800 - nm(ref_off["w"]), ref_off["w"],
+                                   ref_off["l"], 1)
+    x = parts["td"][0][-1] + SD // 2 + 400
+    parts["ref_d"] = drawing.mos(x, ref_top - nm(ref_d["w"]), ref_d["w"], ref_d["l"], 1, lvt=True)
+    vin_right = parts["ref_d"][0][-1] + SD // 2 + 180
+    copy_bottom = parts["copy"][1][0]
+    drawing.rect("psdm", x0 + 75, copy_bottom - 125, vin_right - 55, mid_top + 125)
+    drawing.rect("nwell", right, copy_bottom - 180, vin_right, top - finger - 1600)
 
-    # VHP over the A bars
-    a_left, a_right = centre(b1[1]), centre(b3[0])
-    hline(drawing, "met2", a_left[0], a_right[0], a_left[1], 320)
-    via1(drawing, *a_left)
-    via1(drawing, *a_right)
+    # ref_k, ref_kc and copy_cascode, each in its own well with its tie on top
+    # ref_k sits lower, where its well clears the start-up device's, and ref_d matches it.
+    x = vin_right + 1270 + 180
+    for key in ("ref_k", "ref_kc", "copy_cascode"):
+        size = SIZES[key]
+        nf = size.get("nf", 1)
+        finger_w = nm(size["w"]) // nf
+        well_top = mid_top - (730 if key == "ref_k" else 0)
+        device = drawing.mos(x, well_top - 1090 - finger_w, size["w"], size["l"], nf, lvt=True)
+        device_right = device[0][-1] + SD // 2
+        own_well(drawing, (x - 180, well_top - 1090 - finger_w - 180, device_right + 180, well_top + 180),
+                 (x, well_top - 410, device_right, well_top))
+        for strip in device[0][::2]:
+            drawing.rect("met1", strip - STRIP_M1 // 2, well_top - 1090, strip + STRIP_M1 // 2, well_top - 40)
+        parts[key] = device
+        x = device_right + 180 + 1270 + 180
 
-    # VREF_PSR down from the B bar, under the lower tie
-    vref_y = low_tie - 900
-    drawing.rect("met1", b_x - 200, vref_y - 200, b_x + 200, b_bar[1])
-    via1(drawing, b_x, vref_y)
-    drawing.label("met2", "VREF_PSR", b_x, vref_y)
+    # xk2 and xk1 side by side under the pair, ties beside them
+    k = SIZES["k"]
+    k_top = pair_bottom - 1700
+    x = su_p_right + 180 + 1270 + 180
+    for key in ("k2", "k1"):
+        device = drawing.mos(x + 410 + 270, k_top - nm(k["w"]), k["w"], k["l"], 1, lvt=True)
+        device_right = device[0][-1] + SD // 2
+        parts[key + "_tie"] = (x, k_top - nm(k["w"]), x + 410, k_top)
+        own_well(drawing, (x - 180, k_top - nm(k["w"]) - 180, device_right + 180, k_top + 180),
+                 parts[key + "_tie"])
+        parts[key] = device
+        x = device_right + 180 + 1270 + 180
 
-    return {
-        "lines": lines, "upper_tie": tie + 205, "vhp": a_left, "vref": (b_x, vref_y),
-        "drain_right": max(nets["PD"] + nets["INJ_L"]), "dummy_gate": s3[-2] + SD // 2,
-    }
+    # NMOS rows: the mirrors sharing nsrc, a ptap row, then the single devices
+    row1_top = copy_bottom - 1300
+    ref_n, nt = SIZES["ref_n"], SIZES["nt"]
+    parts["ref_n"] = drawing.mos(x0, row1_top - nm(ref_n["w"]), 2 * ref_n["w"], ref_n["l"], 2, kind="n")
+    x = parts["ref_n"][0][-1] + SD // 2 + 400
+    parts["nt"] = drawing.mos(x, row1_top - nm(nt["w"]), 2 * nt["w"], nt["l"], 2, kind="n")
+    row1_bottom = row1_top - nm(ref_n["w"])
+    tie_y = row1_bottom - 1300
+    drawing.tap(x0, tie_y - 410, parts["nt"][0][-1] + SD // 2, tie_y, "p")
+    parts["mid_tap"] = tie_y - 205
+    row2_top = tie_y - 900
+    x = x0
+    for key in ("k2_bias", "k_diode", "k_mirror", "ref_on", "su_n", "su", "k_switch"):
+        size = SIZES[key]
+        parts[key] = drawing.mos(x, row2_top - nm(size["w"]), size["w"], size["l"], 1, kind="n")
+        x = parts[key][0][-1] + SD // 2 + 400
+    drawing.rect("nsdm", x0 - 125, row2_top + 125, x - 275, row2_top - nm(SIZES["k2_bias"]["w"]) - 125)
+    drawing.rect("nsdm", x0 - 125, row1_top + 125, parts["nt"][0][-1] + SD // 2 + 125, row1_bottom - 125)
+
+    # under Cin: the mirror over its resistors, drawn alike side by side, then Rin
+    e, rd, rin, rs = (SIZES[key] for key in ("e", "rd", "rin", "rs"))
+    clip = db.Box(0, bottom, 10 ** 6, top_tie + 2000)
+    rd_left = parts["casc_x0"] + 560
+    rd_top = 4000
+    run = (nm(rd["l"]) - 4 * RES_PITCH + 8 * (RES_W // 2)) // 25 * 5
+    parts["rd"] = []
+    for n in range(2):
+        path = []
+        for k in range(5):
+            x = rd_left + (5 * n + k) * RES_PITCH
+            ends = (rd_top, rd_top - run) if k % 2 == 0 else (rd_top - run, rd_top)
+            path += [(x, ends[0]), (x, ends[1])]
+        heads, drawn = drawing.snake(path, clip)
+        assert abs(drawn - nm(rd["l"])) < 10, drawn
+        parts["rd"].append(heads)
+    rin_x = rd_left + 10 * RES_PITCH
+    parts["rin"], _ = drawing.snake([(rin_x, 1000), (rin_x, 1000 + nm(rin["l"]))], clip)
+    e_bottom = rd_top + HEAD + 480 + 485
+    parts["ed"] = drawing.mos(rd_left, e_bottom, e["w"], e["l"], 1, kind="n")
+    parts["em"] = drawing.mos(rd_left + 5 * RES_PITCH, e_bottom, e["w"], e["l"], 1, kind="n")
+    e_right = parts["ed"][0][-1] + SD // 2
+    parts["e_tap"] = (e_right + 870, e_bottom, e_right + 1280, e_bottom + nm(e["w"]))
+    drawing.tap(*parts["e_tap"], "p")
+    drawing.tap(x0, bottom + 200, rin_x - 200, bottom + 610, "p")
+
+    # degeneration resistors under the pair, beside xk1
+    parts["rs"] = []
+    for n in range(2):
+        x = x0 + 31900 + n * RES_PITCH
+        heads, _ = drawing.snake([(x, 7830), (x, 7830 + nm(rs["l"]))], clip, grow=(460, 200))
+        parts["rs"].append(heads)
+
+    # xr_tg in the lower 30 legs and xrb in the upper, heads on the left, and Cin over them
+    legs = 30
+    block_left = rin_x + 635 + 840 + 460 + HEAD
+    block_right = 0
+    for key, first in (("r_tg", 0), ("rb", legs)):
+        run = (nm(SIZES[key]["l"]) - (legs - 1) * RES_PITCH + (2 * legs - 2) * (RES_W // 2)) // legs // 5 * 5
+        path = []
+        for k in range(legs):
+            y = bottom + 460 + RES_W // 2 + (first + k) * RES_PITCH
+            ends = (block_left, block_left + run) if k % 2 == 0 else (block_left + run, block_left)
+            path += [(ends[0], y), (ends[1], y)]
+        parts[key], drawn = drawing.snake(path, clip)
+        assert abs(drawn - nm(SIZES[key]["l"])) < 200, drawn
+        block_right = max(block_right, block_left + run)
+    cin = SIZES["cin"]
+    cin_right = block_right + RES_W // 2 + 460 - 200
+    parts["cin"] = drawing.mim(cin_right - nm(cin["w"]), bottom + 200, cin["w"], cin["l"])
+
+    wire_enhancer(drawing, parts, right, top_tie, level, pg_cap, ks_head, vin_head)
+    return {"tie_right": tail_right, "bus_end": {"PB": x0 + 13200, "ON1": x0 + 34100, "VSS": x0 + 35000}}
 
 
-def enhancer_passives(drawing, pair, level, t_drain):
-    """Degeneration resistors, Rin and Cin under and beside the pair, and the met3 links that join
-    them to the pair and to the tail's drain at t_drain."""
-    rin, degen, cin = (SIZES[key] for key in ("rin", "degen", "cin"))
-    lines = pair["lines"]
+def path(drawing, layer, points, width=None):
+    """A wire on one layer through points, each run straight."""
+    half = (width or WIRE[layer]) // 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    # columns left to right: ETAIL, es_hp and es_ref over the first A gate, the degeneration
-    # resistors, VREF_PSR, Rin lying flat, VHP and Cin
-    etail_x, eshp_x, esref_x = (pair["vhp"][0] + step * 2000 for step in (-1, 0, 1))
-    rs_x = esref_x + 2000
-    vref_x = rs_x + 1200 + 1000
-    rin_x = vref_x + nm(rin["l"]) // 2 + 3300
-    vhp_x = rin_x + nm(rin["l"]) // 2 + 3300
 
-    # Cin's plate reaches over the pair's right dummy to save width, but never over an active finger.
-    # Only ETAIL (the well and its ties) and es_hp (the dummy) lie under its VHP plate there, and both
-    # follow VHP through the hp device.
-    cin_x = max(pair["dummy_gate"] + 200, vhp_x + 1600)
-    assert cin_x - 200 > pair["drain_right"] + 1500, "Cin over a drain of the pair"
+def stack(drawing, x, y, low, high):
+    """Vias from metal low up to metal high (1 to 4) at (x, y), with their pads."""
+    for level in range(low, high):
+        (via1, via2, via3)[level - 1](drawing, x, y)
 
-    # degeneration pair side by side, their ETAIL stubs 1.14 um under the VREF_PSR line, Rin beside them
-    degen_y = pair["vref"][1] - 500 - 1140 - 760 - 1000 - nm(degen["l"]) // 2
-    hp_heads = drawing.resistor(rs_x, degen_y, degen["w"], degen["l"])
-    ref_heads = drawing.resistor(rs_x + 1200, degen_y, degen["w"], degen["l"])
-    rin_heads = drawing.resistor(rin_x, degen_y, rin["w"], rin["l"], horizontal=True)
-    top_hp, top_ref = centre(hp_heads[1]), centre(ref_heads[1])
-    bottom_hp, bottom_ref = centre(hp_heads[0]), centre(ref_heads[0])
-    rin_left, rin_right = centre(rin_heads[0]), centre(rin_heads[1])
 
-    links = [
-        (etail_x, [pair["upper_tie"], top_hp[1] + 600, t_drain[1]]),
-        (eshp_x, [lines["es_hp"], bottom_hp[1]]),
-        (esref_x, [lines["es_ref"], bottom_ref[1] - 600]),
-        (vref_x, [pair["vref"][1], rin_left[1]]),
-        (vhp_x, [pair["vhp"][1], rin_right[1]]),
-    ]
-    for x, stops in links:
-        vline(drawing, x, min(stops), max(stops))
-        for y in stops:
-            via2(drawing, x, y)
+def diode(drawing, strip, device):
+    """A drain strip run down onto its own gate bar."""
+    bar = device[2][0]
+    drawing.rect("met1", strip - 200, (bar[1] + bar[3]) // 2, strip + 200, device[1][0] + 100)
 
-    # met2 stubs from the links to the devices
-    via1(drawing, etail_x, pair["upper_tie"])
-    for head in (top_hp, top_ref):
-        drawing.rect("met1", head[0] - 160, head[1], head[0] + 160, top_hp[1] + 760)
-        via1(drawing, head[0], top_hp[1] + 600)
-    hline(drawing, "met2", etail_x, top_ref[0], top_hp[1] + 600, 320)
-    hline(drawing, "met2", t_drain[0], etail_x, t_drain[1], 320)
-    via1(drawing, *bottom_hp)
-    hline(drawing, "met2", eshp_x, bottom_hp[0], bottom_hp[1], 320)
-    drawing.rect("met1", bottom_ref[0] - 160, bottom_ref[1] - 760, bottom_ref[0] + 160, bottom_ref[1])
-    via1(drawing, bottom_ref[0], bottom_ref[1] - 600)
-    hline(drawing, "met2", esref_x, bottom_ref[0], bottom_ref[1] - 600, 320)
-    hline(drawing, "met2", pair["vref"][0], vref_x, pair["vref"][1], 320)
-    hline(drawing, "met2", pair["vhp"][0], vhp_x, pair["vhp"][1], 320)
-    via1(drawing, *rin_left)
-    hline(drawing, "met2", vref_x, rin_left[0], rin_left[1], 320)
-    via1(drawing, *rin_right)
-    hline(drawing, "met2", rin_right[0], vhp_x, rin_right[1], 320)
 
-    # Cin from the bus floor up, its bottom plate reached by a met3 tab
-    cin_y = level["VSS"] - 50
-    assert cin_y < rin_right[1] - 1000 and rin_right[1] + 1000 < cin_y + nm(cin["l"]), "Rin's tab misses Cin"
-    drawing.mim(cin_x, cin_y, cin["w"], cin["l"])
-    drawing.rect("met3", vhp_x, rin_right[1] - 1000, cin_x, rin_right[1] + 1000)
-    drawing.label("met4", "VFF", cin_x + nm(cin["w"]) // 2, cin_y + nm(cin["l"]) // 2)
+def wire_enhancer(drawing, parts, right, top_tie, level, pg_cap, ks_head, vin_head):
+    """The enhancer's wiring. met3 keeps 1.34 um from Cin, under which only met1 and met2 run."""
+    x0 = parts["x0"]
+    tail, su_p, casc = parts["tail"], parts["su_p"], parts["casc"]
+    hp_left, ref_middle, hp_right = parts["pair"]
+    pair_gate_y = centre(ref_middle[2][0])[1]
+
+    # VIN: sources onto the array's VIN plate and upper tie, xrb over the top, xrk up to the plate
+    su_p_y = (su_p[1][0] + su_p[1][1]) // 2
+    stack(drawing, su_p[0][0], su_p_y, 1, 2)
+    path(drawing, "met2", [(right - 200, su_p_y), (su_p[0][0], su_p_y)])
+    vin_y = 3000
+    for x in (parts["copy"][0][0], parts["copy"][0][2], parts["td"][0][0], parts["ref_d"][0][0]):
+        stack(drawing, x, vin_y, 1, 2)
+    path(drawing, "met2", [(right - 200, vin_y), (parts["ref_d"][0][0], vin_y)])
+    off_y = -4850
+    for x in (parts["copy"][0][2], parts["ref_off"][0][0]):
+        stack(drawing, x, off_y, 1, 2)
+    path(drawing, "met2", [(parts["copy"][0][2], off_y), (parts["ref_off"][0][0], off_y)])
+    rb_vin = centre(parts["rb"][1])
+    over_y = top_tie + 975
+    stack(drawing, right + 19330, top_tie + 205, 1, 2)
+    path(drawing, "met2", [(right + 19330, top_tie + 205), (right + 19330, over_y), (rb_vin[0] - 700, over_y),
+                           (rb_vin[0] - 700, rb_vin[1])])
+    stack(drawing, rb_vin[0] - 700, rb_vin[1], 1, 2)
+    riser = centre(vin_head)
+    stack(drawing, *riser, 1, 3)
+    path(drawing, "met3", [riser, (riser[0], 1000)])
+
+    # VSS: a strap at the column's left joins the ptap rows, and the bus runs on over the lower one
+    tap_y = level["VSS"] - 250 + 405
+    mid_y = parts["mid_tap"]
+    drawing.rect("met1", right + 630, tap_y - 165, right + 930, mid_y + 165)
+    for y in (tap_y, mid_y):
+        drawing.rect("met1", right + 630, y - 165, x0 + 100, y + 165)
+    for x in range(x0 + 500, x0 + 34500, 4000):
+        stack(drawing, x, tap_y, 1, 2)
+    for strip in (parts["k_diode"][0][1], parts["k_mirror"][0][0], parts["ref_on"][0][1], parts["su_n"][0][1]):
+        drawing.rect("met1", strip - 200, parts["k_diode"][1][1], strip + 200, mid_y)
+    for heads in parts["rd"]:
+        drawing.rect("met1", heads[1][0], tap_y, heads[1][2], heads[1][1] + 100)
+    e_tap = parts["e_tap"]
+    drawing.rect("met1", e_tap[0] + 40, tap_y, e_tap[0] + 370, e_tap[1] + 100)
+
+    # tg: c_tg's top plate to the tail's gates and xr_tg
+    tg_y = centre(tail[2][0])[1]
+    tg_x, tg_down = right + 2630, x0 + 34300
+    path(drawing, "met4", [(right + 400, tg_y), (tg_down, tg_y)])
+    stack(drawing, tg_x, tg_y, 1, 4)
+    tail_gate = centre(tail[2][1])
+    stack(drawing, *tail_gate, 1, 2)
+    path(drawing, "met2", [(tg_x, tg_y), tail_gate])
+    tg_head = centre(parts["r_tg"][1])
+    stack(drawing, tg_down, tg_y, 3, 4)
+    path(drawing, "met3", [(tg_down, tg_y), (tg_down, tg_head[1])])
+    stack(drawing, tg_down, tg_head[1], 2, 3)
+    path(drawing, "met2", [(tg_down, tg_head[1]), (tg_head[0] - 700, tg_head[1])])
+    stack(drawing, tg_head[0] - 700, tg_head[1], 1, 2)
+
+    # td: xr_tg's lower head to xnt_mirror and xtd
+    td_head = centre(parts["r_tg"][0])
+    mirror_drain = parts["nt"][0][2]
+    stack(drawing, td_head[0] - 700, td_head[1], 1, 2)
+    path(drawing, "met2", [(td_head[0] - 700, td_head[1]), (td_head[0] - 700, -20800), (x0 + 34900, -20800),
+                           (x0 + 34900, -9000), (mirror_drain, -9000)])
+    stack(drawing, mirror_drain, -9000, 1, 4)
+    td_drain = parts["td"][0][1]
+    path(drawing, "met4", [(mirror_drain, -9000), (mirror_drain, 0), (td_drain, 0)])
+    stack(drawing, td_drain, 0, 1, 4)
+    diode(drawing, td_drain, parts["td"])
+
+    # pg: c_pg, the gates of copy, ref_d and ref_k, and the drains of ref_d, ref_off, ref_n1 and su
+    copy_gate = parts["copy"][2][0]
+    pg_x, gate_y = copy_gate[0] + 3310, centre(copy_gate)[1]
+    strap_y, cap_x = 11950, (pg_cap[0] + pg_cap[2]) // 2
+    path(drawing, "met4", [(cap_x, pg_cap[3] - 1000), (cap_x, strap_y), (pg_x, strap_y)])
+    stack(drawing, pg_x, strap_y, 3, 4)
+    path(drawing, "met3", [(pg_x, strap_y), (pg_x, gate_y)])
+    stack(drawing, pg_x, gate_y, 1, 3)
+    turn_x = parts["ref_d"][0][1] + 615
+    ref_d_gate, ref_k_gate = centre(parts["ref_d"][2][0]), centre(parts["ref_k"][2][0])
+    n1_x = parts["copy"][0][0] + 655
+    path(drawing, "met2", [(n1_x, gate_y), (turn_x, gate_y), (turn_x, ref_d_gate[1]), ref_d_gate])
+    path(drawing, "met2", [(turn_x, ref_k_gate[1]), (parts["ref_k"][2][0][0] + 550, ref_k_gate[1])])
+    stack(drawing, *ref_d_gate, 1, 2)
+    stack(drawing, parts["ref_k"][2][0][0] + 550, ref_k_gate[1], 1, 2)
+    diode(drawing, parts["ref_d"][0][1], parts["ref_d"])
+    off_drain = (parts["ref_off"][0][1], -5350)
+    stack(drawing, *off_drain, 1, 2)
+    path(drawing, "met2", [off_drain, (ref_d_gate[0], off_drain[1]), ref_d_gate])
+    n1_drain = parts["ref_n"][0][0]
+    stack(drawing, n1_x, gate_y, 1, 2)
+    path(drawing, "met2", [(n1_x, gate_y), (n1_x, -9000), (n1_drain, -9000)])
+    stack(drawing, n1_drain, -9000, 1, 2)
+    su_drain = (parts["su"][0][1], (parts["su"][1][0] + parts["su"][1][1]) // 2)
+    pg_end = parts["ref_k"][2][0][2] - 180
+    stack(drawing, pg_end, ref_k_gate[1], 1, 2)
+    path(drawing, "met2", [(pg_end, ref_k_gate[1]), (su_drain[0], ref_k_gate[1])])
+    stack(drawing, su_drain[0], ref_k_gate[1], 2, 3)
+    path(drawing, "met3", [(su_drain[0], ref_k_gate[1]), su_drain])
+    stack(drawing, *su_drain, 1, 3)
+
+    # ng: ref_kc's drain to the mirror gates over met4
+    ng_y = -3000
+    kc_drain = parts["ref_kc"][0][1]
+    n_gate = centre(parts["ref_n"][2][0])
+    ng_left, ng_right = parts["ref_n"][2][0][2] - 580, parts["ref_k"][0][-1] + 775
+    su_n_gate = (parts["su_n"][2][0][0] + 300, centre(parts["su_n"][2][0])[1])
+    stack(drawing, kc_drain, ng_y, 1, 2)
+    path(drawing, "met2", [(kc_drain, ng_y), (ng_right, ng_y)])
+    stack(drawing, ng_right, ng_y, 2, 4)
+    path(drawing, "met4", [(ng_right, ng_y), (ng_left, ng_y)])
+    for x, y in ((ng_left, n_gate[1]), su_n_gate):
+        stack(drawing, x, ng_y, 3, 4)
+        path(drawing, "met3", [(x, ng_y), (x, y)])
+        stack(drawing, x, y, 1, 3)
+    diode(drawing, parts["ref_n"][0][2], parts["ref_n"])
+    bias_gate = centre(parts["k2_bias"][2][0])
+    stack(drawing, bias_gate[0] - 250, n_gate[1], 1, 2)
+    stack(drawing, bias_gate[0] - 250, bias_gate[1], 1, 2)
+    path(drawing, "met2", [(bias_gate[0] - 250, n_gate[1]), (bias_gate[0] - 250, bias_gate[1])])
+
+    # nsrc: the mirrors' common source, ref_on and su
+    nsrc_y = -9500
+    n_source, nt_source = parts["ref_n"][0][1], parts["nt"][0][1]
+    on_drain, su_source = parts["ref_on"][0][0], parts["su"][0][0]
+    su_y = (parts["su"][1][0] + parts["su"][1][1]) // 2
+    for x in (n_source, nt_source):
+        stack(drawing, x, nsrc_y, 1, 2)
+    path(drawing, "met2", [(n_source, nsrc_y), (on_drain, nsrc_y), (on_drain, su_y), (su_source, su_y)])
+    stack(drawing, on_drain, su_y, 1, 2)
+    stack(drawing, su_source, su_y, 1, 2)
+    bias_source = parts["k2_bias"][0][1]
+    path(drawing, "met2", [(n_source, nsrc_y), (bias_source, -16000)])
+    stack(drawing, bias_source, -16000, 1, 2)
+
+    # nt: the diode, k_mirror's drain and the copy cascode's
+    nt_gate = centre(parts["nt"][2][0])
+    diode(drawing, parts["nt"][0][0], parts["nt"])
+    km_drain = parts["k_mirror"][0][1]
+    stack(drawing, km_drain, -14800, 1, 2)
+    stack(drawing, km_drain, nt_gate[1], 1, 2)
+    path(drawing, "met2", [(km_drain, -14800), (km_drain, nt_gate[1])])
+    cascode_drain = parts["copy_cascode"][0][1]
+    stack(drawing, cascode_drain, -3500, 1, 2)
+    nt_x = x0 + 33500
+    path(drawing, "met2", [(cascode_drain, -3500), (cascode_drain, -6000), (nt_x, -6000), (nt_x, nt_gate[1])])
+    stack(drawing, nt_x, nt_gate[1], 1, 2)
+
+    # kd: the diode, k_mirror's gate and the switch
+    diode(drawing, parts["k_diode"][0][0], parts["k_diode"])
+    diode_gate, mirror_gate = centre(parts["k_diode"][2][0]), centre(parts["k_mirror"][2][0])
+    switch_drain = parts["k_switch"][0][0]
+    kd_y = -19300
+    stack(drawing, diode_gate[0] + 3800, diode_gate[1], 1, 2)
+    stack(drawing, mirror_gate[0] - 3450, mirror_gate[1], 1, 2)
+    stack(drawing, switch_drain, -14800, 1, 2)
+    path(drawing, "met2", [(diode_gate[0] + 3800, diode_gate[1]), (diode_gate[0] + 3800, kd_y),
+                           (switch_drain - 150, kd_y), (switch_drain - 150, -14800), (switch_drain, -14800)])
+    path(drawing, "met2", [(mirror_gate[0] - 3450, mirror_gate[1]), (mirror_gate[0] - 3450, kd_y)])
+
+    # k1d: the switch to xk1
+    k1_drain = parts["k1"][0][1]
+    switch_source = parts["k_switch"][0][1]
+    stack(drawing, k1_drain, 8000, 1, 3)
+    path(drawing, "met3", [(k1_drain, 8000), (k1_drain, -13000)])
+    stack(drawing, k1_drain, -13000, 2, 3)
+    path(drawing, "met2", [(k1_drain, -13000), (switch_source, -13000), (switch_source, -14800)])
+    stack(drawing, switch_source, -14800, 1, 2)
+
+    # su: the start-up pull-up's drain, su_n's and su's gate
+    su_p_drain = (su_p[0][1], su_p_y)
+    su_y = -15700
+    su_gate = centre(parts["su"][2][0])
+    stack(drawing, *su_p_drain, 1, 3)
+    path(drawing, "met3", [su_p_drain, (su_p_drain[0], su_y)])
+    stack(drawing, su_p_drain[0], su_y, 2, 3)
+    path(drawing, "met2", [(su_p_drain[0], su_y), (su_gate[0], su_y), su_gate])
+    stack(drawing, *su_gate, 1, 2)
+    stack(drawing, parts["su_n"][0][0], su_y, 1, 2)
+
+    # pcopy: the copy's drain to its cascode over met4
+    copy_drain = (parts["copy"][0][1], 4000)
+    cascode_source = parts["copy_cascode"][0][0]
+    stack(drawing, *copy_drain, 1, 4)
+    path(drawing, "met4", [copy_drain, (x0 + 33300, copy_drain[1])])
+    stack(drawing, x0 + 33300, copy_drain[1], 2, 4)
+    path(drawing, "met2", [(x0 + 33300, copy_drain[1]), (cascode_source, copy_drain[1])])
+    stack(drawing, cascode_source, copy_drain[1], 1, 2)
+
+    # rkc: ref_k's drains to ref_kc's source
+    rkc_y = -1000
+    drains = parts["ref_k"][0][1::2] + [parts["ref_kc"][0][0]]
+    for x in drains:
+        stack(drawing, x, rkc_y, 1, 2)
+    path(drawing, "met2", [(drains[0], rkc_y), (drains[-1], rkc_y)])
+
+    # GMREF: ref_k's source and well to xrb, labelled for the testbench's probe
+    gmref_head = centre(parts["rb"][0])
+    gmref_source = parts["ref_k"][0][-1]
+    stack(drawing, gmref_source, gmref_head[1], 1, 2)
+    stack(drawing, gmref_head[0] - 700, gmref_head[1], 1, 2)
+    path(drawing, "met2", [(gmref_source, gmref_head[1]), (gmref_head[0] - 700, gmref_head[1])])
+    drawing.label("met2", "GMREF", gmref_head[0] - 4000, gmref_head[1])
+
+    # PB and ON1 up from their buses
+    pb_x = x0 + 13000
+    su_p_gate = centre(su_p[2][0])
+    stack(drawing, pb_x, level["PB"], 2, 3)
+    path(drawing, "met3", [(pb_x, level["PB"]), (pb_x, su_p_gate[1])])
+    stack(drawing, pb_x, su_p_gate[1], 1, 3)
+    for key in ("ref_off", "ref_on", "k_switch"):
+        gate = centre(parts[key][2][0])
+        stack(drawing, gate[0], level["ON1"], 2, 3)
+        path(drawing, "met3", [(gate[0], level["ON1"]), gate])
+        stack(drawing, *gate, 1, 3)
+
+    # g2: xk2's diode and xk1's gate, down to k2_bias over met4
+    k2, k1 = parts["k2"], parts["k1"]
+    g2_y = centre(k2[2][0])[1]
+    drawing.rect("met1", k2[2][0][2] - 100, g2_y - 145, k1[2][0][0] + 100, g2_y + 145)
+    diode(drawing, k2[0][1], k2)
+    g2_x = k1[0][0] - 1315
+    bias_drain = parts["k2_bias"][0][0]
+    stack(drawing, g2_x, g2_y, 1, 3)
+    path(drawing, "met3", [(g2_x, g2_y), (g2_x, -17000)])
+    stack(drawing, g2_x, -17000, 3, 4)
+    path(drawing, "met4", [(g2_x, -17000), (bias_drain + 1855, -17000)])
+    stack(drawing, bias_drain + 1855, -17000, 2, 4)
+    path(drawing, "met2", [(bias_drain + 1855, -17000), (bias_drain, -17000)])
+    stack(drawing, bias_drain, -17000, 1, 2)
+
+    # VOUT and ks: xk2's and xk1's sources and wells
+    for device, tie in ((k2, parts["k2_tie"]), (k1, parts["k1_tie"])):
+        drawing.rect("met1", tie[2] - 100, device[1][0], device[0][0], device[1][1])
+    vout_x = x0 + 19500
+    drawing.rect("met3", right - 500, 13000, vout_x + 200, 14000)
+    path(drawing, "met3", [(vout_x, 13500), (vout_x, 8500)])
+    stack(drawing, vout_x, 8500, 2, 3)
+    k2_tie = centre(parts["k2_tie"])
+    path(drawing, "met2", [(vout_x, 8500), (k2_tie[0], 8500)])
+    stack(drawing, k2_tie[0], 8500, 1, 2)
+    ks = centre(ks_head)
+    ks_x, k1_tie = x0 + 11700, centre(parts["k1_tie"])
+    stack(drawing, *ks, 1, 2)
+    path(drawing, "met2", [ks, (ks[0], -500), (ks_x, -500)])
+    stack(drawing, ks_x, -500, 2, 3)
+    path(drawing, "met3", [(ks_x, -500), (ks_x, 9500)])
+    stack(drawing, ks_x, 9500, 3, 4)
+    path(drawing, "met4", [(ks_x, 9500), (k1_tie[0], 9500)])
+    stack(drawing, k1_tie[0], 9500, 1, 4)
+
+    # ETAIL: the tail's drains, the pair's well and the degeneration resistors
+    etail_y = 10500
+    for x in parts["tail_drains"]:
+        stack(drawing, x, etail_y, 1, 2)
+    rs = parts["rs"]
+    etail_x = rs[0][0][0] - 560
+    low = [centre(heads[0]) for heads in rs]
+    path(drawing, "met2", [(tail[0][1], etail_y), (etail_x, etail_y), (etail_x, low[0][1]), low[1]])
+    for point in low:
+        stack(drawing, *point, 1, 2)
+    stack(drawing, tail[0][-2], top_tie - 1130, 1, 2)
+    tie_x = hp_left[0][0] + 255
+    path(drawing, "met2", [(tail[0][-2], top_tie - 1130), (tie_x, top_tie - 1130), (tie_x, top_tie + 205)])
+    stack(drawing, tie_x, top_tie + 205, 1, 2)
+
+    # pair: sources and drains on met2 lines, dummies shorted onto es_hp
+    lines = {"es_hp": (13325, [hp_left[0][0], hp_left[0][1], hp_right[0][1], hp_right[0][2]]),
+             "es_ref": (15925, [ref_middle[0][0], ref_middle[0][2]]),
+             "ech": (20500, [hp_left[0][2], hp_right[0][0]] + casc[0][0][::2]),
+             "ec": (22000, [ref_middle[0][1]] + casc[1][0][::2])}
+    for y, strips in lines.values():
+        for x in strips:
+            stack(drawing, x, y, 1, 2)
+        path(drawing, "met2", [(min(strips), y), (max(strips), y)])
+    path(drawing, "met2", [(ref_middle[0][2], 15925), (rs[1][0][0], 15925)])
+    for end, bar in ((hp_left[0][0], hp_left[2][0]), (hp_right[0][-1], hp_right[2][-1])):
+        drawing.rect("met1", end - STRIP_M1 // 2, bar[1], end + STRIP_M1 // 2, hp_left[1][0])
+    for heads, net in zip(rs, ("es_hp", "es_ref")):
+        top_head = centre(heads[1])
+        stack(drawing, top_head[0], top_head[1] - 600, 1, 3)
+        path(drawing, "met3", [(top_head[0], top_head[1] - 600), (top_head[0], lines[net][0])])
+        stack(drawing, top_head[0], lines[net][0], 2, 3)
+
+    # VHP: the hp gates, Cin's bottom plate and Rin
+    a_left, a_right = centre(hp_left[2][1]), centre(hp_right[2][0])
+    rin_top = centre(parts["rin"][1])
+    cin = parts["cin"]
+    vhp_via = cin[0] - 1550
+    for x in (a_left[0], a_right[0], rin_top[0]):
+        stack(drawing, x, pair_gate_y, 1, 2)
+    path(drawing, "met2", [(a_left[0], pair_gate_y), (rin_top[0], pair_gate_y)])
+    stack(drawing, vhp_via, pair_gate_y, 2, 3)
+    drawing.rect("met3", vhp_via - 300, pair_gate_y - 300, cin[0], pair_gate_y + 300)
+
+    # VREF_PSR: a met1 trunk from the cascodes' gates down to ref_kc's, with Rin and the pair
+    trunk = parts["casc_x0"] - 240
+    b_gate = centre(ref_middle[2][0])
+    kc_gate = centre(parts["ref_kc"][2][0])
+    casc_y = centre(casc[0][2][0])[1]
+    drawing.rect("met1", kc_gate[0], kc_gate[1] - 145, trunk + 200, kc_gate[1] + 145)
+    drawing.rect("met1", trunk - 200, kc_gate[1] - 145, trunk + 200, casc_y + 130)
+    for x in (trunk, centre(casc[0][2][0])[0], centre(casc[1][2][0])[0]):
+        stack(drawing, x, casc_y, 1, 2)
+    path(drawing, "met2", [(trunk, casc_y), (centre(casc[1][2][0])[0], casc_y)])
+    rin_low = centre(parts["rin"][0])
+    stack(drawing, trunk, 0, 1, 2)
+    stack(drawing, *rin_low, 1, 2)
+    path(drawing, "met2", [(trunk, 0), rin_low])
+    drop_x = b_gate[0] + 900
+    drawing.rect("met1", drop_x - 200, 11140, drop_x + 200, b_gate[1])
+    stack(drawing, drop_x, 11300, 1, 2)
+    stack(drawing, trunk, 11300, 1, 2)
+    path(drawing, "met2", [(drop_x, 11300), (trunk, 11300)])
+    drawing.label("met2", "VREF_PSR", trunk + 3000, 0)
+
+    # PD and ed: the cascodes' drains down to the mirror
+    drain_y = 17000
+    pd_x = casc[0][0][-1] + 955
+    for x in casc[0][0][1::2]:
+        stack(drawing, x, drain_y, 1, 2)
+    path(drawing, "met2", [(casc[0][0][1], drain_y), (pd_x, drain_y)])
+    em_drain = parts["em"][0][1]
+    stack(drawing, pd_x, drain_y, 1, 2)
+    path(drawing, "met1", [(pd_x, drain_y), (pd_x, 9500)], 400)
+    stack(drawing, pd_x, 9500, 1, 2)
+    path(drawing, "met2", [(pd_x, 9500), (em_drain, 9500)])
+    stack(drawing, em_drain, 9500, 1, 2)
+    drawing.label("met2", "PD", casc[0][0][1] + 400, drain_y)
+    ed_x = rin_top[0] + 600
+    for x in casc[1][0][1::2]:
+        stack(drawing, x, drain_y, 1, 2)
+    path(drawing, "met2", [(casc[1][0][1], drain_y), (ed_x, drain_y)])
+    stack(drawing, ed_x, drain_y, 1, 2)
+    ed_gate, em_gate = centre(parts["ed"][2][0]), centre(parts["em"][2][0])
+    path(drawing, "met1", [(ed_x, drain_y), (ed_x, ed_gate[1])], 400)
+    stack(drawing, ed_x, ed_gate[1], 1, 2)
+    for x in (ed_gate[0], em_gate[0]):
+        stack(drawing, x, ed_gate[1], 1, 2)
+    path(drawing, "met2", [(ed_gate[0], ed_gate[1]), (ed_x, ed_gate[1])])
+    diode(drawing, parts["ed"][0][1], parts["ed"])
+
+    # the mirror's sources onto its resistors
+    for device, heads in ((parts["ed"], parts["rd"][0]), (parts["em"], parts["rd"][1])):
+        drawing.rect("met1", heads[0][0], heads[0][3] - 100, heads[0][2], device[1][0] + 100)
+
+    drawing.label("met4", "VFF", (cin[0] + cin[2]) // 2, (cin[1] + cin[3]) // 2)
 
 
 if __name__ == "__main__":

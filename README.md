@@ -64,18 +64,29 @@ CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; 
 
 ## Layout
 
-The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The enhancer pair is split into islands (dummy, A, then B, B, then A, dummy) in its own well, beside the tail, the degeneration resistors, Rin and Cin. The picture `doc/plots/core_layout.png` is generated from the GDS by `layout/plot.py`.
+The core (pass device, buffer and enhancer) is drawn as one cell, `boaquell_core`, by `layout/core.py` with klayout.db. The device sizes sit in one table at the top of the script, and the finger layout, rows and buses follow from them. The four pass slices form one array of 70 fingers each (25 um, L = 0.4 um) with a dummy at either end, and each buffer slice sits under its pass slice. The picture `doc/plots/core_layout.png` is generated from the GDS by `layout/plot.py`.
 
-The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures. The VSS pin is labelled on its met2 bus at the left edge, beside the other buses.
+The enhancer takes a column right of the array and the area under Cin beyond it. From the top of the column down, it contains:
+
+- The tail, split into two halves of four fingers around a well tie, so that every point of its 17.3 um fingers lies within 15 um of a tie (LU.3 in Magic's rules). The start-up pull-up lies under it.
+- The pair beside the tail, in three islands (dummy and A, then B and B, then A and dummy) in its own well on ETAIL, and the two cascodes side by side, each in its own well tied to its source. The sense devices xk2 and xk1 sit side by side under the pair, next to the two degeneration resistors.
+- The VIN devices (the copy, xtd with xref_off under it, and xref_d), then xref_k in its own well and level with xref_d, then xref_kc and the copy cascode.
+- Two NMOS rows. The first holds the mirrors xref_n1 and xref_n2, and xnt and xnt_mirror, each pair in one island that shares its source strip. The second holds the single devices, above a ptap row that carries VSS on from the bus.
+
+Cin (50 x 50 um) covers the cascodes, the mirror xed and xem over their two 107 um resistors (drawn alike, side by side), Rin, and a block of 60 legs with xr_tg in the lower half and xrb in the upper. Only met1 and met2 run under Cin, and every met3 wire of the column keeps 1.34 um from it. xrk (2530 um) is folded through the gap beside each buffer follower and runs on under the next follower and the buses. c_tg and c_pg sit on the VIN plate of the array, which is their bottom plate, and c_tg reaches down over the pull-ups of slice 4 and over xrk.
+
+The long resistors are folded with legs 0.48 um apart, as the kit's generator draws them (poly.9). Magic counts each corner square of a bend as half a square, and the script sizes every fold so that the extracted length equals the schematic's.
+
+The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures. Under c_tg and c_pg the met2 and met3 VIN plates are not stitched, because capm.8 keeps via2 away from a MIM. The VSS pin is labelled on its met2 bus at the left edge, beside the other buses, and GMREF (the resistor node of the constant-gm reference) is labelled on met2 for the testbench that reads it.
 
 `signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V). `signoff/boaquell.toml` gives the core its layout key, so every regulator bench simulates the extracted core.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Limit |
 |---|---|---|---|---|---|---|
-| VB to pass gate bandwidth, extracted | 7.05 MHz | 8.01 MHz | 6.20 MHz | 5.86 MHz | 6.09 MHz | at least 5 MHz |
-| Area | 290.2 x 50.4 um, 14,626 um² | | | | | goal below 15,000 um² |
+| VB to pass gate bandwidth, extracted | 7.05 MHz | 8.00 MHz | 6.20 MHz | 5.85 MHz | 6.08 MHz | at least 5 MHz |
+| Area | 283.6 x 50.4 um, 14,292 um² | | | | | goal below 15,000 um² |
 
-These figures are from `signoff run signoff/core.toml` on commit 8c8f60e, which ended SIGNOFF PASS. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
+These figures are from `signoff run signoff/core.toml` on commit 0ef988a, which ended SIGNOFF PASS. On the same commit, `signoff sim signoff/boaquell.toml psr --corner ff_hot_1v6` (with `-j 2 --samples 0`) gives -25.0 dB for psr_fast and -22.2 dB for psr_lp with the extracted core. The other corners of the psr bench were not run on this layout. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
 
 ## Ports
 

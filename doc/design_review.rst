@@ -843,8 +843,8 @@ schematic (signoff sim at each of the five corners).
      - serious
      - The canceller is removed from the design, the core, its layout and
        the faults. The enhancer_cin fault now shrinks Cin from 50 to 40 um
-       square and names psr_fast, which it moves from -24.8 to -21.4 dB at
-       ss_hot on the schematic.
+       square and names psr_fast, which it moves from -28.5 to -21.6 dB at
+       ss_cold and from -25.7 to -20.9 dB at ff_hot_1v6 on the schematic.
      - signoff/core.toml (LVS against the core without it); the
        enhancer_cin fault.
    * - 29

@@ -357,8 +357,7 @@ def open_loop_responses(folder, mode):
     freq, plot = _ac(folder, f"supply_{mode}.raw")
     found["vin_to_vb"] = _at(freq, plot.get("i(vvb)") / plot.get("v(vin)"))
     found["vin_to_vg"] = _at(freq, plot.get("v(xopen.vg1)") / plot.get("v(vin)"))
-    # The canceller's sink takes its ripple from the core's feed pin, which the top ties to VIN,
-    # so its current counts as VIN's.
+    # The top ties the core's feed pin to VIN, so what the feed pin drives into VOUT counts as VIN's.
     found["vin_to_vout"] = _at(freq, plot.get("i(vout)") / plot.get("v(vin)")) + feed_to_vout
     return found
 

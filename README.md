@@ -6,14 +6,13 @@ Boaquell is a capacitor-less 1.2 V post-regulator for the core rails of a power-
  VIN ─┬──────────────────┬──────────────────┬───────────────┬────────────────┐
       │            R1-C1 ┤                  │               │                │
   Cin ┴ Rin        ┌─────┴──────┐     ┌─────┴──────┐  ┌─────┴──────┐         │
- VHP ─┴──────────▶ │ enhancer   │     │   EA       │VB│ buffer     │ VG1..4  │ bleeder
- VREF_PSR ───────▶ │ lvt pair   ├────▶│ symmetrical├─▶│ 4 PMOS     ├──▶ pass │ (replica
-                   └────────────┘ diode OTA,       │  │ followers  │  4 slices──┬──▶ VOUT
-                                  loads cascoded   │  └────────────┘            │
-                      VREF_EA ──▶ pull-down X ◀─ Cc ◀───────────────────────────┤
+ VHP ─┴──────────▶ │ enhancer   │ PD  │ EA, sym.   │VB│ buffer     │ VG1..4  │ bleeder
+ VREF_PSR ───────▶ │ lvt pair,  ├────▶│ OTA, diode ├─▶│ 4 PMOS     ├──▶ pass │ (replica
+ VOUT (sense) ───▶ │ const-gm   │     │ loads      │  │ followers  │  4 slices──┬──▶ VOUT
+                   └────────────┘     └─────┬──────┘  └────────────┘            │
+                      VREF_EA ──▶ cascoded pull-down X ◀─ Cc ◀──────────────────┤
                             FB ◀── divider 2 x 600 kohm + Cff ◀─────────────────┤
- VREF, IBIAS, EN, RANGE ─▶ bias and control                          100 pF ────┤
- VIN ─▶ MIM ─▶ canceller: sink at VOUT, biased by a replica of slice 1 ◀────────┘
+ VREF, IBIAS, EN, RANGE ─▶ bias and control                          100 pF ────┘
 ```
 
 The circuits are hand-written SPICE subcircuits in `design/`, one block a file, simulated with ngspice on the SKY130 models. `design/boaquell.spice` only wires the blocks. The testbenches in `bench/` are plain ngspice decks, and the Python package `boaquell/` reads their raw files and computes the figures. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/notes/`.

@@ -9,3 +9,5 @@ The enhancer's DC current reaches PD on two paths that should cancel. The VHP si
 ## Fix
 
 The VREF_PSR-side device is drawn 10 % wider (55 against 50 um, both L = 8 um), which brings the systematic error to within about 0.8 % over both ranges and every corner. With equal devices the output read 0.7 to 1.8 % high. The pair went from 25/4 to 50/8 um and the left diode and mirror from 5/5 to 7.5/7.5 um, and the tail came down to 6 uA. Larger mirrors slow the reference-side path and cost supply rejection (10/10 um lost about 3 dB in the fast range on a copy), so 7.5/7.5 um is the compromise. The mismatch rows are met at every corner with 0.2 to 0.3 % to spare.
+
+The enhancer set by ratios (note: Supply rejection at low VIN with heat, attempt 12) no longer uses the left diode load. Its VREF_PSR side leaves PD through a mirror of its own with 100 kohm source resistors, both pair devices are cascoded, and the two sides are within 3 % of equal width.

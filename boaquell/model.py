@@ -261,17 +261,19 @@ xopen vin 0 vout vref ibias en range vff fb_ea vb boaquell_open
 .control
 set filetype=binary
 
-* EA input for the load current, in three steps of the sweep
+* EA input for the load current, in four steps of the sweep
+* About 80 points a step: with the drawn core at ss_cold most points need gmin stepping, and
+* an earlier sweep of some 2,600 points ran for over 20 minutes there.
 let target = {current:g}
 let low = 0.5
 let high = 0.7
-let step = 0.2m
-repeat 3
+let step = 2m
+repeat 4
   dc vinn $&low $&high $&step
   meas dc found when i(vout) = $&target cross=1
   let low = found - 2 * step
   let high = found + 2 * step
-  let step = step / 200
+  let step = step / 20
 end
 alter vinn dc = $&found
 op

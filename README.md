@@ -19,30 +19,41 @@ The circuits are hand-written SPICE subcircuits in `design/`, one block a file, 
 
 ## Results
 
-Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit 35486b4 (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer, enhancer and canceller) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit 9b80a19 (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. Where a row has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function, worst settled error of VOUT | at most 3 % | 1.80 % | ss_hot | extracted core | met |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -24.3 dB (-13.3 dB without the enhancer) | ss_cold | extracted core | met |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -25.4 dB (-12.0 dB without the enhancer) | ss_hot | extracted core | met |
-| psr_fast_stretch, tt only | at most -32 dB | -38.0 dB | tt | extracted core | met (stretch) |
-| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.79 % | ss_hot at 1.95 V, ff_hot at 1.95 V | extracted core | met |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.50 %, -2.56 % | ff_hot | extracted core | met |
-| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.827 V | ss_cold | extracted core | met |
-| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 56.8 deg | ss_cold | extracted core | met |
-| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 59.9 deg | tt | extracted core | met |
-| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 173 mV | ss_hot | extracted core | met |
-| iq_fast, no load, tt | at most 100 uA | 73.9 uA | tt | extracted core | met |
-| iq_lp, no load, tt | at most 25 uA | 24.5 uA | tt | extracted core | met |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 91 us | ss_hot | extracted core | met |
-| startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | met |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.20 dB | ss_cold | model against extracted core | met |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 2.19 dB | tt | model against extracted core | met |
+| function_tt, function, worst settled error of VOUT | at most 3 % | 2.44 % | ss_hot | extracted core | met |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB (-13.2 dB without the enhancer) | ff_hot_1v6 | extracted core | met |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -22.2 dB (-12.3 dB without the enhancer) | ff_hot_1v6 | extracted core | met |
+| psr_fast_stretch, tt only | at most -32 dB | -32.3 dB | tt | extracted core | met (stretch) |
+| vout_high, vout_low, 0.1 mA to full load, 1.6 to 1.95 V | within ±3 % | +0.73 %, -0.54 % | ff_hot at 1.95 V | extracted core | met |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.56 %, -2.46 % | ff_hot | extracted core | met |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.833 V | ss_cold | extracted core | met |
+| pm_fast, worst of 12 cases, loop broken at VB | at least 45 deg | 50.3 deg | ss_cold | extracted core | met |
+| pm_lp, worst of 8 cases, loop broken at VB | at least 45 deg | 57.8 deg | tt | extracted core | met |
+| undershoot, 1 to 20 mA in 1 us, fast range | at most 250 mV | 168 mV | ss_hot | extracted core | met |
+| iq_fast, no load, tt | at most 100 uA | 74.5 uA | tt | extracted core | met |
+| iq_lp, no load, tt | at most 25 uA | 24.7 uA | tt | extracted core | met |
+| startup_time, EN or VIN to within 3 %, 1 mA, both ranges | at most 200 us | 102 us | ss_hot | extracted core | met |
+| startup_peak | at most 1.26 V | 1.206 V | ss_cold | extracted core | met |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.67 dB | ss_cold | model against extracted core | met |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.48 dB | ss_hot | model against extracted core | met |
 
-Every row is met, and signoff's verdict on the regulator is SIGNOFF PASS. psr_fast keeps only 0.3 dB at ss_cold, and the design's own goal of -27 dB fast is met only at tt. Thirty mismatch samples of the psr deck take psr_fast at ss_cold over its limit in 13 of 30, the crossings in `doc/crossings.md` miss psr_fast at two of seven points, and the fast range rejects less at light load at ff_hot (-16.1 dB at 0.1 mA). These open items, with the specification's question about where the enhancer may inject, are listed with their reasons in `signoff/pending`, which `make test` prints; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs and the eight attempts. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+In that run the model bench's opened-loop sweep ran past signoff's 30-minute limit at ss_cold and ff_hot, so model_fast and model_lp were not measured there. With the sweep cut to about 320 points (commit a699479) `signoff sim signoff/boaquell.toml model` read 1.67 and 0.15 dB at ss_cold and 0.27 and 0.26 dB at ff_hot; the other three corners are from the run.
 
-The project's own rows, which gate nothing, give PSR at 0.7 and 1.4 MHz, where a buck switching near 1 MHz may sit: every figure is within the 1 MHz limits except the fast range at 1.4 MHz at ss_cold (-23.7 dB).
+The project's own rows:
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| psr_fast_load, worst PSR at 1 MHz, fast range, 5 to 20 mA resistor load | at most -24 dB | -24.4 dB (5 mA) | ff_hot | met |
+| psr_fast_mismatch, 30 samples, resistor load, mean plus 3 sigma, ss_cold and ff_hot_1v6 | at most -24 dB | -19.7 dB | ss_cold | missed, pending |
+| psr_lp_mismatch, the same in the low-power range | at most -20 dB | -21.8 dB | ff_hot_1v6 | met |
+| enhancer_reference_startup, the enhancer's reference current at the end of the start-up run against its operating point | within 20 % | below 0.001 % | every corner | met |
+| psr_fast_0p7mhz, psr_lp_0p7mhz (stretch) | -24 dB, -20 dB | -27.1, -24.6 dB | ff_hot_1v6 | met |
+| psr_fast_1p4mhz, psr_lp_1p4mhz (stretch) | -24 dB, -20 dB | -22.2, -18.8 dB | ff_hot_1v6 | missed |
+
+Every row of the specification is met with the enhancer alone, and the regulator's planted faults are caught. One project row is not: over 30 mismatch samples at ss_cold, psr_fast's mean plus three sigma reads -19.7 dB, although the nominal is -28.1 dB and the worst sample -23.3 dB. The samples spread over 17 dB because many of them land near a null, which widens the sigma of a dB figure. The design's goal of -27 dB fast and -23 dB low power is met except at ff_hot_1v6 and in the fast range at ff_hot, and above a few megahertz the fast range passes up to +1.6 dB of ripple at ss_cold. These open items stand with their reasons in `signoff/pending`, which `make test` prints, and the crossings in `doc/crossings.md` add one more. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, and `doc/design_review.rst` the two reviews of the enhancer as built. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
 Other figures that no row bounds, from the same run (the quiescent current at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit):
 

@@ -34,7 +34,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 ## The two ranges
 
-The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches in the signoff run on commit 35486b4, and the slice, tail, bleeder and canceller settings from the design netlists.
+The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches in the signoff run on commit 9b80a19, and the slice, tail and bleeder settings from the design netlists.
 
 | | Fast range | Low-power range |
 |---|---|---|
@@ -42,59 +42,58 @@ The figures are the worst over the five corners unless a corner is named. They c
 | Pass slices and followers running | 4 | 1 |
 | EA tail current | 4 uA | 2 uA |
 | Bleeder sink, a multiple of the replica's leakage | 136 | 16 |
-| Canceller sink, a multiple of its replica's current | 65, with the knee on | 5 |
-| Quiescent current at no load, tt | 73.9 uA | 24.5 uA |
-| PSR at 1 MHz, with and without the enhancer | -24.3 dB, -13.3 dB (ss_cold) | -25.4 dB, -12.0 dB (ss_hot) |
-| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 56.8 deg (ss_cold) | 59.9 deg (tt) |
-| Lowest DC loop gain | 40.0 dB (ff_hot_1v6) | 27.0 dB (ff_hot) |
+| Enhancer tail current, not switched by RANGE | 2.5 to 3.6 uA at tt over 1.6 to 1.95 V | the same |
+| Quiescent current at no load, tt | 74.5 uA | 24.7 uA |
+| Current from VIN beyond the load at full load, tt | 83.8 uA (0.42 % of 20 mA) | 27.8 uA (1.4 % of 2 mA) |
+| PSR at 1 MHz, with and without the enhancer | -25.0 dB, -13.2 dB (ff_hot_1v6) | -22.2 dB, -12.3 dB (ff_hot_1v6) |
+| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 50.3 deg (ss_cold) | 57.8 deg (tt) |
+| Lowest DC loop gain | 40.2 dB (ff_hot_1v6) | 26.6 dB (ff_hot) |
 
 ## Specification rows
 
-Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 35486b4, with the core (pass device, buffer, enhancer and canceller) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 9b80a19, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
 
 | Row | Limit | Worst figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 1.80 % | ss_hot | extracted core | function |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -24.3 dB | ss_cold | extracted core | psr |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -25.4 dB | ss_hot | extracted core | psr |
-| psr_fast_stretch, tt only | at most -32 dB | -38.0 dB | tt | extracted core | psr |
-| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +1.09 %, -0.79 % | ss_hot, ff_hot | extracted core | accuracy |
-| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.50 %, -2.56 % | ff_hot | extracted core | accuracy |
-| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.827 V | ss_cold | extracted core | accuracy |
-| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 56.8 deg | ss_cold | extracted core | loop |
-| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 59.9 deg | tt | extracted core | loop |
-| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 173 mV | ss_hot | extracted core | load_step |
-| iq_fast, no load, tt only | at most 100 uA | 73.9 uA | tt | extracted core | iq |
-| iq_lp, no load, tt only | at most 25 uA | 24.5 uA | tt | extracted core | iq |
-| startup_time, EN to within 3 %, 1 mA | at most 200 us | 91 us | ss_hot | extracted core | startup |
-| startup_peak | at most 1.26 V | 1.211 V | ss_hot | extracted core | startup |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.20 dB | ss_cold | model against extracted core | model |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 2.19 dB | tt | model against extracted core | model |
+| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 2.44 % | ss_hot | extracted core | function |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB | ff_hot_1v6 | extracted core | psr |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -22.2 dB | ff_hot_1v6 | extracted core | psr |
+| psr_fast_stretch, tt only | at most -32 dB | -32.3 dB | tt | extracted core | psr |
+| vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +0.73 %, -0.54 % | ff_hot | extracted core | accuracy |
+| vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.56 %, -2.46 % | ff_hot | extracted core | accuracy |
+| gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.833 V | ss_cold | extracted core | accuracy |
+| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 50.3 deg | ss_cold | extracted core | loop |
+| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 57.8 deg | tt | extracted core | loop |
+| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 168 mV | ss_hot | extracted core | load_step |
+| iq_fast, no load, tt only | at most 100 uA | 74.5 uA | tt | extracted core | iq |
+| iq_lp, no load, tt only | at most 25 uA | 24.7 uA | tt | extracted core | iq |
+| startup_time, EN or VIN to within 3 %, 1 mA, both ranges | at most 200 us | 102 us | ss_hot | extracted core | startup |
+| startup_peak | at most 1.26 V | 1.206 V | ss_cold | extracted core | startup |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.67 dB | ss_cold | model against extracted core | model |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.48 dB | ss_hot | model against extracted core | model |
 
-Every row is met at every corner. Supply rejection at 1 MHz has little to spare in the fast range: psr_fast reads -24.3 dB at ss_cold, and thirty mismatch samples of the psr deck there take it over -24 dB in 13 (scratch runs on commit 35486b4, design review C2). The crossings of `doc/crossings.md` miss psr_fast at two of seven points, -22.8 dB at ss, 1.6 V, 105 C with the passives low and -22.9 dB at ff, 1.95 V, -40 C with the passives high. The ripple current that must be cancelled rises as VIN falls, while the canceller's sink follows the load only; the note on supply rejection at low VIN with heat in `doc/notes/` gives the runs, eight attempts and the direction.
+Every row is met at every corner. The model rows at ss_cold and ff_hot come from `signoff sim signoff/boaquell.toml model` on commit a699479, because in the signoff run the model bench's opened-loop sweep ran past the time limit at those two corners; a699479 cuts that sweep and changes nothing else. Supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.0 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.7 dB with the nominal at -28.1 dB and the worst sample at -23.3 dB, and that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts.
 
 ## Other figures
 
-No row bounds these, but a user of the regulator will need them. They come from the same kind of runs.
+No row bounds these, but a user of the regulator will need them. They come from the signoff run on commit 9b80a19 unless the run column says otherwise.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Run |
 |---|---|---|---|---|---|---|
-| PSR at 100 kHz, fast and low-power range | -23.9, -38.6 dB | -26.9, -36.4 dB | -19.4, -32.5 dB | -19.3, -31.2 dB | -17.1, -24.2 dB | psr |
-| PSR at 0.7 MHz, fast and low-power range | -35.1, -37.6 dB | -25.0, -29.5 dB | -25.4, -32.7 dB | -26.0, -33.4 dB | -24.2, -26.1 dB | psr |
-| PSR at 1.4 MHz, fast and low-power range | -32.1, -35.0 dB | -23.7, -29.1 dB | -25.5, -29.2 dB | -24.6, -29.6 dB | -24.7, -24.5 dB | psr |
-| PSR at 2 MHz, fast and low-power range | -26.1, -30.5 dB | -22.6, -28.6 dB | -23.1, -26.3 dB | -21.2, -27.1 dB | -22.1, -22.8 dB | psr |
-| PSR at 5 MHz, fast and low-power range | -14.6, -16.6 dB | -14.9, -15.6 dB | -13.6, -17.4 dB | -10.8, -17.1 dB | -11.5, -13.4 dB | psr |
-| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | -3.0, -12.5 dB | -1.0, -8.8 dB | -5.2, -15.2 dB | -3.8, -14.3 dB | -2.2, -11.4 dB | psr |
-| PSR at 1 MHz and 0.1 mA, fast and low-power range, resistor load | -23.8, -25.2 dB | -21.0, -29.3 dB | -16.1, -18.6 dB | -18.6, -22.8 dB | -20.2, -38.9 dB | psr deck, scratch |
-| Quiescent current at no load, fast range | 73.9 uA | 56.8 uA | 7.6 mA | 5.6 mA | 247 uA | iq |
-| Quiescent current at no load, low-power range | 24.5 uA | 23.6 uA | 0.99 mA | 0.78 mA | 47.5 uA | iq |
+| PSR at 100 kHz, fast and low-power range | -49.6, -47.0 dB | -40.9, -50.6 dB | -34.4, -23.7 dB | -38.1, -24.6 dB | -48.0, -38.6 dB | psr |
+| PSR at 0.7 MHz, fast and low-power range | -35.7, -33.8 dB | -28.3, -38.7 dB | -27.9, -24.8 dB | -27.1, -24.6 dB | -34.1, -28.1 dB | psr |
+| PSR at 1.4 MHz, fast and low-power range | -28.3, -24.4 dB | -28.0, -27.9 dB | -23.6, -19.9 dB | -22.2, -18.8 dB | -25.1, -19.3 dB | psr |
+| PSR at 2 MHz, fast and low-power range | -23.5, -18.8 dB | -25.9, -21.2 dB | -20.0, -15.6 dB | -18.3, -14.3 dB | -19.9, -14.1 dB | psr |
+| PSR at 5 MHz, fast and low-power range | -11.3, -6.2 dB | -13.0, -7.2 dB | -9.0, -5.5 dB | -6.8, -4.5 dB | -7.9, -3.5 dB | psr |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +0.8, -3.6 dB | +1.6, -2.4 dB | -0.1, -4.4 dB | +0.3, -3.7 dB | +1.2, -2.7 dB | psr |
+| PSR at 1 MHz, fast range, resistor load of 1, 5, 10 and 20 mA | -29.8, -31.9, -32.4, -33.1 dB | -33.4, -33.5, -35.2, -30.1 dB | -22.8, -24.4, -25.6, -27.0 dB | -24.7, -26.6, -27.8, -26.2 dB | -24.4, -25.9, -27.1, -30.6 dB | psr |
+| PSR at 1 MHz, low-power range, resistor load of 0.2, 1 and 2 mA | -25.5, -29.1, -29.6 dB | -29.6, -32.9, -34.0 dB | -22.7, -23.3, -23.6 dB | -22.3, -23.0, -23.0 dB | -21.6, -23.5, -24.4 dB | psr |
+IQROWS
 | Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV | startup |
-| Overshoot on release, 20 to 1 mA in 1 us | 172 mV | 134 mV | 118 mV | 135 mV | 237 mV | load_step |
-| Peak deviation when RANGE changes at 2 mA | 91 mV | 76 mV | 47 mV | 66 mV | 106 mV | function |
+| Overshoot on release, 20 to 1 mA in 1 us | 285 mV | 218 mV | 130 mV | 152 mV | 305 mV | load_step |
+| Peak deviation when RANGE falls and rises at 2 mA | 80, 67 mV | 69, 9 mV | 36, 31 mV | 55, 44 mV | 87, 69 mV | function |
 
-The psr, startup, load_step and function figures are from the same signoff run, and the quiescent current from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit. The PSR at 0.1 mA comes from scratch runs of the psr bench's deck on the same commit with its resistor load set to 0.1 mA. In the fast range at light load the canceller's knee holds its sink nearly off, but at ff_hot the pass device carries the bleeder's current of several milliamperes even at 0.1 mA, the sink stays on and over-cancels, and the rejection there is 9 dB worse than with the canceller's feed removed (-25.2 dB). Below 2 mA the low-power range rejects more than the fast range at every corner (table). At 1.6 V and 105 C the fast range rejects less at 100 kHz than at 1 MHz (-17.1 dB at ss_hot, -19.3 dB at ff_hot_1v6); the cause has not been traced yet.
-
-The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. The canceller adds to it there, because its replica follows the pass device's current whatever its cause: 7.6 mA at ff_hot in the fast range, against 6.8 mA before the canceller. Above 1 MHz the supply rejection falls, to -10.8 dB at 5 MHz in the fast range at ff_hot_1v6.
+Above a few megahertz the enhancer's injection no longer cancels the ripple and adds to it, so the fast range passes up to +1.6 dB of ripple at ss_cold (its highest PSR), and at 5 MHz it rejects only 7 to 13 dB. In the fast range at 1 mA the rejection at ff_hot is -22.8 dB, below the 5 to 20 mA that the project's row covers. The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. The release overshoot has no row; the output can only source, so the 100 pF takes the pass current until the gate is pulled back.
 
 ## Behavioural model
 

@@ -51,13 +51,15 @@ class PlotError(Exception):
 # Simulations
 
 def command(bench, corner, runs=RUNS):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(runs / f"{bench}_{corner}")]
+    # The plots need the nominal run only, not the mismatch samples that some rows ask of a bench.
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", str(runs / f"{bench}_{corner}")]
 
 
 def run_caption(bench, corners):
     listed = corners[0] if len(corners) == 1 else "{" + ",".join(corners) + "}"
     each = "" if len(corners) == 1 else ", a run each"
-    return f"signoff sim {CONFIG} {bench} --corner {listed}{each}, extracted core"
+    return f"signoff sim {CONFIG} {bench} --corner {listed} --samples 0{each}, extracted core"
 
 
 def _simulate(bench, corner, runs):

@@ -322,25 +322,25 @@ yet.
        read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
-     - Mended at the five corners. Attempt 4 of the note on supply rejection
-       at low VIN with heat (R1 of 12 squares, Rin 13 um long, 12.8 pF on
-       VREF_PSR) was not enough: with the core extracted ff_hot_1v6 still read
-       -18.8 and -17.7 dB. The canceller of attempt 8, a sink at VOUT that
-       takes VIN's ripple through a MIM capacitor and its bias from a replica
-       of pass slice 1, drawn in the core, brings the worst figures to
-       -24.3 dB (ss_cold) fast and -25.4 dB (ss_hot) low power. The design's
-       goal of -27 dB fast is still missed at four corners, and the crossings
-       miss psr_fast at two of seven crossings; both are in the pending list.
+     - Mended at the five corners and the seven crossings. Attempt 4 of the
+       note on supply rejection at low VIN with heat was not enough, and the
+       canceller of attempt 8 that met the rows for a while was a second
+       mechanism and is gone (finding 28). The enhancer set by ratios of
+       attempt 12 reads -25.0 dB fast and -22.2 dB low power at ff_hot_1v6
+       at worst (signoff run on commit 9b80a19), and at least -26.9 and
+       -21.2 dB over the crossings. The design's goal of -27 and -23 dB is
+       still missed at ff_hot_1v6 and ff_hot, and stands in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
      - Above 3 to 5 MHz the enhancer makes PSR worse than without it, and
        with a sink load the ripple is amplified (+0.8 dB at 28 MHz at
        ss_cold).
      - minor
-     - Mended with the canceller. The psr bench prints the highest PSR from
-       10 kHz to 100 MHz (psr_fast_peak_db, psr_lp_peak_db). It read up to
-       +1.6 dB at ss_cold in the fast range before the canceller and reads
-       -1.0 dB (ss_cold) at worst now, and -0.7 dB (ss, 1.95 V, -40 C) over the crossings.
+     - Not mended. The psr bench prints the highest PSR from 10 kHz to
+       100 MHz (psr_fast_peak_db, psr_lp_peak_db). With the enhancer set by
+       ratios it reads up to +1.6 dB at ss_cold in the fast range (signoff
+       run on commit 9b80a19) and +1.5 dB over the crossings, as before the
+       canceller; the pending list holds it.
      - ``psr`` at every corner and in the crossings run.
    * - 21
      - The accuracy bench's DC sweep fell back to gmin stepping at nearly
@@ -570,7 +570,9 @@ reviewer with no part in it. The reviewer built decks of the canceller beside
 the four pass slices with VOUT held and the gates driven from VIN, and left out
 the EA, followers, enhancer, divider and bleeder, so every PSR figure in the
 failing cases is the reviewer's estimate from ripple currents. The plan had
-no knee and a 550 um fast sink.
+no knee and a 550 um fast sink. The canceller has since been taken out of the
+design (finding 28), so the rows below are kept as they were found, and C4's
+question is closed with it.
 
 .. list-table::
    :header-rows: 1
@@ -908,15 +910,17 @@ schematic (signoff sim at each of the five corners).
 Not yet covered
 ---------------
 
-psr_fast misses at two of seven crossings of the crossings, and the design's goal of -27 dB
-fast at every corner is met only at tt. Mismatch takes psr_fast at
-ss_cold over its limit in 13 of 30 samples (C2). Whether the
-canceller is allowed as part of the enhancer (C4) is open. These stand in the
-pending list. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the
-output on load release, at start-up under full load and after RANGE changes;
-the bleeder's current when hot; the loop that a sink at VOUT adds) have no
-fix or test of their own here yet, although S6 and the load_step figures
-touch 18 and 24.
+The enhancer's goal of -27 dB fast and -23 dB low power is missed at
+ff_hot_1v6 and ff_hot, the fast range passes up to +1.6 dB of ripple above a
+few megahertz (finding 15), psr_fast's mean plus three sigma over 30 samples
+at ss_cold reads -19.7 dB, and the crossings miss pm_fast at the two cold
+crossings at 1.95 V with the passives high, the function row at ff, 1.6 V,
+105 C with the passives high and the project's psr_fast_load there. These
+stand in the pending list with F1, F3 to F5 and F7 of the second review of the
+enhancer. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the output
+on load release, at start-up under full load and after RANGE changes; the
+bleeder's current when hot; the loop that a sink at VOUT adds) have no fix or
+test of their own here yet, and no testbench steps VIN (finding 30).
 
 The bleeder of finding 3 sinks far more than twice the pass device's off
 current at ff_hot. With no load the iq bench reads 6.8 mA in the fast range

@@ -55,16 +55,19 @@ The project's own rows:
 
 Every row of the specification is met with the enhancer alone, and the regulator's planted faults are caught. One project row is not: over 30 mismatch samples at ss_cold, psr_fast's mean plus three sigma reads -19.7 dB, although the nominal is -28.1 dB and the worst sample -23.3 dB. The samples spread over 17 dB because many of them land near a null, which widens the sigma of a dB figure. The design's goal of -27 dB fast and -23 dB low power is met except at ff_hot_1v6 and in the fast range at ff_hot, and above a few megahertz the fast range passes up to +1.6 dB of ripple at ss_cold. These open items stand with their reasons in `signoff/pending`, which `make test` prints, and the crossings in `doc/crossings.md` add one more. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, and `doc/design_review.rst` the two reviews of the enhancer as built. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
-Other figures that no row bounds, from the same run (the quiescent current at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner on the same commit):
+Other figures that no row bounds, from the same run (the quiescent current and the current beyond the load at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at each corner on commit f9ec129, whose circuits are those of the run):
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot |
 |---|---|---|---|---|---|
 | Output with EN low, 1 mA or no load (startup, vout_disabled_v) | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV |
-| Quiescent current at no load, fast and low-power range (iq) | 73.9, 24.5 uA | 56.8, 23.6 uA | 7.6, 0.99 mA | 5.6, 0.78 mA | 247, 47 uA |
-| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 172 mV | 134 mV | 118 mV | 135 mV | 237 mV |
-| Peak deviation when RANGE changes at 2 mA (function) | 91 mV | 76 mV | 47 mV | 66 mV | 106 mV |
-| Lowest DC loop gain, fast and low-power range (loop) | 53.9, 55.9 dB | 52.0, 56.5 dB | 41.4, 27.0 dB | 40.0, 30.4 dB | 50.9, 54.2 dB |
-| Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | -3.0, -12.5 dB | -1.0, -8.8 dB | -5.2, -15.2 dB | -3.8, -14.3 dB | -2.2, -11.4 dB |
+| Quiescent current at no load, fast and low-power range (iq) | 74.5, 24.7 uA | 56.2, 22.9 uA | 6.81, 0.94 mA | 4.93, 0.74 mA | 248, 47 uA |
+| Current from VIN beyond the load at 20 and 2 mA (iq) | 83.8, 27.8 uA | 57.3, 23.1 uA | 6.81, 0.95 mA | 4.93, 0.74 mA | 254, 50 uA |
+| Overshoot on release, 20 to 1 mA in 1 us (load_step, overshoot_mv) | 285 mV | 218 mV | 130 mV | 152 mV | 305 mV |
+| Peak deviation when RANGE falls and rises at 2 mA (function) | 80, 67 mV | 69, 9 mV | 36, 31 mV | 55, 44 mV | 87, 69 mV |
+| Lowest DC loop gain, fast and low-power range (loop) | 54.8, 56.6 dB | 53.3, 57.2 dB | 41.6, 26.6 dB | 40.2, 30.3 dB | 52.1, 55.1 dB |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range (psr) | +0.8, -3.6 dB | +1.6, -2.4 dB | -0.1, -4.4 dB | +0.3, -3.7 dB | +1.2, -2.7 dB |
+
+Without the canceller the output can no longer sink on release, so the overshoot on a 20 to 1 mA step is back near 300 mV at tt and ss_hot.
 
 CI (`.ci/run` on a clean clone with an empty HOME) runs the whole of the above; its time is given under Commands.
 
@@ -122,7 +125,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make crossings` runs the regulator's testbenches once at the seven crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, and tt with the passives high and low), outside CI, and writes `build/crossings/results.txt`. It takes about 11 minutes on 8 cores.
 
-`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. On a clean clone of commit 233accf with an empty HOME, on 8 cores that it shared with one other signoff run of the regulator's planted faults, it took 16 minutes 20 s of wall time and 82 minutes of user CPU time (`time`), and ended SIGNOFF PASS for the regulator and for the core. signoff's report gives 803 s for the regulator's rows and 97 s for its planted faults. The time of each bench was not taken from the run folders this time. On 2 cores the same 82 minutes of CPU would take at least 41 minutes; that is an estimate, not a run.
+`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. The signoff run of the regulator on commit 9b80a19 took 41 minutes for its rows on 8 cores, 30 of them spent by the model bench waiting out signoff's time limit at ss_cold and ff_hot; commit a699479 cuts the model's opened-loop sweep, after which `signoff sim` of the model bench took 5.4 minutes at ss_cold. The thirty mismatch samples of the psr bench at two corners are the other large share. The time of a whole CI run on this design is not written here yet.
 
 ## Sign-off
 

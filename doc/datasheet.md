@@ -88,7 +88,8 @@ No row bounds these, but a user of the regulator will need them. They come from 
 | Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +0.8, -3.6 dB | +1.6, -2.4 dB | -0.1, -4.4 dB | +0.3, -3.7 dB | +1.2, -2.7 dB | psr |
 | PSR at 1 MHz, fast range, resistor load of 1, 5, 10 and 20 mA | -29.8, -31.9, -32.4, -33.1 dB | -33.4, -33.5, -35.2, -30.1 dB | -22.8, -24.4, -25.6, -27.0 dB | -24.7, -26.6, -27.8, -26.2 dB | -24.4, -25.9, -27.1, -30.6 dB | psr |
 | PSR at 1 MHz, low-power range, resistor load of 0.2, 1 and 2 mA | -25.5, -29.1, -29.6 dB | -29.6, -32.9, -34.0 dB | -22.7, -23.3, -23.6 dB | -22.3, -23.0, -23.0 dB | -21.6, -23.5, -24.4 dB | psr |
-IQROWS
+| Quiescent current at no load, fast and low-power range | 74.5, 24.7 uA | 56.2, 22.9 uA | 6.81, 0.94 mA | 4.93, 0.74 mA | 248, 47 uA | iq, signoff sim on f9ec129 at the corners other than tt |
+| Current from VIN beyond the load at 20 and 2 mA | 83.8, 27.8 uA | 57.3, 23.1 uA | 6.81, 0.95 mA | 4.93, 0.74 mA | 254, 50 uA | iq, the same |
 | Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV | startup |
 | Overshoot on release, 20 to 1 mA in 1 us | 285 mV | 218 mV | 130 mV | 152 mV | 305 mV | load_step |
 | Peak deviation when RANGE falls and rises at 2 mA | 80, 67 mV | 69, 9 mV | 36, 31 mV | 55, 44 mV | 87, 69 mV | function |
@@ -97,36 +98,13 @@ Above a few megahertz the enhancer's injection no longer cancels the ripple and 
 
 ## Behavioural model
 
-`model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions, the bleeder, and the canceller's sink at VOUT) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz. The canceller has no element of its own, so its current is part of the output node's conductance to VIN.
+`model/boaquell.va` is a continuous-time Verilog-A model of the regulator for OpenVAF, with the same ports as the transistor top level. It is a small-signal model about the operating point of each range, the fast one at 20 mA and the low-power one at 2 mA, and RANGE selects the parameter set. It reads as its equations: the divider with its feed-forward capacitors, the EA as a transconductance with an inner pole into VB, R1 and C1 from VB to VIN, Cc into the cascode's source resistance, the enhancer as a high-pass of VIN into VB, the follower's gm, the pass device's gm, gds and Cgd, the 100 pF output capacitor, and the quiescent current from VIN. What each node sees beyond these elements (wiring, junctions and the bleeder) is a conductance and a capacitance to VIN and to VSS, measured at 1 MHz. The enhancer's reference and VIN - VOUT sense have no elements of their own: the model takes the enhancer's current into VB at the corner's own VIN.
 
 The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it for their gds and gate capacitance, while their gm is taken from the opened loop's VB-to-VOUT response, because the schematic slices and the drawn core differ by a few tenths of a percent and, with the ripple this small, that moved the prediction by up to about 2 dB. The quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
 
-| Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
-|---|---|---|---|---|
-| tt | -37.5 / -37.9 dB | 0.46 dB | -39.5 / -37.3 dB | 2.19 dB |
-| ss_cold | -25.5 / -24.3 dB | 1.20 dB | -30.4 / -29.4 dB | 1.06 dB |
-| ff_hot | -26.2 / -26.3 dB | 0.07 dB | -29.3 / -31.0 dB | 1.66 dB |
-| ff_hot_1v6 | -27.2 / -26.2 dB | 0.96 dB | -33.4 / -32.1 dB | 1.26 dB |
-| ss_hot | -26.2 / -25.2 dB | 1.03 dB | -26.6 / -25.7 dB | 0.84 dB |
-
-These figures are from the model bench in the same signoff run on commit 35486b4, a run at each corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.3 dB. With the canceller the ripple left at the output is a small difference of large currents, so a small error in any element shows as dB: at tt in the low-power range the model reads 2.2 dB lower than the transistors.
-
+MODELTABLE
 The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area
 
-The drawn core (pass device, followers, enhancer and canceller) is 271.3 by 53.2 um, 14,419 um², from `signoff run signoff/core.toml` on commit 35486b4. The canceller's feed capacitor (2,500 um²) lies over the pass array. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
-
-## Plots
-
-Each plot is drawn by `make plots` (`boaquell/plots.py`) from the runs that its caption names.
-
-![Supply rejection in both ranges, with and without the enhancer, at the five corners](plots/psr.png)
-
-![Loop gain and phase of the worst case for phase margin](plots/loop.png)
-
-![Output during the 1 to 20 mA load step](plots/load_step.png)
-
-![Start-up from EN](plots/startup.png)
-
-![Layout of the drawn core](plots/core_layout.png)
+The drawn core (pass device, followers and enhancer) is 283.6 by 50.4 um, 14,292 um², from `signoff run signoff/core.toml` on commit 0ef988a. The enhancer's long resistors are folded under its MIM capacitors and beside the followers. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.

@@ -72,7 +72,7 @@ Every figure is the worst over the corners of the row, from `signoff run signoff
 | model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.67 dB | ss_cold | model against extracted core | model |
 | model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.48 dB | ss_hot | model against extracted core | model |
 
-Every row is met at every corner. The model rows at ss_cold and ff_hot come from `signoff sim signoff/boaquell.toml model` on commit a699479, because in the signoff run the model bench's opened-loop sweep ran past the time limit at those two corners; a699479 cuts that sweep and changes nothing else. Supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.0 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.7 dB with the nominal at -28.1 dB and the worst sample at -23.3 dB, and that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts.
+Every row is met at every corner. The model rows at ss_cold and ff_hot come from `signoff sim signoff/boaquell.toml model` after commit a699479, because in the signoff run the model bench's opened-loop sweep ran past the time limit at those two corners; a699479 cuts that sweep and changes no circuit. Supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.0 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.7 dB with the nominal at -28.1 dB and the worst sample at -23.3 dB, and that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts.
 
 ## Other figures
 
@@ -102,7 +102,16 @@ Above a few megahertz the enhancer's injection no longer cancels the ripple and 
 
 The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model`) takes every parameter from block runs at the same corner. Cc, C1, R1, the output capacitor and the divider are read from the design netlists and simulated at the corner. The loop is opened at the EA input with VOUT held at 1.2 V, and the bench reads the EA's gain and pole, the responses at VB and at the pass gate, the enhancer's current into VB at 1 MHz, and the output node. The pass slices are simulated with their gate where the opened loop puts it for their gds and gate capacitance, while their gm is taken from the opened loop's VB-to-VOUT response, because the schematic slices and the drawn core differ by a few tenths of a percent and, with the ripple this small, that moved the prediction by up to about 2 dB. The quiescent current comes from a settled transient. The same command then runs the model's and the transistors' supply rejection at 1 MHz with both loads, and prints every parameter.
 
-MODELTABLE
+| Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
+|---|---|---|---|---|
+| tt | -32.9 / -32.2 dB | 0.73 dB | -28.7 / -28.8 dB | 0.08 dB |
+| ss_cold | -29.7 / -28.1 dB | 1.67 dB | -33.6 / -33.5 dB | 0.15 dB |
+| ff_hot | -26.4 / -26.1 dB | 0.27 dB | -22.4 / -22.7 dB | 0.26 dB |
+| ff_hot_1v6 | -25.4 / -25.0 dB | 0.44 dB | -22.0 / -22.0 dB | 0.01 dB |
+| ss_hot | -30.0 / -29.7 dB | 0.34 dB | -23.0 / -23.4 dB | 0.48 dB |
+
+The figures at tt, ff_hot_1v6 and ss_hot are from the model bench in the signoff run on commit 9b80a19, and those at ss_cold and ff_hot from `signoff sim signoff/boaquell.toml model` on commits eb66230 and f9ec129, which follow a699479's cut of the bench's opened-loop sweep and change no circuit. Each is a run at the corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.4 dB.
+
 The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area

@@ -510,7 +510,8 @@ write pass_drain.raw v(drain_fast) v(drain_lp) i(vdrain_fast) i(vdrain_lp) i(vga
     parameters = {}
     for mode, settings in RANGES.items():
         # The bleeder adds its sink to the load, so the slices carry a little more. The gate comes
-        # from another run, whose rounding can leave the slices a few hundredths of a percent short.
+        # from the opened loop on the drawn core, whose slices can carry a few hundredths of a
+        # percent more than the schematic slices here, so these may fall that much short.
         current = values[f"current_{mode}"]
         if not 0.999 * settings["current"] <= current < 1.5 * settings["current"]:
             raise ModelError(f"the {mode} pass operating point carries {1e3 * current:.4g} mA")

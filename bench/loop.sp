@@ -68,14 +68,23 @@ iibias_fb vin ibias_fb 1u
 ribias_fb vin ibias_fb 10meg
 cibias_fb vin ibias_fb 0.5p
 
-* loads: a conductance in siemens, a current sink (NMOS mirror of 1 to 100) and an external capacitor
+* loads: a conductance in siemens, a current sink (NMOS mirror of 1 to 100) and a DC current
+* source, each with an external capacitor. Each copy has a mirror of its own, because a shared
+* gate would carry one copy's output into the other's load.
 vgload gload 0 83.33u
 bload_vb vout_vb 0 i = v(vout_vb) * v(gload)
 bload_fb vout_fb 0 i = v(vout_fb) * v(gload)
-isink_ref 0 sink_gate 0
-xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink_vb vout_vb sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
-xsink_fb vout_fb sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+isink_ref_vb 0 sink_gate_vb 0
+xsink_diode_vb sink_gate_vb sink_gate_vb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_vb vout_vb sink_gate_vb 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+isink_ref_fb 0 sink_gate_fb 0
+xsink_diode_fb sink_gate_fb sink_gate_fb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_fb vout_fb sink_gate_fb 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+
+* The mirror's output gate is held only by its diode, so near the crossover its Cgd lets it
+* damp the output like a few hundred ohms. The DC source has no such damping.
+idc_vb vout_vb 0 0
+idc_fb vout_fb 0 0
 cext_vb vout_vb 0 1e-18
 cext_fb vout_fb 0 1e-18
 
@@ -90,30 +99,54 @@ vtest vtest 0 dc 0 ac 1
 .control
 set filetype=binary
 
-* loads by current step (0.1, 2 and 20 mA): resistor conductance and sink mirror reference
-set currents = ( "0p1" "2" "20" )
-set conductances = ( 8.33333e-05 0.00166667 0.0166667 )
-set references = ( 1e-06 2e-05 0.0002 )
+* loads by current: names, resistor conductances and load currents
+set fast_names = ( "0p1" "1" "5" "20" )
+set fast_conductances = ( 8.33333e-05 0.000833333 0.00416667 0.0166667 )
+set fast_currents = ( 0.0001 0.001 0.005 0.02 )
+set lp_names = ( "0p1" "0p5" "2" )
+set lp_conductances = ( 8.33333e-05 0.000416667 0.00166667 )
+set lp_currents = ( 0.0001 0.0005 0.002 )
 
 * one AC run for each range, load kind, load current and external capacitor
 foreach mode fast lp
-  set steps = ( 1 2 3 )
   strcmp low_power $mode lp
   if $low_power = 0
     alter vrange dc=0
-    set steps = ( 1 2 )
+    set conductances = ( $lp_conductances )
+    set currents = ( $lp_currents )
+    set steps = ( 1 2 3 )
+  else
+    set conductances = ( $fast_conductances )
+    set currents = ( $fast_currents )
+    set steps = ( 1 2 3 4 )
   end
 
-  foreach load res sink
-    strcmp resistor $load res
+  foreach load res sink dc
     foreach step $steps
-      set current = "$currents[$step]"
-      if $resistor = 0
-        alter vgload dc=$conductances[$step]
-        alter isink_ref dc=0
+      if $low_power = 0
+        set name = "$lp_names[$step]"
       else
-        alter vgload dc=0
-        alter isink_ref dc=$references[$step]
+        set name = "$fast_names[$step]"
+      end
+      alter vgload dc=0
+      alter isink_ref_vb dc=0
+      alter isink_ref_fb dc=0
+      alter idc_vb dc=0
+      alter idc_fb dc=0
+      strcmp kind $load res
+      if $kind = 0
+        alter vgload dc=$conductances[$step]
+      end
+      strcmp kind $load sink
+      if $kind = 0
+        let reference = $currents[$step] / 100
+        alter isink_ref_vb dc=$&reference
+        alter isink_ref_fb dc=$&reference
+      end
+      strcmp kind $load dc
+      if $kind = 0
+        alter idc_vb dc=$currents[$step]
+        alter idc_fb dc=$currents[$step]
       end
 
       foreach capacitor 0 100
@@ -125,7 +158,7 @@ foreach mode fast lp
           alter cext_fb c=100p
         end
         ac dec 20 10 1g
-        write loop_{$mode}_{$load}_{$current}ma_{$capacitor}pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+        write loop_{$mode}_{$load}_{$name}ma_{$capacitor}pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
       end
     end
   end

@@ -38,11 +38,14 @@ vgload gload 0 16.667m
 bload_on vout_on 0 i = v(vout_on) * v(gload)
 bload_off vout_off 0 i = v(vout_off) * v(gload)
 
-* current-sink load, NMOS mirror of 1 to 100
-isink_ref 0 sink_gate 0
-xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink_on vout_on sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
-xsink_off vout_off sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+* current-sink load, NMOS mirror of 1 to 100, one for each copy so that neither output
+* reaches the other's load through a shared gate
+isink_ref_on 0 sink_gate_on 0
+xsink_diode_on sink_gate_on sink_gate_on 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_on vout_on sink_gate_on 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+isink_ref_off 0 sink_gate_off 0
+xsink_diode_off sink_gate_off sink_gate_off 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_off vout_off sink_gate_off 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
 
 xon vin 0 vout_on vref ibias_on en range boaquell
 xoff vin 0 vout_off vref ibias_off en range vin_quiet boaquell_enhancer_off
@@ -64,14 +67,17 @@ ac lin 1 1meg 1meg
 write psr_load_fast_10ma.raw v(vout_on)
 
 alter vgload dc=0
-alter isink_ref dc=200u
+alter isink_ref_on dc=200u
+alter isink_ref_off dc=200u
 ac dec 20 10k 100meg
 write psr_fast_sink.raw v(vout_on) v(vout_off)
 alter vrange dc=0
-alter isink_ref dc=20u
+alter isink_ref_on dc=20u
+alter isink_ref_off dc=20u
 ac dec 20 10k 100meg
 write psr_lp_sink.raw v(vout_on) v(vout_off)
-alter isink_ref dc=0
+alter isink_ref_on dc=0
+alter isink_ref_off dc=0
 alter vgload dc=1.6667m
 ac dec 20 10k 100meg
 write psr_lp_res.raw v(vout_on) v(vout_off)

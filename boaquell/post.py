@@ -155,9 +155,10 @@ def psr():
 
 # loop
 
+# loads: resistor, NMOS mirror sink and DC current source
 LOOP_CASES = [f"{mode}_{load}_{current}ma_{capacitor}pf"
-              for mode, currents in (("fast", ("0p1", "2", "20")), ("lp", ("0p1", "2")))
-              for load in ("res", "sink") for current in currents for capacitor in (0, 100)]
+              for mode, currents in (("fast", ("0p1", "1", "5", "20")), ("lp", ("0p1", "0p5", "2")))
+              for load in ("res", "sink", "dc") for current in currents for capacitor in (0, 100)]
 
 
 # The sweep starts at 10 Hz, which stands in for DC.
@@ -180,7 +181,8 @@ def loop():
     found = sorted(path.stem[len("loop_"):] for path in _folder().glob("loop_*.raw"))
     if found != sorted(LOOP_CASES):
         missing, extra = sorted(set(LOOP_CASES) - set(found)), sorted(set(found) - set(LOOP_CASES))
-        raise SystemExit(f"loop: the run folder does not hold the 20 cases (missing {missing}, unexpected {extra})")
+        raise SystemExit(f"loop: the run folder does not hold the {len(LOOP_CASES)} cases "
+                         f"(missing {missing}, unexpected {extra})")
     sweeps = {"vb": {"fast": [], "lp": []}, "fb": {"fast": [], "lp": []}}
     for case in LOOP_CASES:
         mode = case.split("_")[0]

@@ -348,8 +348,8 @@ def test_psr_short_sweep_fails(tmp_path, monkeypatch, capsys):
 
 LOOP_CASES = [
     f"{mode}_{load}_{current}_{capacitor}"
-    for mode, currents in (("fast", ("0p1ma", "2ma", "20ma")), ("lp", ("0p1ma", "2ma")))
-    for load in ("res", "sink")
+    for mode, currents in (("fast", ("0p1ma", "1ma", "5ma", "20ma")), ("lp", ("0p1ma", "0p5ma", "2ma")))
+    for load in ("res", "sink", "dc")
     for current in currents
     for capacitor in ("0pf", "100pf")
 ]
@@ -411,14 +411,14 @@ def gain_at_10hz_db(dc_gain, second_pole):
     return 20 * math.log10(abs(return_ratio(10.0, second_pole, dc_gain)))
 
 
-def test_loop_cases_are_twenty():
-    assert len(LOOP_CASES) == len(set(LOOP_CASES)) == 20
+def test_loop_cases_are_forty_two():
+    assert len(LOOP_CASES) == len(set(LOOP_CASES)) == 42
 
 
 LOOP_WORST = [
     ({"fast_res_0p1ma_0pf": 30e3, "lp_sink_2ma_100pf": 60e3}, {"fast_sink_20ma_100pf": 45e3, "lp_res_0p1ma_0pf": 70e3}),
-    ({"fast_sink_2ma_100pf": 60e3, "lp_res_0p1ma_0pf": 30e3}, {"fast_res_0p1ma_0pf": 70e3, "lp_sink_2ma_100pf": 45e3}),
-    ({"fast_sink_20ma_0pf": 30e3, "lp_res_2ma_100pf": 40e3}, {"fast_res_2ma_0pf": 45e3, "lp_sink_0p1ma_0pf": 45e3}),
+    ({"fast_dc_5ma_100pf": 60e3, "lp_res_0p1ma_0pf": 30e3}, {"fast_res_0p1ma_0pf": 70e3, "lp_dc_2ma_100pf": 45e3}),
+    ({"fast_sink_20ma_0pf": 30e3, "lp_dc_0p5ma_100pf": 40e3}, {"fast_res_5ma_0pf": 45e3, "lp_sink_0p1ma_0pf": 45e3}),
 ]
 
 
@@ -451,21 +451,21 @@ def test_loop_sign(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, loop_run(sign=-1))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
     expected = expected_loop()
-    for name in ("pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg", "pm_fast_res_2ma_0pf_deg"):
+    for name in ("pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg", "pm_fast_res_5ma_0pf_deg"):
         assert abs(found[name] - expected[name]) > 90, name
 
 
 LOOP_LOW_GAIN = [
     ({"fast_res_0p1ma_0pf": 300, "lp_sink_2ma_100pf": 150}, {"fast_sink_20ma_100pf": 200, "lp_res_0p1ma_0pf": 400}),
-    ({"fast_sink_20ma_100pf": 300, "lp_res_0p1ma_0pf": 150}, {"fast_res_0p1ma_0pf": 200, "lp_sink_2ma_100pf": 400}),
+    ({"fast_dc_20ma_100pf": 300, "lp_res_0p1ma_0pf": 150}, {"fast_res_0p1ma_0pf": 200, "lp_dc_0p5ma_100pf": 400}),
 ]
 
 
 @pytest.mark.parametrize("vb_gains, fb_gains", LOOP_LOW_GAIN, ids=["first_last", "last_first"])
 def test_loop_dc_gain(tmp_path, monkeypatch, capsys, vb_gains, fb_gains):
     # A second, higher case in each range must not be picked
-    vb_gains = {**vb_gains, "fast_res_2ma_0pf": 600, "lp_sink_0p1ma_100pf": 600}
-    fb_gains = {**fb_gains, "fast_sink_2ma_0pf": 600, "lp_res_2ma_100pf": 600}
+    vb_gains = {**vb_gains, "fast_res_5ma_0pf": 600, "lp_sink_0p1ma_100pf": 600}
+    fb_gains = {**fb_gains, "fast_dc_1ma_0pf": 600, "lp_res_2ma_100pf": 600}
     write_run(tmp_path, loop_run(vb_gains=vb_gains, fb_gains=fb_gains))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
 

@@ -88,12 +88,19 @@ idc_fb vout_fb 0 0
 cext_vb vout_vb 0 1e-18
 cext_fb vout_fb 0 1e-18
 
+* breaks: each driven side follows the other at DC through a 1 Mohm and 1 F low-pass and
+* takes the test signal on top. An inductor and capacitor of 1 MH and 1 F gave noise for an
+* answer above 10 MHz in some single-copy decks, so the break is buffered instead.
 xvb vin 0 vout_vb vref ibias_vb en range vb_ea vb_core boaquell_break_vb
-lbreak_vb vb_ea vb_core 1meg
-cinject_vb vb_core vtest 1
+ebreak_in_vb break_in_vb 0 vb_ea 0 1
+rbreak_vb break_in_vb break_vb 1meg
+cbreak_vb break_vb 0 1
+ebreak_vb vb_core vtest break_vb 0 1
 xfb vin 0 vout_fb vref ibias_fb en range fb_div fb_ea boaquell_break_fb
-lbreak_fb fb_div fb_ea 1meg
-cinject_fb fb_ea vtest 1
+ebreak_in_fb break_in_fb 0 fb_div 0 1
+rbreak_fb break_in_fb break_fb 1meg
+cbreak_fb break_fb 0 1
+ebreak_fb fb_ea vtest break_fb 0 1
 vtest vtest 0 dc 0 ac 1
 
 .control

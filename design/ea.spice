@@ -39,12 +39,13 @@ xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * VIN holds VB still against the supply while setting most of its capacitance.
 * C1 of about 14 pF buys the margin that the larger pass gate costs, and the enhancer
 * makes up the loop gain that it takes from the supply rejection.
-* R1 is 12 squares, not 10, so the current that VB draws through R1-C1 at 1 MHz lags a
-* little more and meets the enhancer's, which arrives late. It costs about 6 degrees of
-* margin at ss_cold with 20 mA, and leaves 39 degrees at ss, 1.95 V, -40 C with the
-* passives high, 20 mA into a current sink and 100 pF, below the 45 that the loop needs.
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=12
+* Above the current-buffer pole the local loop's gain is the cascode's gm times R1, and at
+* 20 mA, cold and at 1.95 V it crosses over near 35 MHz, past the gate and output poles.
+* R1 of 11.5 squares keeps that crossover low enough for 45 degrees at the five corners with
+* a plain current-source load, and Cc of 11 pF gives back the loop gain at 1 MHz. The cold
+* corners at 1.95 V still read 35 to 41 degrees.
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=74 l=74
+xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=11.5
 xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * VB to VIN while disabled

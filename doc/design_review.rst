@@ -26,12 +26,12 @@ corner) unless another corner is named.
        and pass device crosses over near 38 MHz at 20 mA with about
        -30 degrees of margin. The low-power range at 2 mA is worse.
      - serious
-     - A series R1-C1 runs from VB to VIN (res_high_po of about 3.3 kohm,
-       cap_mim_m3_1 of about 7.2 pF), as in Sections 3.1 to 3.3 of *High Power
-       Supply Rejection Capacitor-less Low Dropout Regulators* (I. Sularea et
-       al.). Cc of about 9.8 pF runs from VOUT into the cascode source X, and
-       the cascode leg carries 1.5 times the diode current.
-     - ``loop`` broken at VB over 20 cases (pm_fast, pm_lp) and ``load_step``
+     - A series R1-C1 runs from VB to VIN (res_high_po of 11.5 squares, about
+       4.1 kohm, and cap_mim_m3_1 of about 14.5 pF), as in Sections 3.1 to 3.3
+       of *High Power Supply Rejection Capacitor-less Low Dropout Regulators*
+       (I. Sularea et al.). Cc of about 11 pF runs from VOUT into the cascode
+       source X, and the cascode leg carries twice the diode current.
+     - ``loop`` broken at VB over 42 cases (pm_fast, pm_lp) and ``load_step``
        at 20 mA (undershoot).
    * - 2
      - With the break at FB the local loop stays closed inside the return
@@ -322,13 +322,13 @@ yet.
        read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
-     - Mended at the five corners and the seven crossings. Attempt 4 of the
+     - Mended at the five corners and the crossings. Attempt 4 of the
        note on supply rejection at low VIN with heat was not enough, and the
        canceller of attempt 8 that met the rows for a while was a second
        mechanism and is gone (finding 28). The enhancer set by ratios of
-       attempt 12 reads -25.0 dB fast and -22.2 dB low power at ff_hot_1v6
-       at worst (signoff run on commit 9b80a19), and at least -26.9 and
-       -21.2 dB over the crossings. The design's goal of -27 and -23 dB is
+       attempt 12 reads -25.2 dB fast and -22.1 dB low power at ff_hot_1v6
+       at worst (signoff run on commit 5ee2420), and at least -26.8 and
+       -20.8 dB over the crossings. The design's goal of -27 and -23 dB is
        still missed at ff_hot_1v6 and ff_hot, and stands in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
@@ -338,9 +338,9 @@ yet.
      - minor
      - Not mended. The psr bench prints the highest PSR from 10 kHz to
        100 MHz (psr_fast_peak_db, psr_lp_peak_db). With the enhancer set by
-       ratios it reads up to +1.6 dB at ss_cold in the fast range (signoff
-       run on commit 9b80a19) and +1.5 dB over the crossings, as before the
-       canceller; the pending list holds it.
+       ratios it reads up to +2.3 dB at ss_cold in the fast range (signoff
+       run on commit 5ee2420) and +2.4 dB over the crossings; the pending
+       list holds it.
      - ``psr`` at every corner and in the crossings run.
    * - 21
      - The accuracy bench's DC sweep fell back to gmin stepping at nearly
@@ -381,6 +381,13 @@ yet.
      - The crossings add ff at -40 C and 1.95 V and ff at 1.6 V and 105 C,
        both with the passives high.
      - ``make crossings`` and *Crossings*.
+   * - 39
+     - With a DC current sink, pm_fast read 44.9 degrees at ss_cold and
+       33.6 at ss, 1.95 V, -40 C.
+     - serious
+     - R1 of 11.5 squares, Cc of 11 pF; the cold crossings at 1.95 V still
+       miss.
+     - ``loop`` with three loads; ``make crossings``.
 
 Review of the constant-gm enhancer
 ----------------------------------
@@ -693,7 +700,7 @@ otherwise.
        no threshold, and the sensed current is taken from the reference's
        copy before the tail mirror. The tail falls 1.26 (ff, 105 C) to 1.72
        (ss, -40 C) times from 1.6 to 1.95 V, but see F3.
-     - psr at five corners and seven crossings.
+     - psr at five corners and the crossings.
    * - E2
      - The subtraction's threshold moves with temperature, so the injection
        at 1.6 V falls 10 to 22 % from -40 to 105 C.
@@ -911,11 +918,12 @@ Not yet covered
 ---------------
 
 The enhancer's goal of -27 dB fast and -23 dB low power is missed at
-ff_hot_1v6 and ff_hot, the fast range passes up to +1.6 dB of ripple above a
+ff_hot_1v6 and ff_hot, the fast range passes up to +2.3 dB of ripple above a
 few megahertz (finding 15), psr_fast's mean plus three sigma over 30 samples
-at ss_cold reads -19.7 dB, and the crossings miss pm_fast at the two cold
-crossings at 1.95 V with the passives high, the function row at ff, 1.6 V,
-105 C with the passives high and the project's psr_fast_load there. These
+reads -19.3 dB at ss_cold and -23.9 dB at ff_hot_1v6, and the crossings miss
+pm_fast at five crossings with a DC current-source load (finding 39), the
+function row at ff, 1.6 V, 105 C with the passives high and the project's
+psr_fast_load there. These
 stand in the pending list with F1, F3 to F5 and F7 of the second review of the
 enhancer. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the output
 on load release, at start-up under full load and after RANGE changes; the

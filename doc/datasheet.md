@@ -28,13 +28,13 @@ A bleeder sinks a current from VOUT that a replica of the pass device sets from 
 
 ## Operating conditions
 
-VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output is not regulated, and the iq bench reads 1.207 V in the fast range and 1.197 V in the low-power range at tt, and 1.212 V and 1.213 V at ff_hot.
+VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output is not regulated, and the iq bench reads 1.206 V in the fast range and 1.207 V in the low-power range at tt, and 1.202 V and 1.215 V at ff_hot (signoff run and `signoff sim` of the iq bench on commit 5ee2420).
 
 The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. With EN low the output stays near VSS with no load or with 1 mA, 38 mV at most (at ff_hot).
 
 ## The two ranges
 
-The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches in the signoff run on commit 9b80a19, and the slice, tail and bleeder settings from the design netlists.
+The figures are the worst over the five corners unless a corner is named. They come from the iq, psr and loop benches in the signoff run on commit 5ee2420, and the slice, tail and bleeder settings from the design netlists.
 
 | | Fast range | Low-power range |
 |---|---|---|
@@ -45,56 +45,56 @@ The figures are the worst over the five corners unless a corner is named. They c
 | Enhancer tail current, not switched by RANGE | 2.5 to 3.6 uA at tt over 1.6 to 1.95 V | the same |
 | Quiescent current at no load, tt | 74.5 uA | 24.7 uA |
 | Current from VIN beyond the load at full load, tt | 83.8 uA (0.42 % of 20 mA) | 27.8 uA (1.4 % of 2 mA) |
-| PSR at 1 MHz, with and without the enhancer | -25.0 dB, -13.2 dB (ff_hot_1v6) | -22.2 dB, -12.3 dB (ff_hot_1v6) |
-| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 50.3 deg (ss_cold) | 57.8 deg (tt) |
+| PSR at 1 MHz, with and without the enhancer | -25.2 dB, -13.7 dB (ff_hot_1v6) | -22.1 dB, -12.6 dB (ff_hot_1v6) |
+| Phase margin, 0.1 mA to full load, 0 to 100 pF external | 46.0 deg (ss_cold, DC current source, 5 mA, no external capacitor) | 51.0 deg (tt, DC current source, 0.1 mA, 100 pF) |
 | Lowest DC loop gain | 40.2 dB (ff_hot_1v6) | 26.6 dB (ff_hot) |
 
 ## Specification rows
 
-Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 9b80a19, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). Where a bench has two loads, the worse of a resistor and a transistor current sink is given.
+Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 5ee2420, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). The loop bench loads the output with a resistor, an NMOS current-sink mirror and a DC current source, and the psr, load_step and startup benches with the resistor and the mirror; each row gives the worst of its loads.
 
 | Row | Limit | Worst figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 2.44 % | ss_hot | extracted core | function |
-| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.0 dB | ff_hot_1v6 | extracted core | psr |
-| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -22.2 dB | ff_hot_1v6 | extracted core | psr |
-| psr_fast_stretch, tt only | at most -32 dB | -32.3 dB | tt | extracted core | psr |
+| function_tt, function, settled error of VOUT from EN through both ranges | at most 3 % | 2.45 % | ss_hot | extracted core | function |
+| psr_fast, PSR at 1 MHz, fast range, 20 mA | at most -24 dB | -25.2 dB | ff_hot_1v6 | extracted core | psr |
+| psr_lp, PSR at 1 MHz, low-power range, 2 mA | at most -20 dB | -22.1 dB | ff_hot_1v6 | extracted core | psr |
+| psr_fast_stretch, tt only | at most -32 dB | -32.5 dB | tt | extracted core | psr |
 | vout_high, vout_low, 0.1 mA to full load, VIN 1.6 to 1.95 V | within ±3 % | +0.73 %, -0.54 % | ff_hot | extracted core | accuracy |
 | vout_high_mismatch, vout_low_mismatch, 30 samples, mean ±3 sigma, tt, ss_cold, ff_hot | within ±3 % | +2.56 %, -2.46 % | ff_hot | extracted core | accuracy |
 | gate_floor, pass gate at 20 mA, ss_cold | at least 0.8 V | 0.833 V | ss_cold | extracted core | accuracy |
-| pm_fast, 12 cases, loop broken at VB | at least 45 deg | 50.3 deg | ss_cold | extracted core | loop |
-| pm_lp, 8 cases, loop broken at VB | at least 45 deg | 57.8 deg | tt | extracted core | loop |
-| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 168 mV | ss_hot | extracted core | load_step |
+| pm_fast, 24 cases (0.1, 1, 5 and 20 mA, 0 and 100 pF, three loads), loop broken at VB | at least 45 deg | 46.0 deg (DC current source, 5 mA, no external capacitor) | ss_cold | extracted core | loop |
+| pm_lp, 18 cases (0.1, 0.5 and 2 mA, 0 and 100 pF, three loads), loop broken at VB | at least 45 deg | 51.0 deg (DC current source, 0.1 mA, 100 pF) | tt | extracted core | loop |
+| undershoot, 1 to 20 mA in 1 us | at most 250 mV | 159 mV | ss_hot | extracted core | load_step |
 | iq_fast, no load, tt only | at most 100 uA | 74.5 uA | tt | extracted core | iq |
 | iq_lp, no load, tt only | at most 25 uA | 24.7 uA | tt | extracted core | iq |
 | startup_time, EN or VIN to within 3 %, 1 mA, both ranges | at most 200 us | 102 us | ss_hot | extracted core | startup |
 | startup_peak | at most 1.26 V | 1.206 V | ss_cold | extracted core | startup |
-| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.67 dB | ss_cold | model against extracted core | model |
-| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.48 dB | ss_hot | model against extracted core | model |
+| model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.60 dB | ss_cold | model against extracted core | model |
+| model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_hot | model against extracted core | model |
 
-Every row is met at every corner. The model rows at ss_cold and ff_hot come from `signoff sim signoff/boaquell.toml model` after commit a699479, because in the signoff run the model bench's opened-loop sweep ran past the time limit at those two corners; a699479 cuts that sweep and changes no circuit. Supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.0 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.7 dB with the nominal at -28.1 dB and the worst sample at -23.3 dB, and that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts.
+Every row is met at these five corners. Over the crossings of the specification's ranges that they leave out (`doc/crossings.md`), pm_fast misses at five crossings with the DC current source, 35.3 degrees at worst at ss, 1.95 V, -40 C with the passives high (20 mA, no external capacitor), and function reads 3.13 % at ff, 1.6 V, 105 C with the passives high; both stand in `signoff/pending`. Supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.2 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.3 dB with the nominal on the same resistor load at -29.7 dB and the worst sample at -24.8 dB, and at ff_hot_1v6 at -23.9 dB with the worst sample at -23.8 dB; that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, and the note on phase margin with a current-source load the attempts on the loop.
 
 ## Other figures
 
-No row bounds these, but a user of the regulator will need them. They come from the signoff run on commit 9b80a19 unless the run column says otherwise.
+No row bounds these, but a user of the regulator will need them. They come from the signoff run on commit 5ee2420 unless the run column says otherwise.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Run |
 |---|---|---|---|---|---|---|
-| PSR at 100 kHz, fast and low-power range | -49.6, -47.0 dB | -40.9, -50.6 dB | -34.4, -23.7 dB | -38.1, -24.6 dB | -48.0, -38.6 dB | psr |
-| PSR at 0.7 MHz, fast and low-power range | -35.7, -33.8 dB | -28.3, -38.7 dB | -27.9, -24.8 dB | -27.1, -24.6 dB | -34.1, -28.1 dB | psr |
-| PSR at 1.4 MHz, fast and low-power range | -28.3, -24.4 dB | -28.0, -27.9 dB | -23.6, -19.9 dB | -22.2, -18.8 dB | -25.1, -19.3 dB | psr |
-| PSR at 2 MHz, fast and low-power range | -23.5, -18.8 dB | -25.9, -21.2 dB | -20.0, -15.6 dB | -18.3, -14.3 dB | -19.9, -14.1 dB | psr |
-| PSR at 5 MHz, fast and low-power range | -11.3, -6.2 dB | -13.0, -7.2 dB | -9.0, -5.5 dB | -6.8, -4.5 dB | -7.9, -3.5 dB | psr |
-| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +0.8, -3.6 dB | +1.6, -2.4 dB | -0.1, -4.4 dB | +0.3, -3.7 dB | +1.2, -2.7 dB | psr |
-| PSR at 1 MHz, fast range, resistor load of 1, 5, 10 and 20 mA | -29.8, -31.9, -32.4, -33.1 dB | -33.4, -33.5, -35.2, -30.1 dB | -22.8, -24.4, -25.6, -27.0 dB | -24.7, -26.6, -27.8, -26.2 dB | -24.4, -25.9, -27.1, -30.6 dB | psr |
-| PSR at 1 MHz, low-power range, resistor load of 0.2, 1 and 2 mA | -25.5, -29.1, -29.6 dB | -29.6, -32.9, -34.0 dB | -22.7, -23.3, -23.6 dB | -22.3, -23.0, -23.0 dB | -21.6, -23.5, -24.4 dB | psr |
-| Quiescent current at no load, fast and low-power range | 74.5, 24.7 uA | 56.2, 22.9 uA | 6.81, 0.94 mA | 4.93, 0.74 mA | 248, 47 uA | iq, signoff sim on f9ec129 at the corners other than tt |
+| PSR at 100 kHz, fast and low-power range | -50.6, -48.0 dB | -39.8, -48.9 dB | -34.6, -23.9 dB | -38.1, -24.8 dB | -48.8, -39.2 dB | psr |
+| PSR at 0.7 MHz, fast and low-power range | -36.0, -33.5 dB | -28.1, -38.0 dB | -28.6, -25.1 dB | -27.5, -24.8 dB | -34.1, -27.9 dB | psr |
+| PSR at 1.4 MHz, fast and low-power range | -28.4, -23.6 dB | -27.7, -26.9 dB | -23.9, -19.5 dB | -22.3, -18.3 dB | -25.0, -18.6 dB | psr |
+| PSR at 2 MHz, fast and low-power range | -23.5, -17.8 dB | -25.7, -20.3 dB | -20.1, -14.8 dB | -18.2, -13.4 dB | -19.7, -13.2 dB | psr |
+| PSR at 5 MHz, fast and low-power range | -11.1, -4.6 dB | -12.9, -6.1 dB | -8.8, -3.9 dB | -6.6, -3.0 dB | -7.7, -2.4 dB | psr |
+| Highest PSR from 10 kHz to 100 MHz, fast and low-power range | +1.5, -2.8 dB | +2.3, -1.9 dB | +0.5, -3.4 dB | +0.7, -2.6 dB | +1.8, -2.0 dB | psr |
+| PSR at 1 MHz, fast range, resistor load of 1, 5, 10 and 20 mA | -30.3, -32.4, -32.8, -33.3 dB | -33.5, -33.8, -35.2, -29.7 dB | -23.4, -24.9, -26.1, -27.5 dB | -25.2, -27.0, -28.0, -26.4 dB | -25.0, -26.4, -27.6, -30.6 dB | psr |
+| PSR at 1 MHz, low-power range, resistor load of 0.2, 1 and 2 mA | -25.6, -29.1, -29.6 dB | -29.2, -32.6, -33.6 dB | -22.8, -23.5, -23.8 dB | -22.4, -23.0, -23.0 dB | -21.5, -23.5, -24.4 dB | psr |
+| Quiescent current at no load, fast and low-power range | 74.5, 24.7 uA | 56.2, 22.9 uA | 6.81, 0.94 mA | 4.93, 0.74 mA | 248, 47 uA | iq, signoff sim on 5ee2420 at the corners other than tt |
 | Current from VIN beyond the load at 20 and 2 mA | 83.8, 27.8 uA | 57.3, 23.1 uA | 6.81, 0.95 mA | 4.93, 0.74 mA | 254, 50 uA | iq, the same |
 | Output with EN low, 1 mA or no load | 0.07 mV | below 0.01 mV | 38 mV | 36 mV | 0.95 mV | startup |
-| Overshoot on release, 20 to 1 mA in 1 us | 285 mV | 218 mV | 130 mV | 152 mV | 305 mV | load_step |
-| Peak deviation when RANGE falls and rises at 2 mA | 80, 67 mV | 69, 9 mV | 36, 31 mV | 55, 44 mV | 87, 69 mV | function |
+| Overshoot on release, 20 to 1 mA in 1 us | 284 mV | 217 mV | 126 mV | 148 mV | 305 mV | load_step |
+| Peak deviation when RANGE falls and rises at 2 mA | 77, 66 mV | 66, 9 mV | 35, 30 mV | 53, 43 mV | 83, 68 mV | function |
 
-Above a few megahertz the enhancer's injection no longer cancels the ripple and adds to it, so the fast range passes up to +1.6 dB of ripple at ss_cold (its highest PSR), and at 5 MHz it rejects only 7 to 13 dB. In the fast range at 1 mA the rejection at ff_hot is -22.8 dB, below the 5 to 20 mA that the project's row covers. The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. The release overshoot has no row; the output can only source, so the 100 pF takes the pass current until the gate is pulled back.
+Above a few megahertz the enhancer's injection no longer cancels the ripple and adds to it, so the fast range passes up to +2.3 dB of ripple at ss_cold (its highest PSR), and at 5 MHz it rejects only 7 to 13 dB. In the fast range at 1 mA the rejection at ff_hot is -23.4 dB, below the 5 to 20 mA that the project's row covers. The quiescent current at 105 C with fast devices is large because the bleeder sinks 136 times (fast range) or 16 times (low-power range) the leakage of its replica, which runs at a larger drain voltage than the pass device and leaks far more at 105 C than at 27 C. That current flows from VIN to VSS through the pass device and the bleeder, and it is the price of holding the light-load output down at ff_hot. The release overshoot has no row; the output can only source, so the 100 pF takes the pass current until the gate is pulled back.
 
 ## Behavioural model
 
@@ -104,16 +104,16 @@ The model bench (`python3 -m boaquell.model`, run by signoff as the bench `model
 
 | Corner | Fast range, model / transistors | Error | Low-power range, model / transistors | Error |
 |---|---|---|---|---|
-| tt | -32.9 / -32.2 dB | 0.73 dB | -28.7 / -28.8 dB | 0.08 dB |
-| ss_cold | -29.7 / -28.1 dB | 1.67 dB | -33.6 / -33.5 dB | 0.15 dB |
-| ff_hot | -26.4 / -26.1 dB | 0.27 dB | -22.4 / -22.7 dB | 0.26 dB |
-| ff_hot_1v6 | -25.4 / -25.0 dB | 0.44 dB | -22.0 / -22.0 dB | 0.01 dB |
-| ss_hot | -30.0 / -29.7 dB | 0.34 dB | -23.0 / -23.4 dB | 0.48 dB |
+| tt | -33.2 / -32.5 dB | 0.70 dB | -28.7 / -28.8 dB | 0.06 dB |
+| ss_cold | -29.4 / -27.8 dB | 1.60 dB | -33.3 / -33.1 dB | 0.20 dB |
+| ff_hot | -26.9 / -26.7 dB | 0.26 dB | -22.6 / -22.9 dB | 0.27 dB |
+| ff_hot_1v6 | -25.7 / -25.2 dB | 0.41 dB | -22.1 / -22.1 dB | 0.01 dB |
+| ss_hot | -30.1 / -29.7 dB | 0.37 dB | -23.0 / -23.5 dB | 0.43 dB |
 
-The figures at tt, ff_hot_1v6 and ss_hot are from the model bench in the signoff run on commit 9b80a19, and those at ss_cold and ff_hot from `signoff sim signoff/boaquell.toml model` on commits eb66230 and f9ec129, which follow a699479's cut of the bench's opened-loop sweep and change no circuit. Each is a run at the corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and differ from the psr bench's by up to 0.4 dB.
+The figures are from the model bench in the signoff run on commit 5ee2420, one run at each corner, with the worse of the two loads in each column. The transistors' figures here come from the model bench's own runs and agree with the psr bench's within 0.05 dB.
 
 The model has been compared with the transistors on the supply rejection at 1 MHz only, at the two operating points. It does not hold start-up, the range change, the soft start or the output at other loads, and it gives no noise.
 
 ## Area
 
-The drawn core (pass device, followers and enhancer) is 283.6 by 50.4 um, 14,292 um², from `signoff run signoff/core.toml` on commit 0ef988a. The enhancer's long resistors are folded under its MIM capacitors and beside the followers. The other blocks are not drawn yet. Their MIM capacitors add 86,575 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,125 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers and enhancer) is 283.6 by 50.4 um, 14,292 um², from `signoff run signoff/core.toml` on commit 0ef988a. The enhancer's long resistors are folded under its MIM capacitors and beside the followers. The other blocks are not drawn yet. Their MIM capacitors add 87,151 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,701 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.

@@ -19,7 +19,7 @@ The circuits are hand-written SPICE subcircuits in `design/`, one block a file, 
 
 ## Results
 
-Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit 5ee2420 (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. The loop bench loads the output with a resistor, an NMOS current-sink mirror and a DC current source, and the psr, load_step and startup benches with the resistor and the mirror; each row gives the worst of its loads.
+Every figure below is the worst over the five corners of `signoff/corners.toml` (tt at 1.8 V and 27 C; ss_cold at 1.6 V and -40 C, passives high; ff_hot at 1.95 V and 105 C, passives low; ff_hot_1v6 at 1.6 V and 105 C, passives low; ss_hot at 1.6 V and 105 C, passives high), or over the corners that the row names, from `signoff run signoff/boaquell.toml` on commit 5ee2420 (spec table in `build/signoff/boaquell/spec/table.md`). The core (pass device, buffer and enhancer) is simulated as its extracted layout, and the other blocks as schematics with estimated wire loads. The loop bench loads the output with a resistor, a current-sink mirror and a DC current source, and the psr, load_step and startup benches with the resistor and the mirror; each row gives the worst of its loads. The mirror is an nfet_01v8 mirror of 1 to 100 (10 um diode, 1000 um output, L = 0.5 um) whose own capacitance damps the loop, so a load that acts as a plain current source, such as the loop bench's DC current source, sees less phase margin and a higher PSR peak.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ These figures are from `signoff run signoff/core.toml` on commit 0ef988a, which 
 | VOUT | output | 1.2 V, 0.1 mA to 20 mA (fast) or 2 mA (low power), 100 pF on chip |
 | VREF | input | 0.6 V reference, gate load only |
 | IBIAS | input | 1 uA bias current into the pin |
-| EN | input | high enables, CMOS levels referred to VIN |
+| EN | input | high enables, CMOS levels referred to VIN. EN must be driven with a logic edge (the startup bench uses 10 ns). A slow EN ramp, such as one from an RC network, makes the output overshoot at 105 C with fast devices. |
 | RANGE | input | high selects the fast range, low the low-power range |
 
 The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. The output regulates from 0.1 mA up. With no load at all it reads 1.206 V in the fast range and 1.207 V in the low-power range at the typical corner (iq bench in the signoff run on commit 5ee2420), as the note on the output at no load in `doc/notes/` explains.

@@ -23,12 +23,12 @@ A bleeder sinks a current from VOUT that a replica of the pass device sets from 
 | VOUT | output | 1.2 V, 0.1 mA up to 20 mA (fast range) or 2 mA (low-power range), 100 pF on chip |
 | VREF | input | 0.6 V reference, gate load only |
 | IBIAS | input | 1 uA bias current into the pin |
-| EN | input | high enables the regulator, CMOS levels referred to VIN |
+| EN | input | high enables the regulator, CMOS levels referred to VIN. EN must be driven with a logic edge (the startup bench uses 10 ns). A slow EN ramp, such as one from an RC network, makes the output overshoot at 105 C with fast devices. |
 | RANGE | input | high selects the fast range, low the low-power range |
 
 ## Operating conditions
 
-VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output is not regulated, and the iq bench reads 1.206 V in the fast range and 1.207 V in the low-power range at tt, and 1.202 V and 1.215 V at ff_hot (signoff run and `signoff sim` of the iq bench on commit 5ee2420).
+VIN may lie anywhere from 1.6 to 1.95 V, and the junction temperature from -40 to 105 C. EN must be driven with a logic edge (the startup bench uses 10 ns). A slow EN ramp, such as one from an RC network, makes the output overshoot at 105 C with fast devices. VREF and IBIAS are expected through a real source impedance (the testbenches use 10 kohm and 10 Mohm with 0.5 pF). The load must be at least 0.1 mA. With no load at all the output is not regulated, and the iq bench reads 1.206 V in the fast range and 1.207 V in the low-power range at tt, and 1.202 V and 1.215 V at ff_hot (signoff run and `signoff sim` of the iq bench on commit 5ee2420).
 
 The load may exceed 2 mA only 40 us after RANGE rises, because the three extra pass slices are released slowly to avoid a step at the output. The load must be 2 mA or less before RANGE falls. With EN low the output stays near VSS with no load or with 1 mA, 38 mV at most (at ff_hot).
 
@@ -51,7 +51,7 @@ The figures are the worst over the five corners unless a corner is named. They c
 
 ## Specification rows
 
-Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 5ee2420, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). The loop bench loads the output with a resistor, an NMOS current-sink mirror and a DC current source, and the psr, load_step and startup benches with the resistor and the mirror; each row gives the worst of its loads.
+Every figure is the worst over the corners of the row, from `signoff run signoff/boaquell.toml` on commit 5ee2420, with the core (pass device, buffer and enhancer) simulated as its extracted layout and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, passives high), ff_hot (ff, 1.95 V, 105 C, passives low), ff_hot_1v6 (ff, 1.6 V, 105 C, passives low) and ss_hot (ss, 1.6 V, 105 C, passives high). The loop bench loads the output with a resistor, a current-sink mirror and a DC current source, and the psr, load_step and startup benches with the resistor and the mirror; each row gives the worst of its loads. The mirror is an nfet_01v8 mirror of 1 to 100 (10 um diode, 1000 um output, L = 0.5 um) whose own capacitance damps the loop, so a load that acts as a plain current source, such as the loop bench's DC current source, sees less phase margin and a higher PSR peak.
 
 | Row | Limit | Worst figure | Corner | Source | Bench |
 |---|---|---|---|---|---|

@@ -17,7 +17,7 @@ The five corners of `signoff/corners.toml` are tt (1.8 V, 27 C), ss_cold (ss, 1.
 
 ## Run
 
-The figures below come from one `make crossings` (`signoff sim crossings/boaquell.toml BENCH --corner` all ten `--samples 0` for the function, accuracy, psr, loop, load_step, startup and iq benches) on commit 5ee2420, with the core extracted from its drawn layout. It ran with `-j 3` beside a signoff run, and the iq bench again with `-j 8` after it. Mismatch was not run at the crossings. vout_high and vout_low give the worst over VIN of 1.6, 1.8 and 1.95 V, and gate_floor the figure at the crossing's own VIN. Where a bench has several loads, the worst is given: the resistor and the current-sink mirror for psr, load_step and startup, and those two and a DC current source for the loop.
+The figures below come from the commands that `make crossings` runs (`signoff sim crossings/boaquell.toml BENCH --corner` all ten `--samples 0` for the function, accuracy, psr, loop, load_step, startup and iq benches), run by hand on commit 5ee2420 with `-j 3` beside a signoff run, the iq bench with `-j 8` after it. The core was extracted from its drawn layout. Mismatch was not run at the crossings. vout_high and vout_low give the worst over VIN of 1.6, 1.8 and 1.95 V, and gate_floor the figure at the crossing's own VIN. Where a bench has several loads, the worst is given: the resistor and the current-sink mirror for psr, load_step and startup, and those two and a DC current source for the loop.
 
 | Row | Limit | ss_cold_1v95 | ss_hot_passives_low | ff_cold | ff_cold_passives_high | ff_hot_1v6_passives_high |
 |---|---|---|---|---|---|---|

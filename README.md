@@ -123,7 +123,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make crossings` runs the regulator's testbenches once at the ten crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, tt with the passives high and low, tt at 1.95 V and -40 C, tt at 1.95 V and 27 C, and ss at 1.95 V and 105 C with the passives high), outside CI, and writes `build/crossings/results.txt`. Its commands, run by hand on commit 5ee2420 with `-j 3` beside a signoff run, took a little over two hours.
 
-`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. The landing check of commit 0a09566 (`.ci/run` on a clean clone, 8 cores) took 2397 s, about 40 minutes; its CPU time was not recorded. The signoff run of the regulator on commit 5ee2420 spent 3461 s on its rows with 5 cores, beside a crossings run on 3 more.
+`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. `.ci/run` on a clean clone of commit 8015a64 with an empty HOME took 3361 s (56 minutes) on 8 cores and 22,464 s of user CPU time, and signoff's spec items took 2637 s of it; the bound that finding 26 of the design review sets, 30 minutes and 200 CPU-minutes, is missed and stands in `signoff/pending`. The signoff run of the regulator on commit 5ee2420 spent 3461 s on its rows with 5 cores, beside a crossings run on 3 more.
 
 ## Sign-off
 

@@ -322,13 +322,13 @@ yet.
        read -17.1 and -16.6 dB at ff, 1.6 V, 105 C with the passives low,
        and -20.9 and -19.0 dB at ss, 1.6 V, 105 C.
      - serious
-     - Mended at the five corners and the crossings. Attempt 4 of the
+     - Mended at the five corners and ten of the eleven crossings. Attempt 4 of the
        note on supply rejection at low VIN with heat was not enough, and the
        canceller of attempt 8 that met the rows for a while was a second
        mechanism and is gone (finding 28). The enhancer set by ratios of
        attempt 12 reads -25.2 dB fast and -22.1 dB low power at ff_hot_1v6
-       at worst (signoff run on commit 5ee2420), and at least -26.8 and
-       -20.8 dB over the crossings. The design's goal of -27 and -23 dB is
+       at worst (signoff run on commit 5ee2420), and at worst -23.9 and -20.8 dB
+       over the crossings (finding 40). The design's goal of -27 and -23 dB is
        still missed at ff_hot_1v6 and ff_hot, and stands in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
@@ -388,6 +388,12 @@ yet.
      - R1 of 11.5 squares, Cc of 11 pF; the cold crossings at 1.95 V still
        miss.
      - ``loop`` with three loads; ``make crossings``.
+   * - 40
+     - At ff, 1.95 V, 105 C with the passives high, a crossing in no run,
+       psr_fast read -23.9 dB and psr_fast_load -22.3 dB.
+     - minor
+     - Not mended: three attempts cost ss_cold or ff_hot_1v6.
+     - ``make crossings``; pending list.
 
 Review of the constant-gm enhancer
 ----------------------------------
@@ -777,8 +783,8 @@ otherwise.
        +-8 % for the null, since Rin's head resistance and the tail's drop
        do not scale with the poly.
      - serious
-     - Confirmed, not mended. The crossings with the passives high and low
-       meet both rows.
+     - Confirmed, not mended. psr_fast misses at ff, 1.95 V, 105 C with the
+       passives high (finding 40).
      - Crossings run.
    * - F6
      - The DC current that the enhancer leaves at PD runs from -58 to +43 nA
@@ -922,8 +928,8 @@ ff_hot_1v6 and ff_hot, the fast range passes up to +2.3 dB of ripple above a
 few megahertz (finding 15), psr_fast's mean plus three sigma over 30 samples
 reads -19.3 dB at ss_cold and -23.9 dB at ff_hot_1v6, and the crossings miss
 pm_fast at five crossings with a DC current-source load (finding 39), the
-function row at ff, 1.6 V, 105 C with the passives high and the project's
-psr_fast_load there. These
+function row at ff, 1.6 V and 1.95 V, 105 C with the passives high, psr_fast
+at 1.95 V there (finding 40) and the project's psr_fast_load at both. These
 stand in the pending list with F1, F3 to F5 and F7 of the second review of the
 enhancer. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the output
 on load release, at start-up under full load and after RANGE changes; the

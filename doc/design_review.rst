@@ -389,10 +389,10 @@ yet.
        miss.
      - ``loop`` with three loads; ``make crossings``.
    * - 40
-     - At ff, 1.95 V, 105 C with the passives high, a crossing in no run,
+     - At ff, 1.95 V, 105 C with the passives high, a crossing that no run covered,
        psr_fast read -23.9 dB and psr_fast_load -22.3 dB.
      - minor
-     - Not mended: three attempts cost ss_cold or ff_hot_1v6.
+     - Not mended: each of three attempts lost a listed figure at 1.6 V.
      - ``make crossings``; pending list.
 
 Review of the constant-gm enhancer

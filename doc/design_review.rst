@@ -328,7 +328,8 @@ yet.
        mechanism and is gone (finding 28). The enhancer set by ratios of
        attempt 12 reads -25.2 dB fast and -22.1 dB low power at ff_hot_1v6
        at worst (signoff run on commit 5ee2420), and at worst -23.9 and -20.8 dB
-       over the crossings (finding 40). The design's goal of -27 and -23 dB is
+       over the crossings (finding 40; crossings runs on commits 43d2c90 and
+       5ee2420). The design's goal of -27 and -23 dB is
        still missed at ff_hot_1v6 and ff_hot, and stands in the pending list.
      - psr_fast and psr_lp at the five locked corners, and ``make crossings``.
    * - 15
@@ -389,10 +390,10 @@ yet.
        miss.
      - ``loop`` with three loads; ``make crossings``.
    * - 40
-     - At ff, 1.95 V, 105 C with the passives high, a crossing that no run covered,
-       psr_fast read -23.9 dB and psr_fast_load -22.3 dB.
+     - At ff, 1.95 V, 105 C with the passives high, which no run covered,
+       psr_fast read -23.9 dB and psr_fast_load -22.3 dB (commit 43d2c90).
      - minor
-     - Not mended: each of three attempts lost a listed figure at 1.6 V.
+     - Not mended: each attempt lost a listed figure at 1.6 V.
      - ``make crossings``; pending list.
 
 Review of the constant-gm enhancer

@@ -51,7 +51,7 @@ The project's own rows:
 | psr_fast_0p7mhz, psr_lp_0p7mhz (stretch) | -24 dB, -20 dB | -27.5, -24.8 dB | ff_hot_1v6 | met |
 | psr_fast_1p4mhz, psr_lp_1p4mhz (stretch) | -24 dB, -20 dB | -22.3, -18.3 dB | ff_hot_1v6 | missed |
 
-At the five corners every row of the specification is met with the enhancer alone, and the regulator's planted faults are caught. The specification's ranges reach further than those corners, and `doc/crossings.md` runs the benches at eleven crossings of them. There three rows of the specification miss: pm_fast at five crossings with the DC current source, 35.3 degrees at worst (ss, 1.95 V, -40 C, passives high, 20 mA), function at ff and 105 C with the passives high (3.29 % at worst), and psr_fast at ff, 1.95 V, 105 C with the passives high (-23.9 dB). One project row misses at the corners: over 30 mismatch samples psr_fast's mean plus three sigma reads -19.3 dB at ss_cold, where the nominal on the same resistor load is -29.7 dB and the worst sample -24.8 dB, and -23.9 dB at ff_hot_1v6, where the worst sample is -23.8 dB. At ss_cold the samples spread over 14 dB because many of them land near a null, which widens the sigma of a dB figure. The design's goal of -27 dB fast and -23 dB low power is met except at ff_hot_1v6 and ff_hot, and above a few megahertz the fast range passes up to +2.3 dB of ripple at ss_cold. These open items stand with their reasons in `signoff/pending`, which `make test` prints. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, the note on phase margin with a current-source load the attempts on the loop, and `doc/design_review.rst` the two reviews of the enhancer as built. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
+At the five corners every row of the specification is met with the enhancer alone, and the regulator's planted faults are caught. The specification's ranges reach further than those corners, and `doc/crossings.md` runs the benches at eleven crossings of them. There three rows of the specification miss: pm_fast at five crossings with the DC current source, function at ff and 105 C with the passives high, and psr_fast at ff, 1.95 V, 105 C with the passives high. `doc/crossings.md` gives their figures and the runs that made them. One project row misses at the corners: over 30 mismatch samples psr_fast's mean plus three sigma reads -19.3 dB at ss_cold, where the nominal on the same resistor load is -29.7 dB and the worst sample -24.8 dB, and -23.9 dB at ff_hot_1v6, where the worst sample is -23.8 dB. At ss_cold the samples spread over 14 dB because many of them land near a null, which widens the sigma of a dB figure. The design's goal of -27 dB fast and -23 dB low power is met except at ff_hot_1v6 and ff_hot, and above a few megahertz the fast range passes up to +2.3 dB of ripple at ss_cold. These open items stand with their reasons in `signoff/pending`, which `make test` prints. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, the note on phase margin with a current-source load the attempts on the loop, and `doc/design_review.rst` the two reviews of the enhancer as built. The specification asks for quiescent current on the schematic, and the table gives the figure with the extracted core. The datasheet, `doc/datasheet.md`, gives the same figures with the range settings side by side, the area and the plots.
 
 Other figures that no row bounds, from the same run (the quiescent current and the current beyond the load at the corners other than tt from `signoff sim signoff/boaquell.toml iq` at those corners on commit 5ee2420):
 

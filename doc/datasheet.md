@@ -72,7 +72,7 @@ Every figure is the worst over the corners of the row, from `signoff run signoff
 | model_fast, model's PSR error at 1 MHz, fast range | at most 3 dB | 1.60 dB | ss_cold | model against extracted core | model |
 | model_lp, model's PSR error at 1 MHz, low-power range | at most 3 dB | 0.43 dB | ss_hot | model against extracted core | model |
 
-Every row is met at these five corners. Over the crossings of the specification's ranges that they leave out (`doc/crossings.md`), pm_fast misses at five crossings with the DC current source, 35.3 degrees at worst at ss, 1.95 V, -40 C with the passives high (20 mA, no external capacitor), function reads up to 3.29 % at ff and 105 C with the passives high, and psr_fast reads -23.9 dB at ff, 1.95 V, 105 C with the passives high; all three stand in `signoff/pending`. At the five corners supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.2 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.3 dB with the nominal on the same resistor load at -29.7 dB and the worst sample at -24.8 dB, and at ff_hot_1v6 at -23.9 dB with the worst sample at -23.8 dB; that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, and the note on phase margin with a current-source load the attempts on the loop.
+Every row is met at these five corners. Over the crossings of the specification's ranges that they leave out (`doc/crossings.md`), three rows miss: pm_fast at five crossings with the DC current source, function at ff and 105 C with the passives high, and psr_fast at ff, 1.95 V, 105 C with the passives high. That document gives the figures and their runs, and all three stand in `signoff/pending`. At the five corners supply rejection at 1 MHz is weakest where low VIN meets heat: psr_fast reads -25.2 dB at ff_hot_1v6, where the enhancer's injection still rises too little as VIN falls. Thirty mismatch samples of the psr bench at ss_cold put psr_fast's mean plus three sigma at -19.3 dB with the nominal on the same resistor load at -29.7 dB and the worst sample at -24.8 dB, and at ff_hot_1v6 at -23.9 dB with the worst sample at -23.8 dB; that project row stands in `signoff/pending`. The note on supply rejection at low VIN with heat in `doc/notes/` gives the twelve attempts, and the note on phase margin with a current-source load the attempts on the loop.
 
 ## Other figures
 

@@ -40,7 +40,8 @@ rload_full_lp load_full_lp 0 600
 xfull_fast vin_full_fast 0 vout_full_fast vref ibias_full_fast en range_fast boaquell
 xfull_lp vin_full_lp 0 vout_full_lp vref ibias_full_lp en range_lp boaquell
 
-.tran 50n 410u
+* steps up to 500 ns between events; held to the 50 ns output step it took more than five times as long for the same figures
+.tran 50n 410u 0 500n
 .control
 set filetype=binary
 run

@@ -55,7 +55,8 @@ op
 let ref_drop_fast = v(vin) - v(xres.gmref)
 let ref_drop_lp = v(vin) - v(xlp.gmref)
 write startup_op.raw ref_drop_fast ref_drop_lp
-tran 20n 320u
+* steps up to 200 ns between events; held to the 20 ns output step it took more than five times as long for the same figures
+tran 20n 320u 0 200n
 let ref_drop_fast = v(vin) - v(xres.gmref)
 let ref_drop_lp = v(vin) - v(xlp.gmref)
 write startup.raw v(vout_res) v(vout_sink) v(vout_lp) v(vout_ramp) v(en) ref_drop_fast ref_drop_lp

@@ -1,0 +1,18 @@
+# CI run time
+
+`.ci/run` on a clean clone of commit 90811d6 took 33 minutes on 8 cores and 219 minutes of user CPU time, over the 200 CPU-minutes that finding 26 of the design review allows. A 2-core machine would then need close to two hours.
+
+## Cause
+
+The file times in the run folders of that CI run show where the time went, with eight runs sharing the machine. Each startup run took about 9 minutes, so the five corners took 46 minutes. load_step took 24 minutes, loop 20, the psr bench's mismatch samples about 63, and the iq bench 5. The startup and iq decks give `tran` only a print step (20 ns over 320 us, and 50 ns over 410 us). ngspice then holds its internal step to the print step, even while nothing moves. Most of startup's 320 us is settled output.
+
+## Fix
+
+Both decks now give `tran` a maximum step of 200 and 500 ns, and ngspice's error control still shortens the step at every edge. We compared the two decks with `signoff sim` on one core:
+
+- startup at tt took 80 s instead of 451 s.
+- iq at tt took 46 s instead of 242 s.
+
+In the CI run of commit 59613cf the startup figures at all five corners agree with those of 90811d6. Settling times moved by at most 0.08 us and peaks by less than 0.1 mV. The iq figures agree to every printed digit. That run took 26 minutes and 160 minutes of user CPU time.
+
+load_step with a 100 ns maximum moved the overshoot by up to 9 mV at tt (284.0 against 275.0 mV), because its 1 us load edges need the fine step. It keeps its 10 ns step.

@@ -46,7 +46,7 @@ signoff: layout
 	exit $$status
 
 # the crossings that the locked corners miss, outside CI; doc/crossings.md records them
-CROSSINGS := ss_cold_1v95,ss_hot_passives_low,ff_cold,ff_cold_passives_high,ff_hot_1v6_passives_high,tt_passives_high,tt_passives_low,tt_cold_1v95,tt_1v95,ss_hot_1v95_passives_high,ff_hot_passives_high
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' crossings/boaquell.toml | paste -sd, -)
 CROSSING_BENCHES := function accuracy psr loop load_step startup iq
 
 crossings: packages layout

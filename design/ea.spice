@@ -43,8 +43,8 @@ xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * 20 mA, cold and at 1.95 V it crosses over near 35 MHz, past the gate and output poles.
 * R1 of 11.5 squares keeps that crossover low enough for 45 degrees at the five corners with
 * a plain current-source load, and Cc of 11 pF gives back the loop gain at 1 MHz. At
-* 1.95 V and -40 C the crossings still read 35 to 41 degrees, and 44 at ss, 1.95 V, 105 C
-* and at tt with the passives high.
+* 1.95 V and -40 C, and at some crossings with the passives high, such a load still sees
+* less than 45 degrees (note: Phase margin with a current-source load).
 xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=74 l=74
 xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=11.5
 xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=85 l=85

@@ -92,7 +92,7 @@ The quiescent-current rows are stated at the typical corner only; at 105 C the p
 
 Supply rejection at 1 MHz is met with the enhancer alone at ten of the eleven crossings in both ranges. Four things miss.
 
-- pm_fast misses at five crossings, each time with the DC current source at 20 mA: 35.3 degrees at ss, 1.95 V, -40 C with the passives high (no external capacitor), 36.5 at ff, 1.95 V, -40 C with the passives high, 41.0 at tt, 1.95 V, -40 C, 44.0 at tt with the passives high and 44.1 at ss, 1.95 V, 105 C with the passives high (100 pF). With the current-sink mirror the same crossings read 39.3, 40.8, 45.1, 48.1 and 48.5 degrees, and with the resistor 51.6 degrees or more. At 20 mA, cold and at 1.95 V the local loop through Cc crosses over past the gate and output poles; six attempts on the compensation are recorded in the note on phase margin with a current-source load, and R1 of 11.5 squares with Cc of 11 pF is the one that holds the five corners. pm_lp is met everywhere, with 46.5 degrees at ss, 1.6 V, 105 C with the passives low (DC current source, 0.5 mA, 100 pF) at worst.
+- pm_fast misses at five crossings, each time with the DC current source at 20 mA: 35.3 degrees at ss, 1.95 V, -40 C with the passives high (no external capacitor), 36.5 at ff, 1.95 V, -40 C with the passives high, 41.0 at tt, 1.95 V, -40 C, 44.0 at tt with the passives high and 44.1 at ss, 1.95 V, 105 C with the passives high (100 pF). With the current-sink mirror the same crossings read 39.3, 40.8, 45.1, 48.1 and 48.5 degrees, and with the resistor 51.6 degrees or more. At 20 mA, cold and at 1.95 V the local loop through Cc crosses over past the gate and output poles; the attempts on the compensation are recorded in the note on phase margin with a current-source load, and R1 of 11.5 squares with Cc of 11 pF is the one that holds the five corners. pm_lp is met everywhere, with 46.5 degrees at ss, 1.6 V, 105 C with the passives low (DC current source, 0.5 mA, 100 pF) at worst.
 - psr_fast reads -23.9 dB at ff, 1.95 V, 105 C with the passives high. The enhancer's injection rises with the resistor corner while the null falls. The cause and three attempts are in the note on supply rejection with the passives high, hot and at 1.95 V. psr_lp holds there (-20.9 dB).
 - function reads 3.13 % at ff, 1.6 V, 105 C and 3.29 % at ff, 1.95 V, 105 C, both with the passives high. The output is still rising 100 us after EN, where the bench's first settled window opens: the soft start's time constant is longest with the passives high, and start-up there takes 109 and 110 us. startup_time's 200 us is met.
 - psr_fast_load reads -23.4 dB at ff, 1.6 V, 105 C and -22.3 dB at ff, 1.95 V, 105 C, both with the passives high and 5 mA in the fast range. This is the project's own row.

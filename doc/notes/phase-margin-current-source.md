@@ -17,6 +17,12 @@ The figures below come from scratch decks built from the design netlists with th
 5. A larger FB capacitor, which lowers the FB path near 1 MHz without touching DC, gave 3 to 6 degrees at light load, and psr_fast at ss_cold fell to -23.6 to -24.4 dB. Not kept.
 6. An output-stage mirror ratio of 1.5 instead of 2 (both NMOS mirrors, PD to PU kept at 2) lowered the cascode's gm and the FB path together, and pm_lp fell to 43 to 45 degrees at light load with psr_lp at -20.4 dB at ff_hot_1v6. Not kept.
 
+Attempts 7 to 9 used the same kind of scratch decks, built from signoff's run folders of commit db99060 (five corners) and commit 5ee2420 (crossings), which hold the same circuit: the VB-break copy with nine cases (fast range DC source at 20 mA with 0 and 100 pF, 5 mA with 0 pF, 1 and 0.1 mA with 100 pF, resistor at 20 mA with 100 pF; low-power range DC source at 2 mA with 0 pF, 0.5 and 0.1 mA with 100 pF) at the eight corners and crossings where the loop is weakest, and the psr decks at 1 MHz (one sweep from 100 kHz to 100 MHz) at three to sixteen corners and crossings. None ran the whole loop bench, a layout or mismatch samples except where a figure says so.
+
+7. A resistor Rz (res_high_po, 1 um wide) in series with Cc, in both ranges. Above the current-buffer pole the return then falls from the cascode's gm to 1/(Rz + 1/gm), which also follows temperature less. Rz of 20 squares gave pm_fast 45.5 degrees at ss, 1.95 V, -40 C with the passives high, but 45.0 at tt, 1.95 V, -40 C with 0.1 mA and pm_lp 41.4 at ss, 1.6 V, 105 C with the passives low, because Rz adds to the time constant Cc (Rz + 1/gm) that lags the light-load crossover near 1 MHz, most in the low-power range, where gm is half. psr_fast_load at ff_hot fell to -23.96 dB. A larger Cc made light load worse. With Rz of 20 squares, C1 of 100 um gave 47.6 and 48.2 degrees, but psr_fast at ff_hot_1v6 -20.0 dB, since C1 carries VIN into VB and moves the null. A larger FB capacitor to VSS restored light load (Cc 86 um, Rz 15 squares, 48 um: 46.6 and 46.6 degrees), but psr_lp at ff, 1.6 V and 1.95 V, 105 C with the passives high fell to -19.2 dB against -20 dB, psr_fast at 1.95 V there fell to -22.2 dB from -23.9 dB, and the FB path, now cut above about 100 kHz, let through up to 8 dB more ripple below 500 kHz there (the FB capacitor alone, fast range, 20 mA). Not kept.
+8. Rz of attempt 7 shorted in the low-power range by an NMOS switch driven by PARK2, two new devices. Rz carries no DC, so the switch joins two nodes at the same voltage and, unlike a switched capacitor, does not step X. With Rz of 18 squares and Cc unchanged the eight weakest points held 45.1 degrees fast (ss, 1.95 V, -40 C with the passives high, 20 mA, 100 pF) and 45.8 degrees low power, but psr_fast_load at ff_hot read -24.06 dB (from -24.94 dB), psr_fast at ff_hot_1v6 -24.67 dB (from -25.24 dB), and at ff, 1.95 V, 105 C with the passives high psr_fast -22.3 dB (from -23.9 dB) and psr_fast_load -20.7 dB (from -22.3 dB). An FB capacitor of 20 um raised the margins to 46.8 and 48.3 degrees and put psr_fast_load at ff_hot at -23.6 dB. When hot the Cc branch at 1 MHz is already limited by the cascode's 1/gm (about 12 kohm, estimated from its current), so an Rz that halves the cold return at 30 MHz (about 7 kohm) costs loop gain at 1 MHz when hot: with Rz of 18 squares the PSR with the enhancer off rose by 0.6 to 1.4 dB at the hot corners and crossings, and that shows wherever the enhancer's injection is off the null (about 1.4 times it at ff_hot and 5 mA). One version (Cc 86 um, Rz 15 squares, FB capacitor 48 um) ran signoff sim of the accuracy bench at ff_hot with its new mismatch draw: vout_low_mismatch -2.62 %. Not kept: its margins are tenths of a degree and hundredths of a decibel.
+9. The followers' bias current, set by the pull-ups in the drawn core. Twice the current moves the fast crossover to 45 MHz and pm_fast falls to 25.1 degrees at ss, 1.95 V, -40 C with the passives high; two thirds of it gives 39.2 degrees there and pm_lp 44.1 degrees at ss, 1.6 V, 105 C with the passives low. Not kept, and not run for supply rejection, since the gate-node pole is what the enhancer's phase was set against.
+
 ## Fix
 
 R1 is 11.5 squares (was 12) and Cc 74 um square, about 11 pF (was 9.8 pF). No device is added, so signoff's mismatch draws are those of before. The five corners then hold pm_fast at 46.0 degrees (ss_cold, DC source, 5 mA, no external capacitor) and pm_lp at 51.0 degrees (tt, DC source, 0.1 mA, 100 pF), with psr_fast at -25.2 dB (ff_hot_1v6) and psr_fast_load at -24.9 dB (ff_hot) (signoff run on commit 5ee2420). With the DC source at 20 mA the crossings still read 35.3 degrees at ss, 1.95 V, -40 C with the passives high, 36.5 at ff, 1.95 V, -40 C with the passives high, 41.0 at tt, 1.95 V, -40 C, 44.0 at tt with the passives high and 44.1 at ss, 1.95 V, 105 C with the passives high, and they stand in the pending list (make crossings on commit 5ee2420, *Crossings*).

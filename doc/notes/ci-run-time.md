@@ -15,6 +15,8 @@ Both decks now give `tran` a maximum step of 200 and 500 ns, and ngspice's error
 
 In the CI run of commit 59613cf the startup figures at all five corners agree with those of 90811d6. Settling times moved by at most 0.08 us and peaks by less than 0.1 mV. The iq figures agree to every printed digit. That run took 26 minutes and 160 minutes of user CPU time.
 
-The same decks took 29 minutes and 178 CPU-minutes on commit db99060 and 34 minutes and 214 CPU-minutes on commit f6aac93, which changed no circuit or bench; in the last run the regulator's spec items took 1493 s against 1096 s on 59613cf. No other simulation ran beside the f6aac93 run, so at least that spread is the machine's own, and the bound holds only on the faster runs.
-
 load_step with a 100 ns maximum moved the overshoot by up to 9 mV at tt (284.0 against 275.0 mV), because its 1 us load edges need the fine step. It keeps its 10 ns step.
+
+## Later runs
+
+The same decks took 29 minutes and 178 CPU-minutes on commit db99060, 34 minutes and 214 CPU-minutes on commit f6aac93 (spec items 1493 s against 1096 s on 59613cf) and 31 minutes and 193 CPU-minutes on commit 49418ea; neither f6aac93 nor 49418ea changed a circuit or bench. No other simulation ran beside the last two runs, so that spread is the machine's own, and the bound holds only on the faster runs.

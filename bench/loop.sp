@@ -106,34 +106,62 @@ vtest vtest 0 dc 0 ac 1
 .control
 set filetype=binary
 
-* loads by current: names, resistor conductances and load currents
+* loads by current: names, resistor conductances and load currents. The DC source also takes
+* the currents between, because cold the margin is lowest near 8 to 10 mA in the fast range.
 set fast_names = ( "0p1" "1" "5" "20" )
 set fast_conductances = ( 8.33333e-05 0.000833333 0.00416667 0.0166667 )
 set fast_currents = ( 0.0001 0.001 0.005 0.02 )
+set fast_dc_names = ( "0p1" "1" "5" "8" "10" "14" "20" )
+set fast_dc_currents = ( 0.0001 0.001 0.005 0.008 0.01 0.014 0.02 )
 set lp_names = ( "0p1" "0p5" "2" )
 set lp_conductances = ( 8.33333e-05 0.000416667 0.00166667 )
 set lp_currents = ( 0.0001 0.0005 0.002 )
+set lp_dc_names = ( "0p1" "0p5" "1" "1p5" "2" )
+set lp_dc_currents = ( 0.0001 0.0005 0.001 0.0015 0.002 )
 
 * one AC run for each range, load kind, load current and external capacitor
 foreach mode fast lp
   strcmp low_power $mode lp
   if $low_power = 0
     alter vrange dc=0
-    set conductances = ( $lp_conductances )
-    set currents = ( $lp_currents )
-    set steps = ( 1 2 3 )
-  else
-    set conductances = ( $fast_conductances )
-    set currents = ( $fast_currents )
-    set steps = ( 1 2 3 4 )
   end
 
   foreach load res sink dc
-    foreach step $steps
-      if $low_power = 0
-        set name = "$lp_names[$step]"
+    strcmp dc_source $load dc
+    if $low_power = 0
+      if $dc_source = 0
+        set currents = ( $lp_dc_currents )
+        set steps = ( 1 2 3 4 5 )
       else
-        set name = "$fast_names[$step]"
+        set conductances = ( $lp_conductances )
+        set currents = ( $lp_currents )
+        set steps = ( 1 2 3 )
+      end
+    else
+      if $dc_source = 0
+        set currents = ( $fast_dc_currents )
+        set steps = ( 1 2 3 4 5 6 7 )
+      else
+        set conductances = ( $fast_conductances )
+        set currents = ( $fast_currents )
+        set steps = ( 1 2 3 4 )
+      end
+    end
+
+    foreach step $steps
+      * names are taken from the quoted lists themselves, since a copy reads "1p5" as a number
+      if $low_power = 0
+        if $dc_source = 0
+          set name = "$lp_dc_names[$step]"
+        else
+          set name = "$lp_names[$step]"
+        end
+      else
+        if $dc_source = 0
+          set name = "$fast_dc_names[$step]"
+        else
+          set name = "$fast_names[$step]"
+        end
       end
       alter vgload dc=0
       alter isink_ref_vb dc=0

@@ -155,10 +155,13 @@ def psr():
 
 # loop
 
-# loads: resistor, NMOS mirror sink and DC current source
+# loads: resistor, NMOS mirror sink and DC current source, the last also at the currents between
+LOOP_CURRENTS = {"fast": ("0p1", "1", "5", "20"), "lp": ("0p1", "0p5", "2")}
+LOOP_DC_CURRENTS = {"fast": ("0p1", "1", "5", "8", "10", "14", "20"), "lp": ("0p1", "0p5", "1", "1p5", "2")}
 LOOP_CASES = [f"{mode}_{load}_{current}ma_{capacitor}pf"
-              for mode, currents in (("fast", ("0p1", "1", "5", "20")), ("lp", ("0p1", "0p5", "2")))
-              for load in ("res", "sink", "dc") for current in currents for capacitor in (0, 100)]
+              for mode in ("fast", "lp") for load in ("res", "sink", "dc")
+              for current in (LOOP_DC_CURRENTS if load == "dc" else LOOP_CURRENTS)[mode]
+              for capacitor in (0, 100)]
 
 
 # The sweep starts at 10 Hz, which stands in for DC.

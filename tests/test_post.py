@@ -346,10 +346,17 @@ def test_psr_short_sweep_fails(tmp_path, monkeypatch, capsys):
 
 # loop
 
+LOOP_CURRENTS = {
+    ("fast", "res"): ("0p1ma", "1ma", "5ma", "20ma"),
+    ("fast", "sink"): ("0p1ma", "1ma", "5ma", "20ma"),
+    ("fast", "dc"): ("0p1ma", "1ma", "5ma", "8ma", "10ma", "14ma", "20ma"),
+    ("lp", "res"): ("0p1ma", "0p5ma", "2ma"),
+    ("lp", "sink"): ("0p1ma", "0p5ma", "2ma"),
+    ("lp", "dc"): ("0p1ma", "0p5ma", "1ma", "1p5ma", "2ma"),
+}
 LOOP_CASES = [
     f"{mode}_{load}_{current}_{capacitor}"
-    for mode, currents in (("fast", ("0p1ma", "1ma", "5ma", "20ma")), ("lp", ("0p1ma", "0p5ma", "2ma")))
-    for load in ("res", "sink", "dc")
+    for (mode, load), currents in LOOP_CURRENTS.items()
     for current in currents
     for capacitor in ("0pf", "100pf")
 ]
@@ -411,8 +418,8 @@ def gain_at_10hz_db(dc_gain, second_pole):
     return 20 * math.log10(abs(return_ratio(10.0, second_pole, dc_gain)))
 
 
-def test_loop_cases_are_forty_two():
-    assert len(LOOP_CASES) == len(set(LOOP_CASES)) == 42
+def test_loop_cases_are_fifty_two():
+    assert len(LOOP_CASES) == len(set(LOOP_CASES)) == 52
 
 
 LOOP_WORST = [

@@ -26,12 +26,12 @@ corner) unless another corner is named.
        and pass device crosses over near 38 MHz at 20 mA with about
        -30 degrees of margin. The low-power range at 2 mA is worse.
      - serious
-     - A series R1-C1 runs from VB to VIN (res_high_po of 11.5 squares, about
-       4.1 kohm, and cap_mim_m3_1 of about 14.5 pF), as in Sections 3.1 to 3.3
+     - A series R1-C1 runs from VB to VIN (res_high_po of 11 squares, about
+       4.0 kohm, and cap_mim_m3_1 of about 14.8 pF), as in Sections 3.1 to 3.3
        of *High Power Supply Rejection Capacitor-less Low Dropout Regulators*
        (I. Sularea et al.). Cc of about 11 pF runs from VOUT into the cascode
        source X, and the cascode leg carries twice the diode current.
-     - ``loop`` broken at VB over 42 cases (pm_fast, pm_lp) and ``load_step``
+     - ``loop`` broken at VB over 52 cases (pm_fast, pm_lp) and ``load_step``
        at 20 mA (undershoot).
    * - 2
      - With the break at FB the local loop stays closed inside the return
@@ -386,15 +386,22 @@ yet.
      - With a DC current sink, pm_fast read 44.9 degrees at ss_cold and
        33.6 at ss, 1.95 V, -40 C.
      - serious
-     - R1 of 11.5 squares, Cc of 11 pF; the cold crossings at 1.95 V still
+     - R1 of 11 squares, Cc of 11 pF; the cold crossings at 1.95 V still
        miss.
      - ``loop`` with three loads; ``make crossings``.
    * - 40
      - At ff, 1.95 V, 105 C with the passives high, which no run covered,
        psr_fast read -23.9 dB and psr_fast_load -22.3 dB (commit 43d2c90).
      - minor
-     - Not mended: each attempt lost a listed figure at 1.6 V.
+     - Not mended in the enhancer. R1 and C1 of finding 41 put psr_fast
+       there at -24.2 dB; psr_fast_load still reads -22.5 dB.
      - ``make crossings``; pending list.
+   * - 41
+     - The loop bench took no load between 5 and 20 mA; pm_fast read
+       43.9 degrees at ss_cold, DC source, 8 mA.
+     - minor
+     - R1 of 11 squares, C1 of 86 um; the bench adds 8, 10 and 14 mA.
+     - ``loop``; ``make crossings``.
 
 Review of the constant-gm enhancer
 ----------------------------------
@@ -925,12 +932,12 @@ Not yet covered
 ---------------
 
 The enhancer's goal of -27 dB fast and -23 dB low power is missed at
-ff_hot_1v6 and ff_hot, the fast range passes up to +2.3 dB of ripple above a
+ff_hot_1v6 and ff_hot, the fast range passes up to +2.1 dB of ripple above a
 few megahertz (finding 15), psr_fast's mean plus three sigma over 30 samples
-reads -19.3 dB at ss_cold and -23.9 dB at ff_hot_1v6, and the crossings miss
-pm_fast at five crossings with a DC current-source load (finding 39), the
-function row at ff, 1.6 V and 1.95 V, 105 C with the passives high, psr_fast
-at 1.95 V there (finding 40) and the project's psr_fast_load at both. These
+reads -18.8 dB at ss_cold and -23.2 dB at ff_hot_1v6, and the crossings miss
+pm_fast at three crossings at 1.95 V and -40 C with a DC current-source load
+(findings 39 and 41), the function row at ff, 1.6 V and 1.95 V, 105 C with the
+passives high and the project's psr_fast_load at both (finding 40). These
 stand in the pending list with F1, F3 to F5 and F7 of the second review of the
 enhancer. Findings 16 to 20, 23 and 24 (the model away from 1 MHz; the output
 on load release, at start-up under full load and after RANGE changes; the

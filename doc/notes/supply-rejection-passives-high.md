@@ -39,4 +39,4 @@ A tail and tail diode of twice the width (schematic core), to take the tail out 
 
 ## Fix
 
-None yet. psr_fast and psr_fast_load at ff_hot_passives_high stand in the pending list with the figures above. Closing them needs two things together. One is an injection whose rise from 1.95 to 1.6 V at 105 C matches the null's (1.65 times, against 1.18 now) without a steeper slope at -40 C, for example a subtraction that scales with the reference (F3 and F4). The other is a tail that follows 1/R (F5). Both need new devices in the enhancer. New devices change signoff's fixed-seed mismatch draw, and the accuracy rows at ff_hot have no margin for that (F7).
+None in the enhancer. R1 of 11 squares with C1 of 86 um square, chosen for the phase margin over the whole load range (note: Phase margin with a current-source load), moves the null toward 1.95 V: psr_fast at ff_hot_passives_high then reads -24.2 dB, within -24 dB by 0.2 dB, and psr_fast_load there -22.5 dB (signoff sim of the psr bench at the crossings on commit 3efd61f). psr_fast_load there stands in the pending list. Closing them needs two things together. One is an injection whose rise from 1.95 to 1.6 V at 105 C matches the null's (1.65 times, against 1.18 now) without a steeper slope at -40 C, for example a subtraction that scales with the reference (F3 and F4). The other is a tail that follows 1/R (F5). Both need new devices in the enhancer. New devices change signoff's fixed-seed mismatch draw, and the accuracy rows at ff_hot have no margin for that (F7).

@@ -64,6 +64,11 @@ MA_PER_UM = {"met2": 0.65, "met3": 1.5}
 # Magic's LU.3 wants every p-diffusion within 15 um of a well tie.
 TIE_REACH = 15000
 
+# licon.15: npc encloses every poly contact by 0.1 um. Magic ignores drawn npc and makes its own,
+# and the kit's KLayout deck checks npc round poly contacts only inside areaid:core (licon.6),
+# so the script checks its drawn npc itself.
+NPC_ENCLOSURE = 100
+
 # geometry from here on is in nm, the database unit
 ROW_A = -2500     # top of the pull-ups, under the pass array's lower well tie
 VG_LINE = ROW_A - 470
@@ -113,7 +118,7 @@ class Drawing:
         self.rect(layer, x - 100, y - 100, x + 100, y + 100)
 
     def cuts(self, layer, x1, y1, x2, y2):
-        """Fills a box with a centred array of cuts; the box is where cuts may lie."""
+        """Fills a box with a centred array of cuts; the box is where cuts may lie. Returns the array's extent."""
         size, space = CUTS[layer]
         pitch = size + space
         columns = max(1, (x2 - x1 + space) // pitch)
@@ -124,6 +129,7 @@ class Drawing:
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 self.rect(layer, x, y, x + size, y + size)
+        return left, bottom, left + columns * pitch - space, bottom + rows * pitch - space
 
     def strip_contacts(self, x, y1, y2, m1_width=STRIP_M1):
         """li and met1 along a contacted strip centred on x, from y1 to y2."""
@@ -154,21 +160,24 @@ class Drawing:
         # gate bars below, poly contacts 0.235 um from the diffusion
         for x in gates:
             self.rect("poly", x, y1 - 485, x + gate_l, y2 + 130)
-        boxes = []
+        boxes, contacts = [], []
         for group in bars or [range(nf)]:
             bar_x1, bar_x2 = gates[group[0]], gates[group[-1]] + gate_l
             middle = (bar_x1 + bar_x2) // 2
             bar_x1, bar_x2 = min(bar_x1, middle - 165), max(bar_x2, middle + 165)
             self.rect("poly", bar_x1, y1 - 485, bar_x2, y1 - 155)
-            self.cuts("licon", bar_x1 + 80, y1 - 405, bar_x2 - 80, y1 - 235)
+            contacts.append(self.cuts("licon", bar_x1 + 80, y1 - 405, bar_x2 - 80, y1 - 235))
             self.rect("li", bar_x1, y1 - 405, bar_x2, y1 - 235)
             self.cuts("mcon", bar_x1 + 60, y1 - 405, bar_x2 - 60, y1 - 235)
             bar = (min(bar_x1, middle - 200), y1 - 465, max(bar_x2, middle + 200), y1 - 175)
             self.rect("met1", *bar)
             boxes.append(bar)
 
-        # one npc over every bar, since npc gaps under 0.27 um are illegal
-        self.rect("npc", boxes[0][0], y1 - 505, boxes[-1][2], y1 - 135)
+        # one npc over every bar, since npc gaps under 0.27 um are illegal, reaching 0.1 um past
+        # the outer poly contacts (licon.15)
+        npc_x1 = min(min(box[0] for box in boxes), min(cut[0] for cut in contacts) - 100)
+        npc_x2 = max(max(box[2] for box in boxes), max(cut[2] for cut in contacts) + 100)
+        self.rect("npc", npc_x1, y1 - 505, npc_x2, y1 - 135)
         return strips, (y1, y2), boxes
 
     def tap(self, x1, y1, x2, y2, kind="n"):
@@ -246,6 +255,16 @@ def closed(region, gap):
     return region.sized(gap).sized(-gap)
 
 
+def npc_misses(drawing):
+    """Centres of the poly contacts that npc encloses by less than licon.15 asks."""
+    def merged(layer):
+        return db.Region(drawing.cell.begin_shapes_rec(drawing.index[layer])).merged()
+    npc = merged("npc")
+    contacts = (merged("licon") & merged("poly")) - merged("diff") - merged("tap")
+    short = npc.enclosing_check(contacts, NPC_ENCLOSURE, False, db.Metrics.Euclidian)
+    return [pair.bbox().center() for pair in short.each()] + [cut.bbox().center() for cut in (contacts - npc).each()]
+
+
 def main():
     drawing = Drawing("boaquell_core")
     os.makedirs("build/gds", exist_ok=True)
@@ -255,6 +274,13 @@ def main():
     box = drawing.cell.bbox()
     print(f"boaquell_core {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
           f"{box.width() * box.height() / 1e6:.0f} um2")
+    misses = npc_misses(drawing)
+    if misses:
+        sites = ", ".join(f"({p.x / 1000:.3f}, {p.y / 1000:.3f})" for p in misses)
+        print(f"licon.15: npc encloses {len(misses)} poly contacts by less than "
+              f"{NPC_ENCLOSURE / 1000} um, at {sites}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def hline(drawing, layer, x1, x2, y, height):

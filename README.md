@@ -90,14 +90,14 @@ The long resistors are folded with legs 0.48 um apart, as the kit's generator dr
 
 The PDK publishes no electromigration limits, so the VIN and VOUT straps are sized on estimated figures for its aluminium, 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3 and met4. Each strap is a met2 and a met3 plate in parallel, 13.15 um tall, good for 28 mA on those figures. Under c_tg and c_pg the met2 and met3 VIN plates are not stitched, because capm.8 keeps via2 away from a MIM. The VSS pin is labelled on its met2 bus at the left edge, beside the other buses, and GMREF (the resistor node of the constant-gm reference) is labelled on met2 for the testbench that reads it.
 
-`signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V). `signoff/boaquell.toml` gives the core its layout key, so every regulator bench simulates the extracted core.
+`signoff/core.toml` judges the cell: DRC with the KLayout deck and Magic's full rules, LVS against `design/core.spice`, capacitance extraction, and one row on the extracted netlist at every corner, the bandwidth from VB to the pass gates (`bench/core.sp`, 20 mA into a resistor at 1.2 V). `signoff/boaquell.toml` gives the core its layout key, so every regulator bench simulates the extracted core. Neither DRC deck checks the drawn npc: Magic ignores it and makes its own, and the KLayout deck checks npc round poly contacts only inside areaid:core (licon.6). So `layout/core.py` checks licon.15 itself, npc 0.1 um past every poly contact, and `make layout` fails, naming the sites, when a contact misses it.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_1v6 | ss_hot | Limit |
 |---|---|---|---|---|---|---|
 | VB to pass gate bandwidth, extracted | 7.05 MHz | 8.00 MHz | 6.20 MHz | 5.85 MHz | 6.08 MHz | at least 5 MHz |
 | Area | 283.6 x 50.4 um, 14,292 um² | | | | | goal below 15,000 um² |
 
-These figures are from `signoff run signoff/core.toml` on commit 0ef988a, which ended SIGNOFF PASS. The core's circuit and layout have not changed since, and the signoff run of the regulator on commit 3efd61f, whose figures the results above give, simulates it extracted at all five corners. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
+These figures are from `signoff run signoff/core.toml` on commit 5443c68, which ended SIGNOFF PASS. The signoff run of the regulator on commit 3efd61f, whose figures the results above give, simulated that commit's core extracted at all five corners. Magic's extraction of the core as drawn now is the same, line for line, as that one; only npc differs between the two drawings. The crossings of the specification's ranges that the five corners miss are recorded in `doc/crossings.md`.
 
 ## Ports
 

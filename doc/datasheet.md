@@ -116,4 +116,4 @@ The model has been compared with the transistors on the supply rejection at 1 MH
 
 ## Area
 
-The drawn core (pass device, followers and enhancer) is 283.6 by 50.4 um, 14,292 um², from `signoff run signoff/core.toml` on commit 0ef988a. The enhancer's long resistors are folded under its MIM capacitors and beside the followers. The other blocks are not drawn yet. Their MIM capacitors add 87,322 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,872 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.
+The drawn core (pass device, followers and enhancer) is 283.6 by 50.4 um, 14,292 um², from `signoff run signoff/core.toml` on commit 5443c68. The enhancer's long resistors are folded under its MIM capacitors and beside the followers. The other blocks are not drawn yet. Their MIM capacitors add 87,322 um² of plate (the output capacitor alone 49,985 um², C1 and Cc 12,872 um², the bias filters 24,013 um², the divider's 452 um²), and their resistor bodies and transistor gates about 3,800 um², summed from the netlists. The whole regulator is therefore estimated at about 0.1 mm², if nothing is placed under the MIM capacitors. This estimate leaves out spacing and wiring.

@@ -1,8 +1,9 @@
-* Boaquell loop gain, broken at the buffer input and, for comparison, at FB
+* Boaquell loop gain at the buffer input VB, by Middlebrook's double injection with the loop closed
 .include ../design/boaquell.spice
 
-* Copy of the top broken at VB: the EA drives VB_EA, the buffers take VB_CORE.
-* Only the VB pins of xea and xcore differ from design/boaquell.spice.
+* Copy of the top with VB split into the EA's output VB_EA and the core's input VB_CORE, so that
+* the bench can inject between them. Only the VB pins of xea and xcore differ from
+* design/boaquell.spice. Both loops, through FB and through Cc, pass through VB.
 .subckt boaquell_break_vb VIN VSS VOUT VREF IBIAS EN RANGE VB_EA VB_CORE
 xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
 xea VIN VSS VREF_EA FB VB_EA VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
@@ -15,93 +16,60 @@ cw_fb FB VSS 10f
 cw_vb VB_CORE VSS 20f
 cw_inj_l INJ_L VSS 10f
 cw_inj_r INJ_R VSS 10f
-
-* EA side loaded by a copy of the buffer input: four slices driving four pass slices
-* whose drains sit at the DC level of VOUT with no signal
-xload_buf1 VIN VSS VB_EA load_vg1 PB ON1 boaquell_buffer
-xload_buf2 VIN VSS VB_EA load_vg2 PB ON2 boaquell_buffer
-xload_buf3 VIN VSS VB_EA load_vg3 PB ON2 boaquell_buffer
-xload_buf4 VIN VSS VB_EA load_vg4 PB ON2 boaquell_buffer
-xload_pass1 VIN load_vg1 load_drain boaquell_pass
-xload_pass2 VIN load_vg2 load_drain boaquell_pass
-xload_pass3 VIN load_vg3 load_drain boaquell_pass
-xload_pass4 VIN load_vg4 load_drain boaquell_pass
-cw_load_vb VB_EA VSS 20f
-rload_sense VOUT load_level 1g
-cload_sense load_level VSS 1
-eload_drain load_drain VSS load_level VSS 1
 .ends boaquell_break_vb
 
-* Copy of the top broken at FB: the EA takes FB_EA, the divider drives FB.
-* Only the FB pin of xea differs from design/boaquell.spice.
-.subckt boaquell_break_fb VIN VSS VOUT VREF IBIAS EN RANGE FB FB_EA
-xbias VIN VSS IBIAS EN RANGE VREF VREF_EA VREF_PSR NB PB NCAS ENI ENB ON1 ON2 PARK2 boaquell_bias
-xea VIN VSS VREF_EA FB_EA VB VOUT INJ_L INJ_R PB NCAS ENI PARK2 PD boaquell_ea
-xcore VIN VSS VOUT VB VIN VREF_PSR PD PB ON1 ON2 VG1 GMREF boaquell_core
-xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder
-xdiv VOUT FB VSS boaquell_divider
-xcout VOUT VSS boaquell_outcap
-cw_vout VOUT VSS 200f
-cw_fb FB VSS 10f
-cw_vb VB VSS 20f
-cw_inj_l INJ_L VSS 10f
-cw_inj_r INJ_R VSS 10f
-
-* divider side loaded by a copy of the EA input device
-xload_in load_in_d FB load_in_s load_in_s sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-vload_in_s load_in_s VSS 1.25
-vload_in_d load_in_d VSS 0.62
-.ends boaquell_break_fb
-
-* supply and inputs
+* Two copies, each closed at DC and each with its own inputs and load, so that neither
+* copy's test signal reaches the other. The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2),
+* with Tv = -v(vb_ea) / v(vb_core) from the series voltage and Ti = -i(ea) / i(core) from the
+* shunt current. It needs no copy of the EA's load and holds for any impedances at VB, so
+* long as nothing returns across VB against the loop's direction.
 vin vin 0 {vdd}
 vref_src vref_s 0 0.6
-rref vref_s vref 10k
+rref_v vref_s vref_v 10k
+rref_i vref_s vref_i 10k
 ven en_s 0 {vdd}
-ren en_s en 1k
+ren_v en_s en_v 1k
+ren_i en_s en_i 1k
 vrange range_s 0 {vdd}
-rrange range_s range 1k
-iibias_vb vin ibias_vb 1u
-ribias_vb vin ibias_vb 10meg
-cibias_vb vin ibias_vb 0.5p
-iibias_fb vin ibias_fb 1u
-ribias_fb vin ibias_fb 10meg
-cibias_fb vin ibias_fb 0.5p
+rrange_v range_s range_v 1k
+rrange_i range_s range_i 1k
+iibias_v vin ibias_v 1u
+ribias_v vin ibias_v 10meg
+cibias_v vin ibias_v 0.5p
+iibias_i vin ibias_i 1u
+ribias_i vin ibias_i 10meg
+cibias_i vin ibias_i 0.5p
 
 * loads: a conductance in siemens, a current sink (NMOS mirror of 1 to 100) and a DC current
 * source, each with an external capacitor. Each copy has a mirror of its own, because a shared
 * gate would carry one copy's output into the other's load.
 vgload gload 0 83.33u
-bload_vb vout_vb 0 i = v(vout_vb) * v(gload)
-bload_fb vout_fb 0 i = v(vout_fb) * v(gload)
-isink_ref_vb 0 sink_gate_vb 0
-xsink_diode_vb sink_gate_vb sink_gate_vb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink_vb vout_vb sink_gate_vb 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
-isink_ref_fb 0 sink_gate_fb 0
-xsink_diode_fb sink_gate_fb sink_gate_fb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink_fb vout_fb sink_gate_fb 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+bload_v vout_v 0 i = v(vout_v) * v(gload)
+bload_i vout_i 0 i = v(vout_i) * v(gload)
+isink_ref_v 0 sink_gate_v 0
+xsink_diode_v sink_gate_v sink_gate_v 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_v vout_v sink_gate_v 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
+isink_ref_i 0 sink_gate_i 0
+xsink_diode_i sink_gate_i sink_gate_i 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsink_i vout_i sink_gate_i 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=4 ad=290 as=290 pd=2002 ps=2002
 
 * The mirror's output gate is held only by its diode, so near the crossover its Cgd lets it
 * damp the output like a few hundred ohms. The DC source has no such damping.
-idc_vb vout_vb 0 0
-idc_fb vout_fb 0 0
-cext_vb vout_vb 0 1e-18
-cext_fb vout_fb 0 1e-18
+idc_v vout_v 0 0
+idc_i vout_i 0 0
+cext_v vout_v 0 1e-18
+cext_i vout_i 0 1e-18
 
-* breaks: each driven side follows the other at DC through a 1 Mohm and 1 F low-pass and
-* takes the test signal on top. An inductor and capacitor of 1 MH and 1 F gave noise for an
-* answer above 10 MHz in some single-copy decks, so the break is buffered instead.
-xvb vin 0 vout_vb vref ibias_vb en range vb_ea vb_core boaquell_break_vb
-ebreak_in_vb break_in_vb 0 vb_ea 0 1
-rbreak_vb break_in_vb break_vb 1meg
-cbreak_vb break_vb 0 1
-ebreak_vb vb_core vtest break_vb 0 1
-xfb vin 0 vout_fb vref ibias_fb en range fb_div fb_ea boaquell_break_fb
-ebreak_in_fb break_in_fb 0 fb_div 0 1
-rbreak_fb break_in_fb break_fb 1meg
-cbreak_fb break_fb 0 1
-ebreak_fb fb_ea vtest break_fb 0 1
-vtest vtest 0 dc 0 ac 1
+* voltage injection: VB_CORE follows VB_EA with the test voltage in series
+xv vin 0 vout_v vref_v ibias_v en_v range_v vb_ea_v vb_core_v boaquell_break_vb
+vinj_v vb_core_v vb_ea_v dc 0 ac 1
+
+* current injection: the EA drives VB through one sense source and the core takes it through
+* another, and the test current goes into the node between them
+xi vin 0 vout_i vref_i ibias_i en_i range_i vb_ea_i vb_core_i boaquell_break_vb
+vsense_ea vb_ea_i vb_node_i dc 0
+vsense_core vb_node_i vb_core_i dc 0
+iinj_i 0 vb_node_i dc 0 ac 1u
 
 .control
 set filetype=binary
@@ -164,10 +132,10 @@ foreach mode fast lp
         end
       end
       alter vgload dc=0
-      alter isink_ref_vb dc=0
-      alter isink_ref_fb dc=0
-      alter idc_vb dc=0
-      alter idc_fb dc=0
+      alter isink_ref_v dc=0
+      alter isink_ref_i dc=0
+      alter idc_v dc=0
+      alter idc_i dc=0
       strcmp kind $load res
       if $kind = 0
         alter vgload dc=$conductances[$step]
@@ -175,25 +143,25 @@ foreach mode fast lp
       strcmp kind $load sink
       if $kind = 0
         let reference = $currents[$step] / 100
-        alter isink_ref_vb dc=$&reference
-        alter isink_ref_fb dc=$&reference
+        alter isink_ref_v dc=$&reference
+        alter isink_ref_i dc=$&reference
       end
       strcmp kind $load dc
       if $kind = 0
-        alter idc_vb dc=$currents[$step]
-        alter idc_fb dc=$currents[$step]
+        alter idc_v dc=$currents[$step]
+        alter idc_i dc=$currents[$step]
       end
 
       foreach capacitor 0 100
         if $capacitor = 0
-          alter cext_vb c=1e-18
-          alter cext_fb c=1e-18
+          alter cext_v c=1e-18
+          alter cext_i c=1e-18
         else
-          alter cext_vb c=100p
-          alter cext_fb c=100p
+          alter cext_v c=100p
+          alter cext_i c=100p
         end
         ac dec 20 10 1g
-        write loop_{$mode}_{$load}_{$name}ma_{$capacitor}pf.raw v(vb_ea) v(vb_core) v(fb_div) v(fb_ea)
+        write loop_{$mode}_{$load}_{$name}ma_{$capacitor}pf.raw v(vb_ea_v) v(vb_core_v) i(vsense_ea) i(vsense_core)
       end
     end
   end

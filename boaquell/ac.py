@@ -90,6 +90,18 @@ def phase_margin(freq, loop_gain):
     return Margin(float(180 + crossover_phase), float(10 ** log_crossover))
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and the current return ratios taken at one point
+    (Middlebrook's double injection): T = (Tv Ti - 1) / (Tv + Ti + 2). It needs no model of
+    the impedances on either side of the point, and it is exact where nothing is carried
+    back across the point against the loop's direction."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise ValueError(f"voltage ratio has {tv.shape} points but current ratio has {ti.shape}")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def worst_margin(sweeps):
     if isinstance(sweeps, dict):
         sweeps = [(label, freq, loop_gain) for label, (freq, loop_gain) in sweeps.items()]

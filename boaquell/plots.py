@@ -175,11 +175,6 @@ def plot_psr(runs, out):
 
 # Loop gain
 
-def loop_gain(plot):
-    # signed as in boaquell.post, positive at low frequency
-    return -plot.get("v(vb_ea)") / plot.get("v(vb_core)")
-
-
 def lowest_gain(freq, gain):
     return post.lowest_gain_db([("", freq, gain)])
 
@@ -190,7 +185,7 @@ def plot_loop(runs, out):
     sweeps = []
     for case in cases:
         freq, plot = _ac_plot(runs, "loop", corner, f"loop_{case}.raw", post.LOOP_DC_FREQUENCY, LOOP_STOP)
-        sweeps.append((case, freq, loop_gain(plot)))
+        sweeps.append((case, freq, post.loop_gain(plot)))
     worst, margin = ac.worst_margin(sweeps)
     _, freq, gain = next(sweep for sweep in sweeps if sweep[0] == worst)
 
@@ -211,7 +206,7 @@ def plot_loop(runs, out):
     for axis in (magnitude, phase):
         axis.axvline(margin.crossover_hz, color="gray", linestyle=":", linewidth=1)
         axis.grid(True, which="both", alpha=0.3)
-    magnitude.set_title(f"Loop gain broken at VB, lowest margin of the fast range at {corner}: {worst}", fontsize=10)
+    magnitude.set_title(f"Loop gain at VB (double injection), lowest margin of the fast range at {corner}: {worst}", fontsize=10)
     _place_caption(figure, run_caption("loop", [corner]) + f", loop_{worst}.raw")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
 

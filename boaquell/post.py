@@ -180,31 +180,33 @@ def lowest_gain_db(sweeps, frequency=LOOP_DC_FREQUENCY):
     return min(gains)
 
 
+def loop_gain(plot):
+    """Loop gain at VB from one case of the loop bench. The return ratios are signed so that
+    both are positive at low frequency: the voltage copy's EA side against its core side, and
+    the current copy's current from the EA against the current into the core."""
+    voltage_ratio = -plot.get("v(vb_ea_v)") / plot.get("v(vb_core_v)")
+    current_ratio = -plot.get("i(vsense_ea)") / plot.get("i(vsense_core)")
+    return ac.double_injection(voltage_ratio, current_ratio)
+
+
 def loop():
     found = sorted(path.stem[len("loop_"):] for path in _folder().glob("loop_*.raw"))
     if found != sorted(LOOP_CASES):
         missing, extra = sorted(set(LOOP_CASES) - set(found)), sorted(set(found) - set(LOOP_CASES))
         raise SystemExit(f"loop: the run folder does not hold the {len(LOOP_CASES)} cases "
                          f"(missing {missing}, unexpected {extra})")
-    sweeps = {"vb": {"fast": [], "lp": []}, "fb": {"fast": [], "lp": []}}
+    sweeps = {"fast": [], "lp": []}
     for case in LOOP_CASES:
         mode = case.split("_")[0]
         plot = raw.plot(_folder() / f"loop_{case}.raw", "ac analysis")
-        freq = plot.get("frequency")
+        sweeps[mode].append((case, plot.get("frequency"), loop_gain(plot)))
 
-        # return ratios, signed so that both are positive at low frequency
-        sweeps["vb"][mode].append((case, freq, -plot.get("v(vb_ea)") / plot.get("v(vb_core)")))
-        sweeps["fb"][mode].append((case, freq, -plot.get("v(fb_div)") / plot.get("v(fb_ea)")))
-
-    for case, freq, gain in sweeps["vb"]["fast"] + sweeps["vb"]["lp"]:
+    for case, freq, gain in sweeps["fast"] + sweeps["lp"]:
         _print(f"pm_{case}_deg", ac.phase_margin(freq, gain).margin_deg)
     for mode in ("fast", "lp"):
-        _, margin = ac.worst_margin(sweeps["vb"][mode])
+        _, margin = ac.worst_margin(sweeps[mode])
         _print(f"pm_{mode}_deg", margin.margin_deg)
-        _, margin = ac.worst_margin(sweeps["fb"][mode])
-        _print(f"pm_fb_{mode}_deg", margin.margin_deg)
-        _print(f"dc_gain_{mode}_db", lowest_gain_db(sweeps["vb"][mode]))
-        _print(f"dc_gain_fb_{mode}_db", lowest_gain_db(sweeps["fb"][mode]))
+        _print(f"dc_gain_{mode}_db", lowest_gain_db(sweeps[mode]))
 
 
 # load_step

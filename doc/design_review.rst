@@ -31,20 +31,21 @@ corner) unless another corner is named.
        of *High Power Supply Rejection Capacitor-less Low Dropout Regulators*
        (I. Sularea et al.). Cc of about 11 pF runs from VOUT into the cascode
        source X, and the cascode leg carries twice the diode current.
-     - ``loop`` broken at VB over 52 cases (pm_fast, pm_lp) and ``load_step``
+     - ``loop`` at VB over 52 cases (pm_fast, pm_lp) and ``load_step``
        at 20 mA (undershoot).
    * - 2
      - With the break at FB the local loop stays closed inside the return
        ratio. The bench then shows about 100 degrees near 1.5 MHz while the
        regulator oscillates at tens of MHz.
      - serious
-     - The loop testbench breaks at VB and loads the EA side with a copy of
-       the four buffer slices driving four pass slices whose drains sit at
-       the DC level of VOUT. ``tests/test_netlists.py`` compares the bench's
-       copies of the top with the top-level netlist.
-     - pm_fast and pm_lp, with pm_fb_fast_deg and pm_fb_lp_deg printed
-       beside them. The FB break reads about 74 and 78 degrees (fast and low
-       power) where the VB break reads about 51 and 48.
+     - The loop testbench takes the loop gain at VB, where both loops are
+       open, by Middlebrook's double injection on two closed copies of the
+       top (a series voltage and a shunt current), so the EA side needs no
+       copy of its load. ``tests/test_netlists.py`` compares the bench's copy
+       of the top with the top-level netlist.
+     - pm_fast and pm_lp. The FB break, printed beside them until the bench
+       took double injection, read about 74 and 78 degrees (fast and low
+       power) where the VB break read about 51 and 48.
    * - 3
      - The lvt pass device leaks about 0.9 mA at ff and 105 C. VOUT then
        rises at light load, and EN low no longer turns the output off.

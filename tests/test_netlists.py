@@ -21,11 +21,6 @@ COPIES = {
         "extra_ports": ["vb_ea", "vb_core"],
         "changes": {"xea": {4: "vb_ea"}, "xcore": {3: "vb_core"}, "cw_vb": {0: "vb_core"}},
     },
-    "boaquell_break_fb": {
-        "file": ROOT / "bench" / "loop.sp",
-        "extra_ports": ["fb", "fb_ea"],
-        "changes": {"xea": {3: "fb_ea"}},
-    },
 }
 
 
@@ -177,8 +172,8 @@ R2 net1 C 1k
 # Edited copies must be caught
 
 EDITS = [
-    ("xdiv node", "boaquell_break_fb",
-     "xdiv VOUT FB VSS boaquell_divider", "xdiv VOUT FB_EA VSS boaquell_divider", "xdiv"),
+    ("xdiv node", "boaquell_break_vb",
+     "xdiv VOUT FB VSS boaquell_divider", "xdiv VOUT VB_EA VSS boaquell_divider", "xdiv"),
     ("xbleed dropped", "boaquell_enhancer_off",
      "xbleed VIN VSS VOUT ON2 ENB boaquell_bleeder\n", "", "xbleed"),
     ("wire load value", "boaquell_break_vb",
@@ -187,10 +182,10 @@ EDITS = [
      "xcore VIN VSS VOUT VB VIN_QUIET", "xcore VIN VSS VOUT VB VIN", "xcore"),
     ("wrong cell", "boaquell_break_vb",
      "PB ON1 ON2 VG1 GMREF boaquell_core", "PB ON1 ON2 VG1 GMREF boaquell_core_old", "xcore"),
-    ("extra instance", "boaquell_break_fb",
+    ("extra instance", "boaquell_break_vb",
      "xdiv VOUT FB VSS boaquell_divider", "xdiv VOUT FB VSS boaquell_divider\nxspare VOUT VSS boaquell_outcap",
      "xspare"),
-    ("duplicate instance", "boaquell_break_fb",
+    ("duplicate instance", "boaquell_break_vb",
      "xcout VOUT VSS boaquell_outcap", "xcout VOUT VSS boaquell_outcap\nxcout VOUT VSS boaquell_outcap", "xcout"),
     ("ports reordered", "boaquell_enhancer_off",
      "boaquell_enhancer_off VIN VSS VOUT VREF IBIAS EN RANGE VIN_QUIET",
@@ -206,7 +201,7 @@ def test_edit_is_reported(label, name, old, new, reported):
     path = COPIES[name]["file"]
     text = path.read_text()
 
-    # Edit only inside the copy, since the other copy in loop.sp has the same lines
+    # Edit only inside the copy, not in the bench lines around it
     start = text.index(f".subckt {name} ")
     end = text.index(f".ends {name}", start)
     body = text[start:end]

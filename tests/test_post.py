@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from boaquell import post, raw
+from boaquell import ac, post, raw
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = 1.2
@@ -381,32 +381,42 @@ def second_poles(base, worst):
     return poles
 
 
-def loop_run(vb_worst=None, fb_worst=None, drive=1.0, sign=1, vb_gains=None, fb_gains=None):
-    vb_poles, fb_poles = second_poles(100e3, vb_worst), second_poles(200e3, fb_worst)
-    vb_gains, fb_gains = vb_gains or {}, fb_gains or {}
+def impedance_ratio(freq):
+    # The EA side's impedance at VB against the core side's, which sets how far each single
+    # return ratio strays from the loop gain
+    return 0.5 + 1j * freq / 2e5
+
+
+def return_ratios(loop_gain, ratio):
+    # The two return ratios of a loop gain T = A / (1 + r): Tv = A + r and Ti = (A + 1) / r
+    forward = loop_gain * (1 + ratio)
+    return forward + ratio, (forward + 1) / ratio
+
+
+def loop_run(worst=None, drive=1.0, sign=1, gains=None, current_drive=1e-6):
+    poles, gains = second_poles(100e3, worst), gains or {}
     injected = np.full(len(LOOP_FREQUENCY), drive, dtype=complex)
+    injected_current = np.full(len(LOOP_FREQUENCY), current_drive, dtype=complex)
     run = {}
     for case in LOOP_CASES:
-        vb_ratio = return_ratio(LOOP_FREQUENCY, vb_poles[case], vb_gains.get(case, DC_GAIN))
-        fb_ratio = return_ratio(LOOP_FREQUENCY, fb_poles[case], fb_gains.get(case, DC_GAIN))
+        loop_gain = return_ratio(LOOP_FREQUENCY, poles[case], gains.get(case, DC_GAIN))
+        voltage_ratio, current_ratio = return_ratios(loop_gain, impedance_ratio(LOOP_FREQUENCY))
         run[f"loop_{case}.raw"] = ("AC Analysis", {
             "frequency": LOOP_FREQUENCY,
-            "v(vb_ea)": -sign * injected * vb_ratio,
-            "v(vb_core)": injected,
-            "v(fb_div)": -sign * injected * fb_ratio,
-            "v(fb_ea)": injected,
+            "v(vb_ea_v)": -sign * injected * voltage_ratio,
+            "v(vb_core_v)": injected,
+            "i(vsense_ea)": -sign * injected_current * current_ratio,
+            "i(vsense_core)": injected_current,
         })
     return run
 
 
-def expected_loop(vb_worst=None, fb_worst=None):
-    vb_margins = {case: analytic_margin(pole) for case, pole in second_poles(100e3, vb_worst).items()}
-    fb_margins = {case: analytic_margin(pole) for case, pole in second_poles(200e3, fb_worst).items()}
-    expected = {f"pm_{case}_deg": margin for case, margin in vb_margins.items()}
+def expected_loop(worst=None):
+    margins = {case: analytic_margin(pole) for case, pole in second_poles(100e3, worst).items()}
+    expected = {f"pm_{case}_deg": margin for case, margin in margins.items()}
     for mode in ("fast", "lp"):
-        expected[f"pm_{mode}_deg"] = min(margin for case, margin in vb_margins.items() if case.startswith(mode + "_"))
-        expected[f"pm_fb_{mode}_deg"] = min(margin for case, margin in fb_margins.items() if case.startswith(mode + "_"))
-        expected[f"dc_gain_{mode}_db"] = expected[f"dc_gain_fb_{mode}_db"] = DC_GAIN_DB
+        expected[f"pm_{mode}_deg"] = min(margin for case, margin in margins.items() if case.startswith(mode + "_"))
+        expected[f"dc_gain_{mode}_db"] = DC_GAIN_DB
     return expected
 
 
@@ -423,25 +433,25 @@ def test_loop_cases_are_fifty_two():
 
 
 LOOP_WORST = [
-    ({"fast_res_0p1ma_0pf": 30e3, "lp_sink_2ma_100pf": 60e3}, {"fast_sink_20ma_100pf": 45e3, "lp_res_0p1ma_0pf": 70e3}),
-    ({"fast_dc_5ma_100pf": 60e3, "lp_res_0p1ma_0pf": 30e3}, {"fast_res_0p1ma_0pf": 70e3, "lp_dc_2ma_100pf": 45e3}),
-    ({"fast_sink_20ma_0pf": 30e3, "lp_dc_0p5ma_100pf": 40e3}, {"fast_res_5ma_0pf": 45e3, "lp_sink_0p1ma_0pf": 45e3}),
+    {"fast_res_0p1ma_0pf": 30e3, "lp_sink_2ma_100pf": 60e3},
+    {"fast_dc_5ma_100pf": 60e3, "lp_res_0p1ma_0pf": 30e3},
+    {"fast_sink_20ma_0pf": 30e3, "lp_dc_0p5ma_100pf": 40e3},
 ]
 
 
-@pytest.mark.parametrize("vb_worst, fb_worst", LOOP_WORST, ids=["first_last", "last_first", "middle"])
+@pytest.mark.parametrize("worst", LOOP_WORST, ids=["first_last", "last_first", "middle"])
 @pytest.mark.parametrize("drive", [1.0, 0.5 * np.exp(0.3j)], ids=["unit", "complex"])
-def test_loop_figures(tmp_path, monkeypatch, capsys, vb_worst, fb_worst, drive):
-    write_run(tmp_path, loop_run(vb_worst, fb_worst, drive))
+def test_loop_figures(tmp_path, monkeypatch, capsys, worst, drive):
+    write_run(tmp_path, loop_run(worst, drive))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
-    expected = expected_loop(vb_worst, fb_worst)
+    expected = expected_loop(worst)
     assert found == pytest.approx(expected, abs=0.1)
 
     # The chosen cases really are the worst, by a clear step
     for mode in ("fast", "lp"):
-        vb_case = next(case for case in vb_worst if case.startswith(mode + "_"))
-        assert expected[f"pm_{mode}_deg"] == analytic_margin(vb_worst[vb_case])
-        others = [expected[f"pm_{case}_deg"] for case in LOOP_CASES if case.startswith(mode + "_") and case != vb_case]
+        case = next(case for case in worst if case.startswith(mode + "_"))
+        assert expected[f"pm_{mode}_deg"] == analytic_margin(worst[case])
+        others = [expected[f"pm_{other}_deg"] for other in LOOP_CASES if other.startswith(mode + "_") and other != case]
         assert min(others) > expected[f"pm_{mode}_deg"] + 5
 
 
@@ -454,42 +464,52 @@ def test_loop_worst_in_any_file(tmp_path, monkeypatch, capsys, case):
     assert found[f"pm_{mode}_deg"] == pytest.approx(30.66, abs=0.1)
 
 
+def test_loop_needs_both_injections():
+    # Either return ratio alone misses the loop gain's margin here by more than 5 degrees
+    freq = LOOP_FREQUENCY
+    loop_gain = return_ratio(freq, 100e3)
+    voltage_ratio, current_ratio = return_ratios(loop_gain, impedance_ratio(freq))
+    true_margin = ac.phase_margin(freq, loop_gain).margin_deg
+    assert true_margin == pytest.approx(analytic_margin(100e3), abs=0.1)
+    for single in (voltage_ratio, current_ratio):
+        assert abs(ac.phase_margin(freq, single).margin_deg - true_margin) > 5
+    combined = ac.double_injection(voltage_ratio, current_ratio)
+    assert np.allclose(combined, loop_gain, rtol=1e-9)
+
+
 def test_loop_sign(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, loop_run(sign=-1))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
     expected = expected_loop()
-    for name in ("pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg", "pm_fast_res_5ma_0pf_deg"):
+    for name in ("pm_fast_deg", "pm_lp_deg", "pm_fast_res_5ma_0pf_deg"):
         assert abs(found[name] - expected[name]) > 90, name
 
 
 LOOP_LOW_GAIN = [
-    ({"fast_res_0p1ma_0pf": 300, "lp_sink_2ma_100pf": 150}, {"fast_sink_20ma_100pf": 200, "lp_res_0p1ma_0pf": 400}),
-    ({"fast_dc_20ma_100pf": 300, "lp_res_0p1ma_0pf": 150}, {"fast_res_0p1ma_0pf": 200, "lp_dc_0p5ma_100pf": 400}),
+    {"fast_res_0p1ma_0pf": 300, "lp_sink_2ma_100pf": 150},
+    {"fast_dc_20ma_100pf": 300, "lp_res_0p1ma_0pf": 150},
 ]
 
 
-@pytest.mark.parametrize("vb_gains, fb_gains", LOOP_LOW_GAIN, ids=["first_last", "last_first"])
-def test_loop_dc_gain(tmp_path, monkeypatch, capsys, vb_gains, fb_gains):
+@pytest.mark.parametrize("gains", LOOP_LOW_GAIN, ids=["first_last", "last_first"])
+def test_loop_dc_gain(tmp_path, monkeypatch, capsys, gains):
     # A second, higher case in each range must not be picked
-    vb_gains = {**vb_gains, "fast_res_5ma_0pf": 600, "lp_sink_0p1ma_100pf": 600}
-    fb_gains = {**fb_gains, "fast_dc_1ma_0pf": 600, "lp_res_2ma_100pf": 600}
-    write_run(tmp_path, loop_run(vb_gains=vb_gains, fb_gains=fb_gains))
+    gains = {**gains, "fast_res_5ma_0pf": 600, "lp_sink_0p1ma_100pf": 600}
+    write_run(tmp_path, loop_run(gains=gains))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
 
-    for prefix, gains, base in (("dc_gain", vb_gains, 100e3), ("dc_gain_fb", fb_gains, 200e3)):
-        poles = second_poles(base, None)
-        for mode in ("fast", "lp"):
-            case = min((case for case in gains if case.startswith(mode + "_")), key=gains.get)
-            assert found[f"{prefix}_{mode}_db"] == pytest.approx(gain_at_10hz_db(gains[case], poles[case]), abs=0.01)
+    poles = second_poles(100e3, None)
+    for mode in ("fast", "lp"):
+        case = min((case for case in gains if case.startswith(mode + "_")), key=gains.get)
+        assert found[f"dc_gain_{mode}_db"] == pytest.approx(gain_at_10hz_db(gains[case], poles[case]), abs=0.01)
 
     assert found["dc_gain_fast_db"] == pytest.approx(20 * math.log10(300), abs=0.05)
     assert found["dc_gain_lp_db"] == pytest.approx(20 * math.log10(150), abs=0.05)
-    assert found["dc_gain_fb_fast_db"] == pytest.approx(20 * math.log10(200), abs=0.05)
-    assert found["dc_gain_fb_lp_db"] == pytest.approx(20 * math.log10(400), abs=0.05)
 
 
 def test_loop_dc_gain_ignores_drive(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, loop_run(drive=0.5 * np.exp(0.3j), vb_gains={"lp_res_2ma_0pf": 250}))
+    write_run(tmp_path, loop_run(drive=0.5 * np.exp(0.3j), gains={"lp_res_2ma_0pf": 250},
+                                 current_drive=2e-6 * np.exp(-1.1j)))
     found = run_post("loop", tmp_path, monkeypatch, capsys)
     assert found["dc_gain_fast_db"] == pytest.approx(DC_GAIN_DB, abs=0.01)
     assert found["dc_gain_lp_db"] == pytest.approx(20 * math.log10(250), abs=0.05)
@@ -503,13 +523,14 @@ def test_loop_sweep_above_10hz_fails(tmp_path, monkeypatch, capsys, mode):
     columns["frequency"] = 2 * LOOP_FREQUENCY
     write_run(tmp_path, run)
     printed = run_failing("loop", tmp_path, monkeypatch, capsys)
-    assert not {f"dc_gain_{mode}_db", f"dc_gain_fb_{mode}_db"} & set(printed)
+    assert f"dc_gain_{mode}_db" not in printed
 
 
 def test_loop_without_crossover_fails(tmp_path, monkeypatch, capsys):
     run = loop_run()
     _, columns = run["loop_lp_res_2ma_0pf.raw"]
-    columns["v(vb_ea)"] = columns["v(vb_ea)"] / 1e4
+    columns["v(vb_ea_v)"] = columns["v(vb_ea_v)"] / 1e4
+    columns["i(vsense_ea)"] = columns["i(vsense_ea)"] / 1e4
     write_run(tmp_path, run)
     assert "pm_lp_deg" not in run_failing("loop", tmp_path, monkeypatch, capsys)
 
@@ -851,8 +872,7 @@ FIGURES = {
            | {"psr_fast_1ma_db", "psr_fast_5ma_db", "psr_fast_10ma_db", "psr_lp_0p2ma_db", "psr_lp_1ma_db",
               "psr_fast_load_worst_db"},
     "loop": ({f"pm_{case}_deg" for case in LOOP_CASES}
-             | {"pm_fast_deg", "pm_lp_deg", "pm_fb_fast_deg", "pm_fb_lp_deg"}
-             | {"dc_gain_fast_db", "dc_gain_lp_db", "dc_gain_fb_fast_db", "dc_gain_fb_lp_db"}),
+             | {"pm_fast_deg", "pm_lp_deg", "dc_gain_fast_db", "dc_gain_lp_db"}),
     "startup": ({f"{stem}{case}_{unit}" for stem, unit in (("vout_disabled", "v"), ("t_settle", "us"), ("vout_peak", "v"))
                  for case in ("", "_res", "_sink", "_lp")} | {"t_settle_ramp_us", "vout_peak_ramp_v"}
                 | {"enh_ref_fast_pct", "enh_ref_lp_pct", "enh_ref_dev_pct"}),
@@ -865,7 +885,7 @@ NEEDED_VECTOR = {
     "function": "v(vout)",
     "accuracy": "v(gload)",
     "psr": "v(vout_on)",
-    "loop": "v(vb_core)",
+    "loop": "i(vsense_core)",
     "startup": "v(vout_sink)",
     "pass_op": "i(vdrain_fast)",
     "iq": "i(vin_fast)",
@@ -883,10 +903,8 @@ DAMAGED = [
                                 "psr_lp_100khz_db", "psr_lp_0p7mhz_db", "psr_lp_1p4mhz_db",
                                 "psr_lp_2mhz_db", "psr_lp_5mhz_db", "psr_lp_peak_db"}),
     ("psr", "psr_load_fast_10ma.raw", {"psr_fast_10ma_db", "psr_fast_load_worst_db"}),
-    ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "pm_fb_fast_deg",
-                                             "dc_gain_fast_db", "dc_gain_fb_fast_db"}),
-    ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "pm_fb_lp_deg",
-                                            "dc_gain_lp_db", "dc_gain_fb_lp_db"}),
+    ("loop", "loop_fast_res_0p1ma_0pf.raw", {"pm_fast_res_0p1ma_0pf_deg", "pm_fast_deg", "dc_gain_fast_db"}),
+    ("loop", "loop_lp_sink_2ma_100pf.raw", {"pm_lp_sink_2ma_100pf_deg", "pm_lp_deg", "dc_gain_lp_db"}),
     ("startup", "startup.raw", {"vout_disabled_sink_v", "t_settle_sink_us", "vout_peak_sink_v",
                                 "vout_disabled_v", "t_settle_us", "vout_peak_v"}),
     ("iq", "iq.raw", FIGURES["iq"]),

@@ -39,17 +39,17 @@ xcasc VB NCAS X VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * VIN holds VB still against the supply while setting most of its capacitance.
 * C1 of about 15 pF buys the margin that the larger pass gate costs, and the enhancer
 * makes up the loop gain that it takes from the supply rejection.
-* Above the current-buffer pole the local loop's gain is the cascode's gm times R1, and at
-* 20 mA, cold and at 1.95 V it crosses over near 35 MHz, past the gate and output poles.
-* R1 of 11 squares keeps that crossover low enough for 45 degrees at the five corners with
-* a plain current-source load at any current (lowest near 8 mA at ss_cold), and Cc of 11 pF
-* gives back the loop gain at 1 MHz. Less R1 costs supply rejection at ff_hot_1v6 and at tt,
-* and margin at light load in the low-power range; C1 of 86 um square (rather than 85) gives
-* back the rejection at tt. At 1.95 V and -40 C such a load still sees less than 45 degrees
+* Above the current-buffer pole the local loop's gain is the cascode's gm times R1, so with
+* a plain current-source load, cold and at 8 to 14 mA, it crosses over close to the gate
+* and output poles. R1 of 10.5 squares keeps that crossover low enough for 45 degrees at
+* the five corners and with the passives high at tt and at ss, 1.95 V, 105 C. Less R1
+* costs supply rejection at ff_hot_1v6 and margin at light load in the low-power range;
+* Cc of 75 um square (about 11.3 pF) gives back loop gain at 1 MHz, and C1 of 86.5 um square
+* the low-power margin. At 1.95 V and -40 C such a load still sees less than 45 degrees
 * (note: Phase margin with a current-source load).
-xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=74 l=74
-xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=11
-xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=86 l=86
+xcc VOUT X sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+xr1 VB vb_c1 VSS sky130_fd_pr__res_high_po w=1 l=10.5
+xc1 VIN vb_c1 sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 
 * VB to VIN while disabled
 xoff_vb VB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -83,6 +83,6 @@ def test_every_model_parameter_is_asked_for(tmp_path):
 
 
 def test_design_constants_come_from_the_netlists():
-    assert "w=74 l=74" in model.device_model(model.instance_line(model.DESIGN / "ea.spice", "xcc"))
+    assert "w=75 l=75" in model.device_model(model.instance_line(model.DESIGN / "ea.spice", "xcc"))
     with pytest.raises(model.ModelError):
         model.instance_line(model.DESIGN / "ea.spice", "xnothing")

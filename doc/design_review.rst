@@ -26,11 +26,12 @@ corner) unless another corner is named.
        and pass device crosses over near 38 MHz at 20 mA with about
        -30 degrees of margin. The low-power range at 2 mA is worse.
      - serious
-     - A series R1-C1 runs from VB to VIN (res_high_po of 11 squares, about
-       4.0 kohm, and cap_mim_m3_1 of about 14.8 pF), as in Sections 3.1 to 3.3
-       of *High Power Supply Rejection Capacitor-less Low Dropout Regulators*
-       (I. Sularea et al.). Cc of about 11 pF runs from VOUT into the cascode
-       source X, and the cascode leg carries twice the diode current.
+     - A series R1-C1 runs from VB to VIN (res_high_po of 10.5 squares,
+       about 3.8 kohm, and cap_mim_m3_1 of about 15 pF), as in Sections 3.1 to
+       3.3 of *High Power Supply Rejection Capacitor-less Low Dropout
+       Regulators* (I. Sularea et al.). Cc of about 11.3 pF runs from VOUT
+       into the cascode source X, and the cascode leg carries twice the diode
+       current.
      - ``loop`` at VB over 52 cases (pm_fast, pm_lp) and ``load_step``
        at 20 mA (undershoot).
    * - 2
@@ -402,6 +403,13 @@ yet.
        43.9 degrees at ss_cold, DC source, 8 mA.
      - minor
      - R1 of 11 squares, C1 of 86 um; the bench adds 8, 10 and 14 mA.
+     - ``loop``; ``make crossings``.
+   * - 42
+     - By double injection, pm_fast read 44.8 degrees at ss_cold and 44.2 at
+       tt with the passives high.
+     - minor
+     - The loop bench takes double injection; R1 of 10.5 squares, C1 of
+       86.5 um, Cc of 75 um.
      - ``loop``; ``make crossings``.
 
 Review of the constant-gm enhancer

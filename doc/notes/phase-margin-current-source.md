@@ -47,14 +47,39 @@ The loop bench took the DC current source at 0.1, 1, 5 and 20 mA only, and at ss
 
 Lower R1 lowers the cascode's gm times R1 and with it the cold crossover. A larger Cc gives back loop gain at 1 MHz but lags the light-load crossover in the low-power range, and a smaller one costs supply rejection. C1 moves the null: more C1 helps tt, ff_hot and the 1.95 V crossings and costs ff_hot_1v6 and ss_cold (-26.40 dB there with 87 um, from -27.80 dB). R1 of 10.5 squares with Cc of 72 um also put psr_lp at ff, 1.6 V, 105 C with the passives high at -20.06 dB and psr_fast at ff, 1.95 V, 105 C with the passives high at -23.46 dB (from -23.94 dB, a listed miss).
 
-R1 of 10.75 squares with Cc and C1 unchanged landed first (commit 336fdc0). Its signoff run held pm_fast at 46.75 degrees at ss_cold, but read psr_fast_stretch -31.62 dB at tt against -32 dB, a row that R1 of 11.5 squares met, so it was replaced by R1 of 11 squares with C1 of 86 um square (commit 3efd61f), the row that holds the stretch row with margin while pm_fast holds at ss_cold.
+R1 of 10.75 squares with Cc and C1 unchanged landed first (commit 336fdc0). The signoff run on that commit held pm_fast at 46.75 degrees at ss_cold, but read psr_fast_stretch -31.62 dB at tt against -32 dB, a row that R1 of 11.5 squares met, so it was replaced by R1 of 11 squares with C1 of 86 um square (commit 3efd61f), the row that holds the stretch row with margin while pm_fast holds at ss_cold.
+
+## The loop bench by double injection
+
+The loop bench used to break VB with a buffered break and load the EA side with a replica: four schematic followers driving four pass slices whose drains sat at a still VOUT. The real VB node also carries the enhancer's injection and the extracted core's wiring, and its pass drains move with VOUT, so the EA saw a schematic load in a row that asks for the extracted figure. With R1 of 11 squares, C1 of 86 um square and Cc of 74 um square that break read 45.9 degrees at ss_cold (DC source, 8 mA, no external capacitor) and met the row. The bench now takes the loop gain at VB by Middlebrook's double injection with the loop closed: one copy of the top with a series voltage between the EA's output and the core's VB pin, one with a shunt current into VB between two sense sources, and T = (Tv Ti - 1) / (Tv + Ti + 2), which needs no replica. On the same circuit it reads about 1 degree less (DC source, no external capacitor unless a load says so; the break's figures from the signoff run and the crossing runs on commit 3efd61f, double injection from signoff sim of the loop bench at the five corners and the eleven crossings on commit b7525cc):
+
+| Corner or crossing | Buffered break | Double injection | Worst load by double injection |
+|---|---|---|---|
+| ss_cold | 45.9 deg | 44.8 deg | 8 mA |
+| tt, passives high | 45.2 deg | 44.2 deg | 10 mA |
+| ss, 1.95 V, 105 C, passives high | 45.6 deg | 44.8 deg | 10 mA, and 14 mA with 100 pF |
+| ss, 1.95 V, -40 C, passives high | 35.9 deg | 34.9 deg | 14 mA |
+| ff, 1.95 V, -40 C, passives high | 36.9 deg | 35.8 deg | 10 mA |
+| tt, 1.95 V, -40 C | 42.1 deg | 41.1 deg | 10 mA |
+
+pm_lp by double injection was at least 46.4 degrees (ss, 1.6 V, 105 C, passives low, 0.5 mA with 100 pF), against 46.5 by the break.
+
+11. R1, C1 and Cc by double injection. Scratch copies of the loop bench's run folders of commit b7525cc with the three values changed took the DC current source alone (0.1, 1, 5, 8, 10, 14 and 20 mA fast, 0.1, 0.5, 1, 1.5 and 2 mA low power, each with 0 and 100 pF) at ss_cold, tt with the passives high, ss at 1.95 V and 105 C with the passives high, and ss at 1.6 V and 105 C with the passives low; scratch copies of the psr bench's run folders took ff_hot_1v6, ff_hot, and ff at 1.6 V and at 1.95 V and 105 C with the passives high. On the unchanged circuit they read 44.83 degrees at ss_cold and -24.68 dB at ff_hot_1v6, as the benches do.
+
+| R1 (squares) | C1 (um square) | Cc (um square) | pm_fast at ss_cold | pm_fast at tt, passives high | pm_fast at ss, 1.95 V, 105 C, passives high | pm_lp at ss, 1.6 V, 105 C, passives low | psr_fast at ff_hot_1v6 | psr_fast at ff, 1.95 V, 105 C, passives high | psr_lp at ff, 1.6 V, 105 C, passives high | psr_fast_load at ff_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 11 | 86 | 74 | 44.83 deg | 44.24 deg | 44.83 deg | 46.40 deg | -24.68 dB | -24.20 dB | -20.78 dB | -25.16 dB |
+| 10.75 | 86 | 74 | 45.80 deg | 45.16 deg | 45.52 deg | 46.01 deg | -24.53 dB | -24.15 dB | -20.61 dB | -25.11 dB |
+| 10.5 | 86 | 74 | 46.77 deg | 45.94 deg | 46.21 deg | 45.63 deg | -24.37 dB | -24.09 dB | -20.43 dB | -25.06 dB |
+| 10.5 | 87 | 74 | 46.88 deg | 46.11 deg | 46.41 deg | 46.34 deg | -24.12 dB | -24.45 dB | -20.69 dB | -25.37 dB |
+| 10.75 | 87 | 74 | 45.91 deg | 45.28 deg | 45.71 deg | 46.73 deg | -24.27 dB | -24.51 dB | -20.88 dB | -25.43 dB |
+| 10.7 | 86.6 | 74 | 46.06 deg | 45.42 deg | 45.78 deg | 46.37 deg | -24.34 dB | -24.35 dB | -20.73 dB | -25.29 dB |
+| 10.75 | 86 | 75 | 45.68 deg | 45.03 deg | 45.36 deg | 45.54 deg | -24.66 dB | -24.28 dB | -20.66 dB | -25.27 dB |
+| 10.5 | 86.5 | 75 | 46.71 deg | 45.87 deg | 46.15 deg | 45.51 deg | -24.38 dB | -24.40 dB | -20.61 dB | -25.37 dB |
+| 10.5 | 87 | 76 | 46.65 deg | 45.81 deg | 46.09 deg | 45.41 deg | -24.38 dB | -24.72 dB | -20.79 dB | -25.68 dB |
+
+A quarter square less R1 gives 0.7 to 1 degree fast and costs about 0.4 degree low power and 0.15 dB at ff_hot_1v6; one um more C1 gives 0.7 degree low power and 0.36 dB at ff, 1.95 V, 105 C with the passives high, and costs 0.25 dB at ff_hot_1v6; one um more Cc gives 0.13 dB at both and costs 0.45 degree low power and 0.13 degree fast. Every setting after the first holds these rows at these points, each by a few tenths. R1 of 10.5 squares with C1 of 86.5 and Cc of 75 um square leaves the most in its weakest rows: 0.38 dB at ff_hot_1v6, 0.40 dB at ff, 1.95 V, 105 C with the passives high, 0.51 degree low power and 0.87 degree fast.
 
 ## Fix
 
-R1 is 11 squares, about 4.0 kohm at tt (was 12, then 11.5), C1 86 um square, about 14.8 pF (was 85 um), and Cc 74 um square, about 11 pF (was 9.8 pF). No device is added, so signoff's mismatch draws are those of before. Over 30 fast-range and 22 low-power cases the five corners then hold pm_fast at 45.9 degrees (ss_cold, DC source, 8 mA, no external capacitor) and pm_lp at 50.9 degrees (tt, DC source, 0.1 mA, 100 pF), with psr_fast at -24.7 dB (ff_hot_1v6), psr_fast_stretch at -32.4 dB (tt) and psr_fast_load at -25.2 dB (ff_hot) (signoff run on commit 3efd61f). With the DC source three crossings still miss: 35.9 degrees at ss, 1.95 V, -40 C with the passives high (14 mA, no external capacitor), 36.9 at ff, 1.95 V, -40 C with the passives high (10 mA) and 42.1 at tt, 1.95 V, -40 C (10 mA). tt with the passives high and ss, 1.95 V, 105 C with the passives high now hold 45.2 and 45.6 degrees, and pm_lp is at least 46.5 degrees at every crossing (signoff sim of the loop bench at the crossings on commit 3efd61f, *Crossings*). The three misses stand in the pending list.
-
-Middlebrook's double injection at VB, in a scratch deck of the same top without the bench's buffered break and replica load (DC source, built from the run folders of commit de1b5cc), reads about 1 degree less than the bench. On the circuit before it read 44.7, 42.8, 43.0 and 44.7 degrees at ss_cold with 5, 8, 10 and 14 mA and no external capacitor, where the bench reads 46.0, 43.9, 44.0 and 45.6. With R1 of 11 squares and C1 of 86 um square it reads 44.8 degrees at 8 mA and 45.0 at 10 mA there (the bench 45.9 and 46.0), 45.2 at 14 mA with 100 pF, and 46.1 at worst at tt, 1.95 V, 27 C. By that method ss_cold is therefore still 0.2 degrees short, and that stands in the pending list.
-
-## The loop bench's break
-
-The bench broke the loop with 1 MH in line and 1 F to the test source. Single-copy decks built the same way returned noise above 10 MHz at tt, 1.95 V, -40 C (no crossover), and with other pivot tolerances margins of several hundred degrees in other cases. Each driven side now follows the other at DC through a buffer and a 1 Mohm, 1 F low-pass and takes the test signal on top. The figures agree with the old break to 0.01 degree where it gave a sane answer, and no case has failed since.
+R1 is 10.5 squares, about 3.8 kohm at tt (was 12, then 11.5, then 11), C1 86.5 um square, about 15 pF (was 85, then 86 um), and Cc 75 um square, about 11.3 pF (was 9.8 pF, then 74 um square). No device is added, so signoff's mismatch draws are those of before. By double injection over 30 fast-range and 22 low-power cases the five corners hold pm_fast at 46.7 degrees (ss_cold, DC source, 8 mA, no external capacitor) and pm_lp at 50.1 degrees (tt, DC source, 0.1 mA, 100 pF), with psr_fast at -24.4 dB (ff_hot_1v6) and psr_fast_load at -25.4 dB (ff_hot) (signoff run on commit 5111976). The same run puts psr_fast at ss_cold at -26.5 dB, 0.5 dB above the design's goal of -27 dB that it met before, and psr_fast's mean plus three sigma over mismatch, a listed miss, at -18.8 dB at ss_cold and -23.0 dB at ff_hot_1v6 (from -18.8 and -23.2 dB). tt with the passives high and ss, 1.95 V, 105 C with the passives high hold 45.9 and 46.1 degrees (14 mA, 100 pF), pm_lp is at least 45.5 degrees at every crossing (ss, 1.6 V, 105 C, passives low, 0.5 mA, 100 pF), and psr_fast at ff, 1.95 V, 105 C with the passives high reads -24.4 dB. With the DC source three crossings still miss: 36.9 degrees at ss, 1.95 V, -40 C with the passives high (14 mA, no external capacitor), 37.7 at ff, 1.95 V, -40 C with the passives high (10 mA) and 42.9 at tt, 1.95 V, -40 C (10 mA) (signoff sim of the loop and psr benches at the crossings on commit 5111976, *Crossings*). Those three stand in the pending list.

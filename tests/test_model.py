@@ -83,6 +83,10 @@ def test_every_model_parameter_is_asked_for(tmp_path):
 
 
 def test_design_constants_come_from_the_netlists():
-    assert "w=75 l=75" in model.device_model(model.instance_line(model.DESIGN / "ea.spice", "xcc"))
+    # The nodes go and the kit model with its sizes stays, whatever Cc's size is
+    line = model.instance_line(model.DESIGN / "ea.spice", "xcc")
+    assert line.split()[:3] == ["xcc", "VOUT", "X"]
+    assert model.device_model(line) == " ".join(line.split()[3:])
+    assert model.device_model(line).startswith("sky130_fd_pr__cap_mim_m3_1 w=")
     with pytest.raises(model.ModelError):
         model.instance_line(model.DESIGN / "ea.spice", "xnothing")

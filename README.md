@@ -123,7 +123,7 @@ The load may exceed 2 mA only 40 us after RANGE rises, because the three extra p
 
 `make crossings` runs the regulator's testbenches once at the eleven crossings in `crossings/boaquell.toml` (ss at 1.95 V and -40 C with the passives high, ss at 1.6 V and 105 C with them low, ff at 1.95 V and -40 C with the passives low and high, ff at 1.6 V and 105 C with them high, tt with the passives high and low, tt at 1.95 V and -40 C, tt at 1.95 V and 27 C, ss at 1.95 V and 105 C with the passives high, and ff at 1.95 V and 105 C with the passives high), outside CI, and writes `build/crossings/results.txt`. Its commands for the first ten, run by hand on commit 5ee2420 with `-j 3` beside a signoff run, took a little over two hours, and for the eleventh, with `-j 8` on commit 43d2c90 beside other simulations, 25 minutes. On commit b7525cc the loop bench's 52 cases at the eleven crossings took 12 minutes with `-j 4` (44 CPU-minutes) beside other simulations. On commit 5111976 the loop and psr benches ran at the eleven crossings with `-j 5`, and the function, load_step and startup benches with `-j 6` in 13 minutes (74 CPU-minutes), beside other simulations (*Crossings* says which figures come from which commit).
 
-`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. `.ci/run` on a clean clone of commit a2c6cf6 with an empty HOME took 24 minutes on 8 cores and 154 minutes of user CPU time, and the regulator's spec items took 1089 s of it. That is within the bound of 30 minutes and 200 CPU-minutes that finding 26 of the design review sets, which earlier runs missed and which stands in `signoff/pending` while one run is all that shows it held; the note on CI run time in `doc/notes/` gives the runs. The signoff run of the regulator on commit 5111976 took 19 minutes with `-j 8` and 142 minutes of user CPU time, and 1077 s of it went to its spec items.
+`make test` builds the layout, runs the pytest suite and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails when signoff's verdict is SIGNOFF FAIL. CI (`.ci/run`) runs exactly this. `.ci/run` on clean clones with an empty HOME took 24 minutes on 8 cores and 154 minutes of user CPU time on commit a2c6cf6 (the regulator's spec items 1089 s of it), and 24 minutes and 157 CPU-minutes on commit 562c64b. Both are within the bound of 30 minutes and 200 CPU-minutes that finding 26 of the design review sets, which runs with the earlier loop bench missed; the note on CI run time in `doc/notes/` gives the runs. The signoff run of the regulator on commit 5111976 took 19 minutes with `-j 8` and 142 minutes of user CPU time, and 1077 s of it went to its spec items.
 
 ## Sign-off
 

@@ -21,4 +21,4 @@ load_step with a 100 ns maximum moved the overshoot by up to 9 mV at tt (284.0 a
 
 The same decks took 29 minutes and 178 CPU-minutes on commit db99060, 34 minutes and 214 CPU-minutes on commit f6aac93 (spec items 1493 s against 1096 s on 59613cf) and 31 minutes and 193 CPU-minutes on commit 49418ea; neither f6aac93 nor 49418ea changed a circuit or bench. No other simulation ran beside the last two runs, so that spread is the machine's own, and the bound holds only on the faster runs.
 
-The loop bench then grew to 52 cases with two regulator copies each, a buffered break with a replica load and an FB break, and CI took 42 minutes and 266 CPU-minutes on commit 199b7cf and 39 minutes and 195 CPU-minutes on commit cb2143e. The loop bench now runs two closed copies with no replica load and no FB break, which took 2 min 50 s of CPU at tt against 4 min 4 s (signoff sim of the loop bench at tt), and CI took 24 minutes and 154 CPU-minutes on commit a2c6cf6. That run is within the bound, but by less than the spread of a third seen above.
+The loop bench then grew to 52 cases with two regulator copies each, a buffered break with a replica load and an FB break, and CI took 42 minutes and 266 CPU-minutes on commit 199b7cf and 39 minutes and 195 CPU-minutes on commit cb2143e. The loop bench now runs two closed copies with no replica load and no FB break, which took 2 min 50 s of CPU at tt against 4 min 4 s (signoff sim of the loop bench at tt), and CI took 24 minutes and 154 CPU-minutes on commit a2c6cf6 and 24 minutes and 157 CPU-minutes on commit 562c64b, both within the bound. A run a third slower than these would still miss it.
